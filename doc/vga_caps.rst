@@ -1,0 +1,118 @@
+vga_caps
+========
+
+``vga_caps`` holds the reference capacitor Ca and the variable capacitor Cx of
+both halves of ``vga_fine`` in one common-centroid array of cap_mim_m3_1 units.
+The netlist and the layout are generated from the same array plan
+(``clindb.caps.ArrayPlan``), so the two cannot drift apart.
+
+Array
+-----
+
+Each half holds 106 units of W = L = 5 um, about 53 fF each at the typical
+corner. The weights follow equation (2) of "Piecewise linear-in-dB variable gain
+amplifier to enhance integral nonlinearity", and the Ca split is the plan's
+(Ca0 = 64 Cu, Ca1 = Cu/4, Ca2 = Cu/2) until the piecewise search replaces it.
+
+========  ===========  ==========================================
+element   weight (Cu)  realisation
+========  ===========  ==========================================
+b0        1/8          one chain of 8 units
+b1        1/4          one chain of 4 units
+b2        1/2          one chain of 2 units
+b3        1            1 unit
+b4        2            2 units
+b5        4            4 units
+b6        8            8 units
+b7        5.5          5 units and a chain of 2 units
+ca0       64           64 units
+ca1       1/4          one chain of 4 units
+ca2       1/2          one chain of 2 units
+========  ===========  ==========================================
+
+A chain runs from the summing node through its units to the bottom-plate net.
+The inner nodes carry no switch. Each inner node is the met3 plate of one unit
+and the met4 top plate of the next, joined by a short met4 strap, and the units
+of a chain are stacked in one column.
+
+Ports
+-----
+
+=================  =========================================================
+port               function
+=================  =========================================================
+xp, xn             summing nodes (top plates of the p and n halves)
+b0p .. b7p         bottom plates of the Cx bits of the p half
+ca0p, ca1p, ca2p   bottom plates of the Ca parts of the p half
+b0n .. ca2n        the same for the n half
+vss                dummy plates, shields and guard ring
+=================  =========================================================
+
+Placement
+---------
+
+The 212 active units sit on a 15 x 15 grid with a pitch of 9.7 um by 7.2 um.
+The n half occupies the point mirror of the p half, so every element of the two
+halves together has its centroid exactly at the array centre. Elements with an
+even count of single units (b4, b5, b6 and most of ca0) are placed in quads,
+which also centres each half on its own. The chains and b3 cannot be centred
+within a half. The generator prints each offset, and the largest is 3 sites
+(b2, b3 and ca2). A linear gradient then moves the two halves in opposite
+directions, and the differential gain cancels it to first order.
+
+The 13 sites left over (the centre and the arms of the centre cross) hold spare
+units with both plates on ``vss``. A ring of 64 dummy units surrounds the
+active grid, so the array is 17 x 17 sites. The dummy plates merge into one met3
+plane tied to ``vss``.
+
+Routing
+-------
+
+- Top plates are on met4. Each unit that ends on a summing node has a short stub
+  that leaves its plate into the row gap below it and runs to a vertical track
+  in the channel beside its column (p half to the right, n half to the left).
+  The xp tracks join a met4 bus above the guard ring, and the xn tracks a bus
+  below it.
+- Bottom plates leave through a tab on the upper edge of the plate, drop through
+  via2 and a met1 jog to a horizontal met2 track that runs under the row, and
+  reach a met3 bus per net outside the guard ring (p half on the left, n half on
+  the right). Every port is labelled on its bus.
+- A met3 strip tied to ``vss`` runs down every channel under the summing-node
+  tracks. A bottom-plate track passes under a summing-node wire only under that
+  strip or under a unit plate, and the summing-node stubs run in the row gaps,
+  where no track lies. The test ``test_no_bottom_plate_wire_under_a_summing_node_without_met3``
+  holds the built GDS to this rule.
+
+The shields are tied to ``vss`` and not to ``vcm`` as in the plan, because the
+array has no ``vcm`` port and its dummy plane is already a quiet ``vss`` plate.
+Both are AC ground in the hold phase.
+
+Guard ring and ring check
+-------------------------
+
+A closed p-tap ring (tap, licon, li1, mcon and met1) surrounds the dummy ring
+and is tied to the met3 ``vss`` plane through via stacks at its four corners.
+The ``vss`` pin is on that plane, so the ring reaches the pin only through metal.
+
+Extraction cannot see a missing dummy or guard ring, so ``make check`` runs the
+ring check (``clindb.ringcheck``). It fails when an outer grid position holds no
+unit or a unit with a plate off ``vss``. It also fails when a device group has no
+closed p-tap ring around it, or when a ring is not wired to ``vss`` through metal
+and vias. The array and every cluster of MOS devices count as device groups, so
+the OTA of ``vga_fine`` will need its own ring. The substrate is never taken as
+a connection.
+
+Figures
+-------
+
+The figures below come from ``make layout`` and ``signoff run signoff/vga_fine.toml``
+on the build of this revision (the CI log holds the run).
+
+=======================  ===============================
+figure                   value
+=======================  ===============================
+size                     187.1 um x 129.7 um
+area                     0.0243 mm2
+units                    289 (212 active, 13 spare, 64 dummy)
+wiring capacitance       2639 fF (Magic, parasitics "c")
+=======================  ===============================

@@ -1,0 +1,138 @@
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from clindb import ringcheck
+from clindb.caps import HALVES, default_array
+from clindb.layout.array import LAYERS, ArrayLayout
+from clindb.layout.placement import Placement, Site
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    path = tmp_path_factory.mktemp("layout") / "vga_caps.gds"
+    layout = ArrayLayout(default_array()).build()
+    layout.write(path)
+    return layout, path
+
+
+# PLACEMENT
+def test_every_unit_is_placed_once():
+    array = default_array()
+    placement = Placement(array)
+    placed = list(placement.sites.values())
+    assert len(placed) == array.unit_count() == 212
+    assert len({(u.half, u.name) for u in placed}) == 212
+    assert len(placement.spares()) == 15 * 15 - 212
+
+
+def test_both_halves_of_every_element_are_centred():
+    centroids = Placement(default_array()).centroids()
+    for element in default_array().elements:
+        dx, dy = centroids[(element.name, "both")]
+        assert abs(dx) < 1e-9 and abs(dy) < 1e-9, element.name
+
+
+def test_even_single_elements_are_centred_in_each_half():
+    centroids = Placement(default_array()).centroids()
+    for name in ("b4", "b5", "b6"):
+        for half in HALVES:
+            dx, dy = centroids[(name, half)]
+            assert abs(dx) < 1e-9 and abs(dy) < 1e-9, (name, half)
+
+
+def test_chain_units_are_stacked_in_order():
+    placement = Placement(default_array())
+    for site, unit in placement.sites.items():
+        if unit.position > 0:
+            below = placement.sites[Site(site.column, site.row - 1)]
+            assert below.element == unit.element and below.position == unit.position - 1
+            assert below.bottom == unit.top
+
+
+def test_full_array_refuses_more_units():
+    with pytest.raises(RuntimeError):
+        Placement(default_array(), size=14)
+
+
+# DRAWN ARRAY
+def test_ring_check_passes_on_the_built_array(built):
+    _, path = built
+    assert ringcheck.check(path, "vga_caps") == []
+
+
+def test_every_port_is_labelled_on_metal(built):
+    layout, path = built
+    names = {text for text, *_ in ringcheck.labels(*ringcheck.load(path, "vga_caps"))}
+    assert names == set(default_array().ports())
+
+
+def test_unit_count_and_area(built):
+    layout, _ = built
+    capm = db.Region(layout.top.shapes(layout.layers["capm"]))
+    assert capm.count() == 17 * 17
+    width, height = layout.bbox()
+    assert 150 < width < 250 and 100 < height < 200
+
+
+def nets_of(path):
+    layout, cell = ringcheck.load(path, "vga_caps")
+    nets = ringcheck.Nets(layout, cell)
+    found = {}
+    for text, point, _, conductor in ringcheck.labels(layout, cell):
+        net = nets.l2n.probe_net(nets.layers[conductor], point)
+        assert net is not None, text
+        found[text] = net
+    return nets, found
+
+
+def net_region(nets, net, layer):
+    return nets.l2n.shapes_of_net(net, nets.layers[layer], True)
+
+
+def test_no_bottom_plate_wire_under_a_summing_node_without_met3(built):
+    _, path = built
+    nets, found = nets_of(path)
+    layers = nets.layers
+    summing = db.Region()
+    for name in ("xp", "xn"):
+        summing += net_region(nets, found[name], "met4")
+    vss_wires = net_region(nets, found["vss"], "met1") + net_region(nets, found["vss"], "met2")
+    vss_met3 = net_region(nets, found["vss"], "met3")
+    bottom_wires = (layers["met1"] + layers["met2"]) - vss_wires
+    plates = layers["capm"].sized(140)
+
+    unshielded = (summing & bottom_wires) - layers["met3"]
+    assert unshielded.is_empty(), unshielded.bbox()
+
+    shielded_by_signal = ((summing & bottom_wires) - vss_met3) - plates
+    assert shielded_by_signal.is_empty(), shielded_by_signal.bbox()
+
+    over_bottom_met3 = (summing & (layers["met3"] - vss_met3)) - plates
+    assert over_bottom_met3.is_empty(), over_bottom_met3.bbox()
+
+
+def test_shield_test_sees_a_planted_crossing(built, tmp_path):
+    layout, _ = built
+    planted = ArrayLayout(default_array()).build()
+    x = planted.bus_x("b3p")
+    x_low, y_low, x_high, y_high = planted.ring_box()
+    planted.rect("met4", x - 1.0, y_low + 2.0, x + 1.0, y_low + 2.6)
+    planted.rect("met4", x - 1.0, y_low + 2.0, x_low + 20.0, y_low + 2.6)
+    planted.rect("met4", x_low + 19.4, y_low - 2.0, x_low + 20.0, y_low + 2.6)
+    path = planted.write(tmp_path / "crossing.gds")
+    with pytest.raises(AssertionError):
+        test_no_bottom_plate_wire_under_a_summing_node_without_met3((None, path))
+
+
+# FAULT PATCHES
+@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda p: p.stem)
+def test_fault_patch_applies_and_says_it_is_a_test_bug(patch):
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "-i", str(patch)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -1,0 +1,54 @@
+# clindb
+
+clindb sizes, generates and verifies the linear-in-dB switched-capacitor VGA on SKY130. A binary-weighted Cx sits against a reference Ca, and the stage gain (Ca + Cx)/(Ca − Cx) approximates e^(2x) with x = Cx/Ca. From a gain span, a step in dB, a differential swing and a sample rate, the tool works out the Cx array with its series-connected fractional units, Ca and the noise and matching bounds. It then writes the SPICE netlist and the GDS of the block.
+
+Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision builds its capacitor array `vga_caps` (see doc/vga_caps.rst). The OTA, the switches and the full stage are still open, and `signoff/pending` lists them.
+
+## Quick start
+
+On a fresh machine with the tools below, run from the clone:
+
+```
+make setup all      # venv, sizing report, netlists, layouts and the ring check
+make setup test     # venv and the test suite
+```
+
+`make setup` makes a virtual environment in `.venv` and installs numpy, scipy, klayout and pytest from PyPI. Every package the requirements name is served, so none is replaced.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the sign-off command: the kit's DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification table |
+| Magic, netgen, KLayout, ngspice | called by `signoff` |
+| SKY130 PDK at `$PDK_ROOT/sky130A` | models, Magic tech file, DRC decks |
+| Python 3.11, make, patch | the tool, the flow and the fault patches |
+
+## Sign-off
+
+`make signoff` (or `signoff run signoff/vga_fine.toml` after a build) runs every check on what was just built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which is the one list of what is not met yet, and no release is cut while it holds a row. The limits in `signoff/vga_fine.limits.toml` are a byte copy of the locked specification and are never edited.
+
+## Make targets
+
+| target | result |
+|---|---|
+| `size` | build/size/report.md, report.json and codes.csv from `specs/vga_fine.toml` |
+| `netlist` | build/netlist/vga_caps.spice (the committed copy in netlist/ must equal it) |
+| `layout` | build/gds/vga_caps.gds, with the array size printed |
+| `check` | the ring check on the built GDS (dummy ring and guard rings) |
+| `signoff` | netlist, layout and `signoff run signoff/vga_fine.toml` |
+| `test` | the test suite |
+| `bench` | timings of the sizing and the layout generator |
+
+CI runs `.ci/run`, which installs what it needs, runs the test suite, builds everything from source, runs `signoff run` whole and prints `signoff/pending`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| src/clindb | the package (caps, spec, budgets, netlist, layout, ringcheck, cli) |
+| specs | input files of the sizing tool |
+| netlist | generated netlists, committed with their generator |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | the test suite, its own inputs in tests/cases and the fault patches in tests/faults |
+| doc | design notes, the design review table and CI times |
