@@ -56,14 +56,21 @@ The n half occupies the point mirror of the p half, so every element of the two
 halves together has its centroid exactly at the array centre. Elements with an
 even count of single units (b4, b5, b6 and most of ca0) are placed in quads,
 which also centres each half on its own. The chains and b3 cannot be centred
-within a half. The generator prints each offset, and the largest is 3 sites
-(b2, b3 and ca2). A linear gradient then moves the two halves in opposite
-directions, and the differential gain cancels it to first order.
+within a half, and the largest offset is 4 sites (ca2). A linear gradient then
+moves the two halves in opposite directions, and the differential gain cancels
+it to first order.
 
-The 13 sites left over (the centre and the arms of the centre cross) hold spare
-units with both plates on ``vss``. A ring of 64 dummy units surrounds the
-active grid, so the array is 17 x 17 sites. The dummy plates merge into one met3
-plane tied to ``vss``.
+The met3 plate of every chain unit but the last is a floating inner node, and
+any wire under it adds to the capacitance that the chain loses its weight to.
+The chains are therefore placed as one block around the centre column, so that
+in every row the units with floating plates form one unbroken run. A site inside
+a run holds a spare unit, and every other unit of the row can reach the side of
+the array without passing under a floating plate.
+
+The 13 sites left over (seven in the centre column inside the chain block and
+three mirrored pairs at the ends of the centre row and column) hold spare units
+with both plates on ``vss``. A ring of 64 dummy units surrounds the active grid, so the array is
+17 x 17 sites. The dummy plates merge into one met3 plane tied to ``vss``.
 
 Routing
 -------
@@ -74,18 +81,31 @@ Routing
   The xp tracks join a met4 bus above the guard ring, and the xn tracks a bus
   below it.
 - Bottom plates leave through a tab on the upper edge of the plate, drop through
-  via2 and a met1 jog to a horizontal met2 track that runs under the row, and
-  reach a met3 bus per net outside the guard ring (p half on the left, n half on
-  the right). Every port is labelled on its bus.
+  via2 and a met1 jog to a horizontal met2 track that runs under the row. The
+  track leaves the row on the side that has no floating plate in its way (p nets
+  prefer the left, n nets the right) and ends on a met3 bus of its net outside
+  the guard ring. A net with buses on both sides is joined by a met2 connector
+  that runs below the xn bus, where no summing-node wire lies. Every port is
+  labelled on one of its buses.
 - A met3 strip tied to ``vss`` runs down every channel under the summing-node
   tracks. A bottom-plate track passes under a summing-node wire only under that
   strip or under a unit plate, and the summing-node stubs run in the row gaps,
-  where no track lies. The test ``test_no_bottom_plate_wire_under_a_summing_node_without_met3``
-  holds the built GDS to this rule.
+  where no track lies.
 
 The shields are tied to ``vss`` and not to ``vcm`` as in the plan, because the
 array has no ``vcm`` port and its dummy plane is already a quiet ``vss`` plate.
 Both are AC ground in the hold phase.
+
+Three tests hold the built GDS to these rules:
+``test_no_bottom_plate_wire_under_a_summing_node_without_met3``,
+``test_no_track_under_a_floating_chain_plate`` and
+``test_every_driven_plate_has_an_exit``. Each of the first two also runs on a
+copy with a planted wire and must fail there.
+
+The summing-node tracks still run beside some chain units in the channels, and
+a track 1 um from a floating plate couples about 0.3 fF to it (design review
+L2). That loss is left to the chain model, which will be checked against the
+extracted array.
 
 Guard ring and ring check
 -------------------------
@@ -105,14 +125,14 @@ a connection.
 Figures
 -------
 
-The figures below come from ``make layout`` and ``signoff run signoff/vga_fine.toml``
-on the build of this revision (the CI log holds the run).
+The figures below come from ``make layout`` and from ``signoff run signoff/vga_fine.toml``
+in the 8-core CI run of the vga_caps landing listed in doc/ci_times.md.
 
 =======================  ===============================
 figure                   value
 =======================  ===============================
-size                     187.1 um x 129.7 um
-area                     0.0243 mm2
+size                     194.3 um x 138.7 um
+area                     0.0269 mm2
 units                    289 (212 active, 13 spare, 64 dummy)
-wiring capacitance       2639 fF (Magic, parasitics "c")
+wiring capacitance       2723 fF (Magic, parasitics "c")
 =======================  ===============================

@@ -119,7 +119,7 @@ def test_no_bottom_plate_wire_under_a_summing_node_without_met3(built):
 def test_shield_test_sees_a_planted_crossing(built, tmp_path):
     layout, _ = built
     planted = ArrayLayout(default_array()).build()
-    x = planted.bus_x("b3p")
+    x = planted.bus_x("b3p", "left")
     x_low, y_low, x_high, y_high = planted.ring_box()
     planted.rect("met4", x - 1.0, y_low + 2.0, x + 1.0, y_low + 2.6)
     planted.rect("met4", x - 1.0, y_low + 2.0, x_low + 20.0, y_low + 2.6)
@@ -127,6 +127,45 @@ def test_shield_test_sees_a_planted_crossing(built, tmp_path):
     path = planted.write(tmp_path / "crossing.gds")
     with pytest.raises(AssertionError):
         test_no_bottom_plate_wire_under_a_summing_node_without_met3((None, path))
+
+
+def floating_plates(path):
+    nets, found = nets_of(path)
+    ports = {net.cluster_id for net in found.values()}
+    circuit = nets.l2n.netlist().top_circuit()
+    plates = db.Region()
+    for net in circuit.each_net():
+        if net.cluster_id not in ports:
+            plates += nets.l2n.shapes_of_net(net, nets.layers["met3"], True)
+    return nets, plates
+
+
+def test_no_track_under_a_floating_chain_plate(built):
+    _, path = built
+    nets, plates = floating_plates(path)
+    assert plates.count() > 0
+    wires = nets.layers["met1"] + nets.layers["met2"]
+    loaded = wires & plates
+    assert loaded.is_empty(), loaded.bbox()
+
+
+def test_plate_test_sees_a_planted_track(tmp_path):
+    planted = ArrayLayout(default_array()).build()
+    placement = planted.placement
+    site = next(s for s, u in placement.sites.items() if placement.is_inner(u))
+    x0, y0 = planted.origin(site.column, site.row)
+    planted.rect("met2", x0 - 3.0, y0 + 2.0, x0 + 1.0, y0 + 2.26)
+    path = planted.write(tmp_path / "planted.gds")
+    with pytest.raises(AssertionError):
+        test_no_track_under_a_floating_chain_plate((None, path))
+
+
+def test_every_driven_plate_has_an_exit():
+    placement = Placement(default_array())
+    for site, unit in placement.sites.items():
+        if not placement.is_inner(unit):
+            assert placement.exits(site), site
+    assert all(site not in placement.sites for site in placement.trapped())
 
 
 # FAULT PATCHES

@@ -47,6 +47,7 @@ RING_WIDTH = 0.6
 BUS_WIDTH = 0.4
 BUS_PITCH = 0.9
 BUS_GAP = 1.5
+CONNECTOR_GAP = 4.5                # below the xn bus, clear of every summing-node wire
 
 
 class ArrayLayout:
@@ -255,35 +256,59 @@ class ArrayLayout:
 
     # BOTTOM-PLATE ROUTING
     def assign_slots(self):
+        """Tracks of each row, each leaving to the side where no floating chain plate lies above it."""
+        self.slots = {}
         for row in range(self.size):
-            nets = {}
+            groups = {}
             for column in range(self.size):
-                unit = self.placement.sites.get(Site(column, row))
+                site = Site(column, row)
+                unit = self.placement.sites.get(site)
                 if unit and unit.position == unit.chain - 1:
-                    nets.setdefault(unit.bottom, []).append(column)
-            ordered = sorted(nets, key=lambda n: (n[-1], min(nets[n]) if n.endswith("p") else -max(nets[n])))
-            if len(ordered) > TRACK_SLOTS:
-                raise RuntimeError(f"row {row} needs {len(ordered)} bottom-plate tracks")
-            for slot, net in enumerate(ordered):
-                self.slots[(row, net)] = (slot, nets[net])
+                    side = self.placement.exit_side(site)
+                    groups.setdefault((unit.bottom, side), []).append(column)
 
-    def bus_x(self, net):
+            lefts = sorted((key for key in groups if key[1] == "left"), key=lambda k: -max(groups[k]))
+            rights = sorted((key for key in groups if key[1] == "right"), key=lambda k: min(groups[k]))
+            slots = [[key, None] for key in lefts]
+            for key in rights:
+                for slot in slots:
+                    if slot[1] is None and (slot[0] is None or max(groups[slot[0]]) < min(groups[key])):
+                        slot[1] = key
+                        break
+                else:
+                    slots.append([None, key])
+            if len(slots) > TRACK_SLOTS:
+                raise RuntimeError(f"row {row} needs {len(slots)} bottom-plate tracks")
+            for index, slot in enumerate(slots):
+                for key in slot:
+                    if key is not None:
+                        self.slots[(row, *key)] = (index, groups[key])
+        self.sides = {}
+        for (_, net, side) in self.slots:
+            self.sides.setdefault(net, set()).add(side)
+
+    def side_nets(self, side):
+        return [n for n in self.array.bottom_nets() if side in self.sides.get(n, ())]
+
+    def bus_x(self, net, side=None):
+        side = side or ("left" if net.endswith("p") else "right")
         outer = self.ring_box()
-        names = [self.array.bottom_net(e.name, h) for h in HALVES for e in self.array.elements]
-        half = net[-1]
-        index = [n for n in names if n[-1] == half].index(net)
-        if half == "p":
+        index = self.side_nets(side).index(net)
+        if side == "left":
             return outer[0] - BUS_GAP - index * BUS_PITCH
         return outer[2] + BUS_GAP + index * BUS_PITCH
 
+    def track_y(self, row, slot):
+        _, y0 = self.origin(0, row)
+        return y0 + TRACK_FIRST + slot * TRACK_PITCH + TRACK_WIDTH / 2
+
     def draw_tracks(self):
         self.assign_slots()
-        for (row, net), (slot, columns) in self.slots.items():
-            _, y0 = self.origin(0, row)
-            y = y0 + TRACK_FIRST + slot * TRACK_PITCH + TRACK_WIDTH / 2
-            bus = self.bus_x(net)
+        for (row, net, side), (slot, columns) in self.slots.items():
+            y = self.track_y(row, slot)
+            bus = self.bus_x(net, side)
             jogs = [self.tab_centre(c, row)[0] for c in columns]
-            far = max(jogs) if net.endswith("p") else min(jogs)
+            far = max(jogs) if side == "left" else min(jogs)
             self.rect("met2", bus, y - TRACK_WIDTH / 2, far, y + TRACK_WIDTH / 2)
             self.via2(bus, y)
             for column in columns:
@@ -293,18 +318,31 @@ class ArrayLayout:
                 self.rect("met2", tx - 0.185, ty - 0.535, tx + 0.185, ty + 0.185)
                 self.via1(tx, y)
 
+    def connector_y(self, net):
+        _, y_low, _, _ = self.ring_box()
+        both = [n for n in self.array.bottom_nets() if len(self.sides.get(n, ())) == 2]
+        return y_low - CONNECTOR_GAP - both.index(net) * BUS_PITCH
+
     def draw_buses(self):
-        _, y_low = self.origin(0, 0)
-        _, y_high = self.origin(0, self.size - 1)
-        y_high += UNIT
         _, y_bottom, _, _ = self.ring_box()
         for net in self.array.bottom_nets():
-            x = self.bus_x(net)
-            used = [y for (row, n), (slot, _) in self.slots.items() if n == net
-                    for y in [self.origin(0, row)[1] + TRACK_FIRST + slot * TRACK_PITCH + TRACK_WIDTH / 2]]
-            top = max(used) + 0.3
-            self.rect("met3", x - BUS_WIDTH / 2, y_bottom, x + BUS_WIDTH / 2, top)
-            self.label("met3_pin", net, x, y_bottom + 0.4, size=BUS_WIDTH)
+            sides = self.sides.get(net, set())
+            if not sides:
+                raise RuntimeError(f"{net} has no unit")
+            low = self.connector_y(net) - 0.2 if len(sides) == 2 else y_bottom
+            for side in sorted(sides):
+                x = self.bus_x(net, side)
+                top = max(self.track_y(row, slot) for (row, n, s), (slot, _) in self.slots.items()
+                          if n == net and s == side) + 0.3
+                self.rect("met3", x - BUS_WIDTH / 2, low, x + BUS_WIDTH / 2, top)
+            if len(sides) == 2:
+                y = self.connector_y(net)
+                left, right = self.bus_x(net, "left"), self.bus_x(net, "right")
+                self.rect("met2", left - 0.185, y - 0.2, right + 0.185, y + 0.2)
+                self.via2(left, y)
+                self.via2(right, y)
+            side = "left" if "left" in sides else "right"
+            self.label("met3_pin", net, self.bus_x(net, side), y_bottom + 0.4, size=BUS_WIDTH)
 
     # SUMMING NODES
     def draw_summing(self):

@@ -52,23 +52,60 @@ class Placement:
 
         centre_site = Site(int(self.centre), int(self.centre))
         self.sites[centre_site] = None
+        self.spare_budget = self.size ** 2 - sum(len(units[h]) for h in HALVES)
 
         # SERIES CHAINS
         order = sorted(chains["p"], key=lambda k: (-len(chains["p"][k]), k))
         for key in order:
             self._place_chain(chains["p"][key], chains["n"][key])
+        for site in self.trapped():
+            self.sites[site] = None
 
         # SINGLE UNITS
         for element in sorted(singles["p"], key=lambda e: (len(singles["p"][e]), e)):
-            units_p = singles["p"][element]
-            units_n = singles["n"][element]
-            if element.startswith("ca"):
-                continue
-            self._place_singles(units_p, units_n)
+            if not element.startswith("ca"):
+                self._place_singles(singles["p"][element], singles["n"][element])
         for element in sorted(e for e in singles["p"] if e.startswith("ca")):
             self._place_singles(singles["p"][element], singles["n"][element])
 
-        del self.sites[centre_site]
+        self.sites = {site: unit for site, unit in self.sites.items() if unit is not None}
+
+    # EXITS OF BOTTOM-PLATE TRACKS
+    @staticmethod
+    def is_inner(unit):
+        return unit is not None and unit.chain > 1 and unit.position < unit.chain - 1
+
+    def inner_columns(self, row, sites=None):
+        sites = self.sites if sites is None else sites
+        return [c for c in range(self.size) if self.is_inner(sites.get(Site(c, row)))]
+
+    def exits(self, site, sites=None):
+        """Sides to which a track can leave a site without passing under a floating chain plate."""
+        inner = self.inner_columns(site.row, sites)
+        sides = []
+        if all(c > site.column for c in inner):
+            sides.append("left")
+        if all(c < site.column for c in inner):
+            sides.append("right")
+        return sides
+
+    def exit_side(self, site):
+        sides = self.exits(site)
+        if not sides:
+            raise RuntimeError(f"bottom plate at {site} is boxed in by chain plates")
+        unit = self.sites[site]
+        preferred = "left" if unit.half == "p" else "right"
+        return preferred if preferred in sides else sides[0]
+
+    def trapped(self, sites=None):
+        sites = self.sites if sites is None else sites
+        found = []
+        for row in range(self.size):
+            for column in range(self.size):
+                site = Site(column, row)
+                if not self.is_inner(sites.get(site)) and not self.exits(site, sites):
+                    found.append(site)
+        return found
 
     def _place_chain(self, chain_p, chain_n):
         length = len(chain_p)
@@ -80,8 +117,18 @@ class Placement:
                 if any(not self._free(s) for s in run + mirrored) or set(run) & set(mirrored):
                     continue
                 score = self._distance(column, start + (length - 1) / 2)
-                if best is None or score < best[0]:
-                    best = (score, run, mirrored)
+                if best is not None and score >= best[0]:
+                    continue
+                trial = dict(self.sites)
+                trial.update(zip(run, chain_p))
+                trial.update(zip(mirrored, chain_n))
+                trapped = self.trapped(trial)
+                if any(trial.get(site) is not None for site in trapped):
+                    continue
+                spares = sum(1 for unit in trial.values() if unit is None)
+                if spares + sum(1 for site in trapped if site not in trial) > self.spare_budget:
+                    continue
+                best = (score, run, mirrored)
         if best is None:
             raise RuntimeError(f"no room for a chain of {length} units")
         _, run, mirrored = best

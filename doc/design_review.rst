@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan of ``vga_fine`` was reviewed before design work started, by reviewers
+who had only the requirements and the plan. The R rows are that review. The S
+rows came from a second reading of the plan and the specification, where
+nothing was simulated. The L rows are the review of the changed layout plan of
+``vga_caps`` (doc/vga_caps.rst), made under the same rule after the first
+drawing of the array and before it landed. L1 changed the placement and
+routing. "Not built yet" means that the part the row guards does not exist
+yet and its case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - The letter's split holds Cx over codes 153 to 155, so two steps are
+       exactly 0 dB and DNL is exactly -1. The bench reads them with a residue
+       of either sign, and the monotonic and dnl rows pass by chance.
+     - serious
+     - The built split has Cx following the code in four ranges (both select
+       bits), with every step at least 0.25 LSB. The array already carries Ca1
+       and Ca2 as separate bottom-plate nets. The search is not built yet.
+     - Not built yet (``clindb:study:piecewise_search``). The codes bench at all
+       corners and samples will cover it.
+   * - R2
+     - The series chains lose weight to inner-node capacitance (about
+       10.5 Cp/Cu for b0), and a per-unit reset pair alone makes b0 0.12 LSB
+       light.
+     - serious
+     - Inner nodes carry no switch, and the units of a chain are stacked in
+       one column with a short met4 strap. The chain model that picks the
+       series counts is not built yet.
+     - ``test_chain_inner_nodes_touch_only_their_chain`` and
+       ``test_chain_units_are_stacked_in_order``. The model against an ngspice
+       ladder and the extracted array is not built yet
+       (``clindb:study:chain_model``).
+   * - R3
+     - With a fixed ``vbcm`` the output common mode follows V_load from 1.56 V
+       to 2.20 V, and the tail leaves saturation at code 171 at ss 85 C.
+     - serious
+     - ``vbcm`` from a replica of the PMOS load and cascode inside ``vga_ota``.
+     - Not built yet (``clindb:cell:vga_ota``).
+   * - R4
+     - The summing nodes, the chain nodes and ``vcmfb`` reach DC only through
+       capacitors, so ngspice starts from an arbitrary operating point, and
+       the CMFB needs about 11 cycles to settle.
+     - serious
+     - Static benches hold floating nets through 1 TOhm resistors with
+       ``noisy=0`` or servo them, and transient benches run 40 warm-up cycles.
+       The rule is written into doc/benches.rst.
+     - Not built yet (the bench rows of ``signoff/pending``).
+   * - R5
+     - At code 171 and ss with cap high the hold load is about 5.3 pF, and an
+       OTA sized for 3.5 pF leaves 0.57 to 1.6 LSB after the hold.
+     - serious
+     - gm is sized against the real hold load, about 2.4 mS per input device.
+     - Not built yet (``clindb:cell:vga_ota``, ``vga_fine:spec:settling``).
+   * - R6
+     - The CI budget did not close on 2 cores in the plan's estimate.
+     - serious
+     - Every step is measured. The first landing runs far below the budget
+       because only the array is built.
+     - doc/ci_times.md, measured on 8 cores and under ``taskset -c 0,1``.
+   * - R7
+     - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so
+       trnoise sized against .noise of a switch is wrong by up to 3.7 in power.
+     - moderate
+     - trnoise is sized from kT/C and checked against the analytic value and
+       .noise of an ideal resistor. The rule is in doc/benches.rst.
+     - Not built yet (``vga_fine:spec:noise``).
+   * - R8
+     - The short-cascode fault may not fall below 65 dB.
+     - moderate
+     - Gain comes from long cascodes, and the tool reports the faulted OTA at
+       every corner. A fault that is not caught stands as a listed miss.
+     - Not built yet (``clindb:fault:short_cascode``).
+   * - R9
+     - Complementary switch resistance peaks away from mid-supply and grows at
+       low supply and temperature, so switches sized at mid-swing reach R C of
+       0.36 tau.
+     - moderate
+     - Switches are sized at their peak over 1.15 to 2.15 V at ss 85 C and
+       ss -40 C, and the tables reach Vsb of 2.2 V.
+     - Not built yet (``clindb:cell:vga_fine``).
+   * - S1
+     - The settle bench subtracts a 1 MS/s reference that carries the same
+       static error. At code 171 (beta = 0.47) an OTA of 66 dB leaves 1.07 mV,
+       or 0.55 LSB, and the row still passes.
+     - serious
+     - The settled reference comes from the same capacitors and switches with
+       an ideal amplifier of gain 1e6, and the error is half the difference of
+       the two full-scale outputs. The rule is in doc/benches.rst.
+     - Not built yet (``clindb:case:settle_static_error``).
+   * - S2
+     - In static phi2 the noise bench gives the OTA no DC feedback, so 1 mV of
+       offset asks for 3.2 V, the outputs rail and .noise reads low.
+     - serious
+     - The bench closes the differential DC loop through noiseless resistors,
+       servos ``vcmfb`` and fails unless both outputs lie within 50 mV of
+       ``vcm``. The rule is in doc/benches.rst.
+     - Not built yet (``clindb:case:noise_open_loop``).
+   * - S3
+     - A closed guard ring without its metal tie to ``vss`` passes a ring check
+       that only looks for closure, and Magic joins it to ``vss`` through the
+       substrate, so LVS matches too. A missing ring around the OTA passes a
+       check that looks only at the arrays.
+     - serious
+     - The ring check traces each ring to the ``vss`` pin through metal and
+       vias only, and every MOS cluster needs its own closed, wired ring.
+     - ``test_ringcheck.py`` (unwired ring, MOS cluster without a ring), and
+       the fault ``guard_ring_unwired`` in ``signoff/vga_fine.toml``. The OTA
+       ring of the real block is not built yet (``clindb:fault:ota_guard_ring``).
+   * - L1
+     - The met2 tracks under a row also ran under the met3 plates of chain
+       units, which are floating inner nodes. One track adds about 0.39 fF to a
+       node, and up to seven tracks crossed one plate in the first placement.
+       With one track per node at cap low, the parasitic DNL at the 163 to 164
+       carry rises from 0.47 to 0.59 LSB, over the plan's 0.5 LSB budget.
+     - moderate
+     - Fixed. The chains form one block in which the floating plates of each
+       row are one unbroken run, and every track leaves on the side that has no
+       floating plate in its way. Nets with units on both sides have buses on
+       both sides, joined below the xn bus.
+     - ``test_no_track_under_a_floating_chain_plate`` (with a planted track
+       that must fail it) and ``test_every_driven_plate_has_an_exit``. LVS and
+       DRC of the rerouted array in ``signoff run``.
+   * - L2
+     - A channel carries the xp track of its left column and the xn track of
+       its right column, so a summing-node track can run beside a chain. A
+       0.5 um met4 track 1 um from a floating plate couples 0.30 fF to it, and
+       an xn track beside the p-half b0 chain takes 0.175 LSB from b0 at
+       typical (0.094 LSB for the xp track of the same half).
+     - minor
+     - Open. Keeping both tracks away from every chain needs buses of both
+       halves at both ends of the array or the n half drawn upside down, and
+       neither is built. The chain model will take the loss from the extracted
+       array.
+     - ``clindb:review:summing_beside_chains`` in ``signoff/pending``. The chain
+       model against the extracted array (``clindb:study:chain_model``).
+   * - L3
+     - The array fixes b0 at 8 units. With 1.3 fF per inner node, 8 units give
+       0.783 of Cu/8 and 7 units 0.947, so the closest-weight rule of the plan
+       picks 7. With 8 the parasitic DNL is 0.47 LSB at cap low, against
+       0.30 LSB with 7.
+     - minor
+     - The series counts will come from the chain model, and the array takes
+       them from the array plan, which already allows any count.
+     - Not built yet (``clindb:study:chain_model``).
+   * - L4
+     - Magic extracts a unit with both plates on ``vss`` as a capacitor from
+       ``vss`` to ``vss``, and a bare netgen run does not drop it, so the 77
+       dummy and spare units would fail LVS.
+     - none
+     - Wrong for this flow. ``signoff run`` drops shorted dummies before the
+       match, and its LVS reports 212 devices and 25 ports matched.
+     - LVS of ``vga_caps`` in ``signoff run``.
+
+The layout review also raised four points without a failing case: the
+substrate current of the guard ring flowing in the ``vss`` plane that shields
+the summing nodes, the summing-node buses outside the guard ring having no
+shield under them, the summing-node capacitance of the tracks over the ``vss``
+strips at code 171, and a stub that might cross the tab of the row below. The
+tab and stub positions keep the last two apart in x, and
+``test_no_bottom_plate_wire_under_a_summing_node_without_met3`` would fail on
+such a crossing. The first three are not yet sized.

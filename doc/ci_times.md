@@ -1,0 +1,18 @@
+# CI times
+
+We measure the wall time of every step at each landing that adds work to the flow, on 8 cores and on 2 cores (`taskset -c 0,1`), because later machines may have only 2 cores and CI must end within 60 minutes (design review R6).
+
+## vga_caps landing
+
+Both runs are `bash .ci/run` on a fresh clone of the commit that added the array, with an empty HOME and CI=true, on the 8-core development machine of 2026-12-22. Each figure is the time printed by the `ci:` lines of that run. The pip installs came from PyPI with no cache.
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| venv, pip installs and test suite (177 tests) | 16 s | 21 s |
+| sizing report, netlist, layout and ring check | 2 s | 2 s |
+| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, 4 faults) | 9 s | 12 s |
+| total | 27 s | 35 s |
+
+A separate `taskset -c 0,1 signoff run signoff/vga_fine.toml` on an existing build took 11.5 s.
+
+Only the array is built at this landing, so no bench runs yet. The plan's estimate of 36 minutes on 8 cores and 88 minutes on 2 cores is dominated by the codes bench and the faults that rerun its rows, and it has to be measured again when those land.
