@@ -4,15 +4,15 @@ We measure the wall time of every step at each landing that adds work to the flo
 
 ## vga_caps landing
 
-Both runs are `bash .ci/run` on a fresh clone of the commit that added the array, with an empty HOME and CI=true, on the 8-core development machine of 2026-12-22. Each figure is the time printed by the `ci:` lines of that run. The pip installs came from PyPI with no cache.
+Both runs are `bash .ci/run` on a fresh clone of commit 39a52c5 (the rerouted array), with an empty HOME, CI=true and a copy of shared/ beside the clone, on the 8-core development machine of 2026-12-22. The 2-core run was the same command under `taskset -c 0,1`. Each figure is the time printed by the `ci:` lines of that run, and the pip installs came from PyPI with no cache.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| venv, pip installs and test suite (177 tests) | 16 s | 21 s |
-| sizing report, netlist, layout and ring check | 2 s | 2 s |
-| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, 4 faults) | 9 s | 12 s |
-| total | 27 s | 35 s |
+| venv, pip installs and test suite (180 tests) | 34 s | 32 s |
+| sizing report, netlist, layout and ring check | 3 s | 2 s |
+| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, 4 faults) | 15 s | 18 s |
+| total | 52 s | 52 s |
 
-A separate `taskset -c 0,1 signoff run signoff/vga_fine.toml` on an existing build took 11.5 s.
+A separate `taskset -c 0,1 signoff run signoff/vga_fine.toml` on an existing build of the first placement took 11.5 s.
 
 Only the array is built at this landing, so no bench runs yet. The plan's estimate of 36 minutes on 8 cores and 88 minutes on 2 cores is dominated by the codes bench and the faults that rerun its rows, and it has to be measured again when those land.
