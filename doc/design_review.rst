@@ -1,14 +1,17 @@
 Design review
 =============
 
-The plan of ``vga_fine`` was reviewed before design work started, by reviewers
-who had only the requirements and the plan. The R rows are that review. The S
-rows came from a second reading of the plan and the specification, where
-nothing was simulated. The L rows are the review of the changed layout plan of
-``vga_caps`` (doc/vga_caps.rst), made under the same rule after the first
-drawing of the array and before it landed. L1 changed the placement and
-routing. "Not built yet" means that the part the row guards does not exist
-yet and its case stands in ``signoff/pending``.
+The R rows are the findings of "Design review of the vga_fine plan", which
+records that its reviewers had only the specification and the plan. The S rows
+came from a second reading of the plan and the specification, in which nothing
+was simulated. The L rows are the review of the changed layout plan of
+``vga_caps`` (doc/vga_caps.rst) after the first drawing of the array. Its
+reviewer had only the requirements, the plan and that note, and its figures
+come from its own Magic extractions of small test geometries and a nodal model
+of the chains, which are not kept in the project. L1 changed the placement and
+routing, and the rerouted array has not been reviewed again. "Not built yet"
+means that the part the row guards does not exist yet and its case stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

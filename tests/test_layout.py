@@ -175,3 +175,19 @@ def test_fault_patch_applies_and_says_it_is_a_test_bug(patch):
     result = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "-i", str(patch)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda p: p.stem)
+def test_fault_patch_still_builds_a_layout(patch, tmp_path):
+    import shutil
+    import sys
+
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    shutil.copytree(ROOT / "specs", tmp_path / "specs")
+    applied = subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    built = subprocess.run([sys.executable, "-m", "clindb", "layout", "--out", str(tmp_path / "fault.gds")],
+                           cwd=tmp_path, capture_output=True, text=True,
+                           env={**__import__("os").environ, "PYTHONPATH": str(tmp_path / "src")})
+    assert built.returncode == 0, built.stderr
+    assert (tmp_path / "fault.gds").is_file()

@@ -290,8 +290,7 @@ class ArrayLayout:
     def side_nets(self, side):
         return [n for n in self.array.bottom_nets() if side in self.sides.get(n, ())]
 
-    def bus_x(self, net, side=None):
-        side = side or ("left" if net.endswith("p") else "right")
+    def bus_x(self, net, side):
         outer = self.ring_box()
         index = self.side_nets(side).index(net)
         if side == "left":
