@@ -2,6 +2,10 @@ VENV ?= $(CURDIR)/.venv
 PYTHON ?= $(VENV)/bin/python
 CLINDB = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m
 SPEC ?= specs/vga_fine.toml
+
+# The searched split, and so the committed netlist, follow scipy's random
+# stream, so the versions are pinned.
+PACKAGES = numpy==2.4.6 scipy==1.17.1 klayout==0.30.12 pytest==9.2.0
 export PYTHON
 
 .PHONY: all setup size netlist layout check signoff test bench clean
@@ -10,10 +14,10 @@ all: size netlist layout check
 
 setup: $(VENV)/.ready
 
-$(VENV)/.ready: pyproject.toml
+$(VENV)/.ready: pyproject.toml Makefile
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet numpy scipy klayout pytest
+	$(VENV)/bin/pip install --quiet $(PACKAGES)
 	touch $@
 
 size:

@@ -1,65 +1,42 @@
 import argparse
 import os
+import shutil
+import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
-from clindb import budgets, caps
-
-
-def best_time(function, repeats):
-    times = []
-    for _ in range(repeats):
-        start = time.perf_counter()
-        function()
-        times.append(time.perf_counter() - start)
-    return min(times)
+BUDGET_S = 5.0
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Times the capacitor arithmetic of clindb size")
-    parser.add_argument("--repeats", type=int, default=20)
+    parser = argparse.ArgumentParser(description="Times clindb size end to end on one core")
+    parser.add_argument("--repeats", type=int, default=3)
+    parser.add_argument("--core", type=int, default=0)
     args = parser.parse_args()
 
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        print("bench_size: PDK_ROOT is not set", file=sys.stderr)
+    if shutil.which("taskset") is None:
+        print("bench_size: taskset not found, so one core cannot be chosen", file=sys.stderr)
         return 2
-    kit = Path(root) / "sky130A"
-    try:
-        model = caps.read_mim_model(kit)
-    except caps.KitError as error:
-        print(f"bench_size: {error}", file=sys.stderr)
-        return 2
-    sigma = model.unit_sigma(5.0, 5.0)
-    unit = model.corners["nom"].capacitance(5.0, 5.0)
-
-    # CASES
-    cases = {
-        "vga_fine": (lambda: caps.CodePlan(6.0, 0.035), 64),
-        "esscirc_8bit": (lambda: caps.DigitPlan(6.0, 0.094), 24),
-    }
-
-    def full(make, ca):
-        plan = make()
-        plan.table()
-        plan.ca_realisable()
-        errors = caps.carry_errors(plan, ca, sigma)
-        caps.worst_carry(errors)
-        budgets.ktc_bound(ca * unit, float(plan.cx_max) * unit, 2.0)
-
-    print(f"{'case':<14} {'step':<14} {'best of ' + str(args.repeats):>12}")
-    print(f"{'kit model':<14} {'read':<14} {best_time(lambda: caps.read_mim_model(kit), args.repeats) * 1e3:9.3f} ms")
-    for name, (make, ca) in cases.items():
-        plan = make()
-        rows = [
-            ("code table", lambda: make().table()),
-            ("carries", lambda: caps.carry_errors(plan, ca, sigma)),
-            ("all arithmetic", lambda: full(make, ca)),
-        ]
-        for label, function in rows:
-            print(f"{name:<14} {label:<14} {best_time(function, args.repeats) * 1e3:9.3f} ms")
-    return 0
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    times = []
+    for index in range(args.repeats):
+        with tempfile.TemporaryDirectory() as folder:
+            command = ["taskset", "-c", str(args.core), sys.executable, "-m", "clindb", "size",
+                       "--spec", str(ROOT / "specs" / "vga_fine.toml"), "--out", str(Path(folder) / "size")]
+            start = time.perf_counter()
+            result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=600)
+            times.append(time.perf_counter() - start)
+        if result.returncode != 0:
+            print(f"bench_size: clindb size failed: {result.stderr.strip()}", file=sys.stderr)
+            return 1
+    best = min(times)
+    verdict = "within" if best < BUDGET_S else "over"
+    print(f"bench size: clindb size of vga_fine on core {args.core} in {best:.2f} s (best of {args.repeats}, "
+          f"worst {max(times):.2f} s), {verdict} the {BUDGET_S:g} s budget")
+    return 0 if best < BUDGET_S else 1
 
 
 if __name__ == "__main__":

@@ -28,22 +28,30 @@ means that the part the row guards does not exist yet and its case stands in
        of either sign, and the monotonic and dnl rows pass by chance.
      - serious
      - The built split has Cx following the code in four ranges (both select
-       bits), with every step at least 0.25 LSB. The array already carries Ca1
-       and Ca2 as separate bottom-plate nets. The search is not built yet.
-     - Not built yet (``clindb:study:piecewise_search``). The codes bench at all
-       corners and samples will cover it.
+       bits), with every step at least 0.25 LSB. The search gives Ca0 = 64 Cu,
+       Ca1 = Cu/4 and Ca2 = Cu/2 with ranges ending at 147, 154 and 155, and a
+       smallest step of 0.422 LSB with ideal capacitors (0.304 LSB with the
+       chain model at cap low).
+     - ``test_search_meets_its_constraints``,
+       ``test_search_against_exhaustive_grid`` and ``test_release_design``.
+       The codes bench at all corners and samples is not built yet
+       (``clindb:cell:vga_fine``).
    * - R2
      - The series chains lose weight to inner-node capacitance (about
        10.5 Cp/Cu for b0), and a per-unit reset pair alone makes b0 0.12 LSB
        light.
      - serious
      - Inner nodes carry no switch, and the units of a chain are stacked in
-       one column with a short met4 strap. The chain model that picks the
-       series counts is not built yet.
-     - ``test_chain_inner_nodes_touch_only_their_chain`` and
-       ``test_chain_units_are_stacked_in_order``. The model against an ngspice
-       ladder and the extracted array is not built yet
-       (``clindb:study:chain_model``).
+       one column with a short met4 strap. The chain model puts 1.367 fF on
+       every inner node, draws b0 with 7 units, b1 with 4 and b2 with 2, and
+       predicts a largest carry shift of +0.357 LSB at cap low, under the
+       0.5 LSB bound (doc/sizing.rst).
+     - ``test_ladders_match_model`` (ngspice ladders of kit units within 1 %),
+       ``test_node_geometry_matches_drawing``,
+       ``test_carry_shift_against_hand_calculation``,
+       ``test_chain_inner_nodes_touch_only_their_chain`` and
+       ``test_chain_units_are_stacked_in_order``. The model against the
+       extracted array is not built yet (``clindb:study:chain_model``).
    * - R3
      - With a fixed ``vbcm`` the output common mode follows V_load from 1.56 V
        to 2.20 V, and the tail leaves saturation at code 171 at ss 85 C.
@@ -63,8 +71,14 @@ means that the part the row guards does not exist yet and its case stands in
      - At code 171 and ss with cap high the hold load is about 5.3 pF, and an
        OTA sized for 3.5 pF leaves 0.57 to 1.6 LSB after the hold.
      - serious
-     - gm is sized against the real hold load, about 2.4 mS per input device.
-     - Not built yet (``clindb:cell:vga_ota``, ``vga_fine:spec:settling``).
+     - ``clindb.budgets`` takes the hold load at code 171 with cap high,
+       C_L + Ca(1 - beta) + Cx(1 + beta) + Cc + Cs plus the bottom plates and a
+       switch allowance, 5.47 pF in all. Settling to 0.5 LSB then needs
+       1.91 mS per input device and a 382 uA tail. The OTA sizing against it is
+       not built yet.
+     - ``test_budget_figures_by_hand`` and ``test_settling_budget_by_hand``.
+       The OTA and the settle bench are not built yet
+       (``clindb:cell:vga_ota``, ``vga_fine:spec:settling``).
    * - R6
      - The CI budget did not close on 2 cores in the plan's estimate.
      - serious
@@ -153,9 +167,11 @@ means that the part the row guards does not exist yet and its case stands in
        picks 7. With 8 the parasitic DNL is 0.47 LSB at cap low, against
        0.30 LSB with 7.
      - minor
-     - The series counts will come from the chain model, and the array takes
-       them from the array plan, which already allows any count.
-     - Not built yet (``clindb:study:chain_model``).
+     - Fixed. The chain model picks the counts, and b0 is drawn with 7 units
+       (0.938 of Cu/8 at the nominal corner). Its largest predicted carry shift
+       at cap low is 0.357 LSB.
+     - ``test_release_design`` and ``test_models_hold_nominal_counts``. LVS of
+       the rebuilt array in ``signoff run`` (210 devices).
    * - L4
      - Magic extracts a unit with both plates on ``vss`` as a capacitor from
        ``vss`` to ``vss``, and a bare netgen run does not drop it, so the 77

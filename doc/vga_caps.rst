@@ -9,15 +9,17 @@ The netlist and the layout are generated from the same array plan
 Array
 -----
 
-Each half holds 106 units of W = L = 5 um, about 53 fF each at the typical
+Each half holds 105 units of W = L = 5 um, about 53 fF each at the typical
 corner. The weights follow equation (2) of "Piecewise linear-in-dB variable gain
-amplifier to enhance integral nonlinearity", and the Ca split is the plan's
-(Ca0 = 64 Cu, Ca1 = Cu/4, Ca2 = Cu/2) until the piecewise search replaces it.
+amplifier to enhance integral nonlinearity". The Ca split (Ca0 = 64 Cu,
+Ca1 = Cu/4, Ca2 = Cu/2) and the unit count of every chain come from
+``clindb size`` (doc/sizing.rst), and the netlist and layout generators run the
+same sizing, so they always draw the searched split.
 
 ========  ===========  ==========================================
 element   weight (Cu)  realisation
 ========  ===========  ==========================================
-b0        1/8          one chain of 8 units
+b0        1/8          one chain of 7 units
 b1        1/4          one chain of 4 units
 b2        1/2          one chain of 2 units
 b3        1            1 unit
@@ -31,7 +33,9 @@ ca2       1/2          one chain of 2 units
 ========  ===========  ==========================================
 
 A chain runs from the summing node through its units to the bottom-plate net.
-The inner nodes carry no switch. Each inner node is the met3 plate of one unit
+The inner nodes carry no switch. Each inner node carries about 1.37 fF to the
+substrate, so an 8-unit chain would give only 0.77 of Cu/8, and the chain model
+draws b0 with 7 units (0.94 of Cu/8 at the nominal corner). Each inner node is the met3 plate of one unit
 and the met4 top plate of the next, joined by a short met4 strap, and the units
 of a chain are stacked in one column.
 
@@ -51,7 +55,7 @@ vss                dummy plates, shields and guard ring
 Placement
 ---------
 
-The 212 active units sit on a 15 x 15 grid with a pitch of 9.7 um by 7.2 um.
+The 210 active units sit on a 15 x 15 grid with a pitch of 9.7 um by 7.2 um.
 The n half occupies the point mirror of the p half, so every element of the two
 halves together has its centroid exactly at the array centre. Elements with an
 even count of single units (b4, b5, b6 and most of ca0) are placed in quads,
@@ -67,8 +71,8 @@ in every row the units with floating plates form one unbroken run. A site inside
 a run holds a spare unit, and every other unit of the row can reach the side of
 the array without passing under a floating plate.
 
-The 13 sites left over (seven in the centre column inside the chain block and
-three mirrored pairs at the ends of the centre row and column) hold spare units
+The 15 sites left over (seven in the centre column inside the chain block and
+four mirrored pairs at the ends of the centre row and column) hold spare units
 with both plates on ``vss``. A ring of 64 dummy units surrounds the active grid, so the array is
 17 x 17 sites. The dummy plates merge into one met3 plane tied to ``vss``.
 
@@ -125,14 +129,15 @@ a connection.
 Figures
 -------
 
-The figures below come from ``make layout`` and from ``signoff run signoff/vga_fine.toml``
-in the 8-core CI run of the vga_caps landing listed in doc/ci_times.md.
+The figures below come from ``make layout`` and from
+``signoff run signoff/vga_fine.toml`` on the build of the searched split (the
+commit that added doc/sizing.rst), in which LVS matched 210 devices and 25 ports.
 
 =======================  ===============================
 figure                   value
 =======================  ===============================
-size                     194.3 um x 138.7 um
-area                     0.0269 mm2
-units                    289 (212 active, 13 spare, 64 dummy)
-wiring capacitance       2723 fF (Magic, parasitics "c")
+size                     192.5 um x 136.9 um
+area                     0.0263 mm2
+units                    289 (210 active, 15 spare, 64 dummy)
+wiring capacitance       2617 fF (Magic, parasitics "c")
 =======================  ===============================

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from clindb import budgets, caps
+from clindb import budgets, caps, sizing
+from clindb import spec as specs
 from clindb.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,7 +45,8 @@ def test_default_spec_and_files(capsys, monkeypatch, tmp_path):
     assert sorted(path.name for path in out.iterdir()) == ["codes.csv", "report.json", "report.md"]
     assert "codes 0 to 171" in stdout and "wrote" in stdout
     report = (out / "report.md").read_text()
-    for heading in ("## Codes and Cx array", "## Reference capacitor", "## Unit", "## kT/C bound", "## Mismatch"):
+    for heading in ("## Codes and Cx array", "## Reference capacitor and split", "## Series chains", "## kT/C bound",
+                    "## Mismatch", "## OTA budgets", "## Equation check", "## Reference cases"):
         assert heading in report
 
 
@@ -56,8 +58,12 @@ def test_letter_figures(capsys, tmp_path):
     assert plan["ca_realisable_cu"] == 64.25
     assert plan["ca_exact_octave_cu"] == pytest.approx(64.125, abs=1e-9)
     assert [row["weight_cu"] for row in figures["weights"]] == [0.125, 0.25, 0.5, 1, 2, 4, 8, 5.5]
+    assert figures["weights"][0]["branches"] == [7]
     assert figures["weights"][-1]["branches"] == [1, 1, 1, 1, 1, 2]
-    assert (figures["cx_units_per_half"], figures["units_per_half"]) == (36, 106)
+    assert (figures["cx_units_per_half"], figures["units_per_half"]) == (35, 105)
+    split = figures["split"]
+    assert (split["source"], split["ca0_cu"], split["ca1_cu"], split["ca2_cu"]) == ("search", 64, 0.25, 0.5)
+    assert figures["linearity"]["step_min_lsb"] >= 0.25
     assert figures["unit"]["corners"]["nom"]["capacitance_ff"] == pytest.approx(53.045, rel=1e-9)
 
 
@@ -65,14 +71,17 @@ def test_code_table_file(capsys, tmp_path):
     size(capsys, tmp_path, "--spec", FINE)
     with (tmp_path / "codes.csv").open() as handle:
         rows = list(csv.DictReader(handle))
-    assert list(rows[0]) == ["code", *(f"b{i}" for i in range(8)), "sel1", "sel2", "cx_cu", "gain_db"]
+    assert list(rows[0]) == ["code", *(f"b{i}" for i in range(8)), "sel1", "sel2", "cx_cu", "ca_cu", "gain_db",
+                             "gain_model_db"]
     assert len(rows) == 172
     for code, row in enumerate(rows):
         cx = code / 8
         assert int(row["code"]) == code
         assert float(row["cx_cu"]) == cx
-        assert (row["sel1"], row["sel2"]) == ("0", "0")
-        assert float(row["gain_db"]) == pytest.approx(20 * math.log10((64 + cx) / (64 - cx)), abs=1e-6)
+        ca = 64 + 0.25 * int(row["sel1"]) + 0.5 * int(row["sel2"])
+        assert float(row["ca_cu"]) == ca
+        assert float(row["gain_db"]) == pytest.approx(20 * math.log10((ca + cx) / (ca - cx)), abs=1e-6)
+        assert abs(float(row["gain_model_db"]) - float(row["gain_db"])) < 0.02
         bits = [int(row[f"b{i}"]) for i in range(8)]
         weights = [0.125, 0.25, 0.5, 1, 2, 4, 8, 5.5]
         assert sum(b * w for b, w in zip(bits, weights)) == cx
@@ -82,18 +91,19 @@ def test_code_table_file(capsys, tmp_path):
 def test_ktc_against_hand_calculation(capsys, tmp_path):
     figures, _ = size(capsys, tmp_path, "--spec", FINE)
     unit = 2e-15 * (5.0 + 0.15) ** 2
-    ca, cx = 64 * unit, 21.375 * unit
+    ca, cx = 64.75 * unit, 21.375 * unit
     noise = math.sqrt(2 * KT * (ca + cx) / (ca - cx) ** 2)
     limit = 2.0 / 1024 / math.sqrt(12)
     nominal = figures["ktc"]["corners"]["nom"]
     assert nominal["noise_uv_rms"] == pytest.approx(noise * 1e6, rel=1e-9)
-    assert nominal["noise_uv_rms"] == pytest.approx(85.66, abs=0.01)
+    assert nominal["noise_uv_rms"] == pytest.approx(84.55, abs=0.01)
+    assert nominal["code"] == 171
     assert nominal["limit_uv_rms"] == pytest.approx(limit * 1e6, rel=1e-12)
     assert nominal["limit_uv_rms"] == pytest.approx(563.8, abs=0.1)
 
     # the low MIM corner has the smallest unit, so it sets the margin
     low = 1.78e-15 * (5.0 + 0.055) ** 2
-    noise_low = math.sqrt(2 * KT * 85.375 / (42.625 ** 2 * low))
+    noise_low = math.sqrt(2 * KT * 86.125 / (43.375 ** 2 * low))
     assert figures["ktc"]["worst_corner"] == "low"
     assert figures["ktc"]["margin"] == pytest.approx(limit / noise_low, rel=1e-9)
 
@@ -136,7 +146,7 @@ def test_eight_bit_case(capsys, tmp_path):
 
 def ktc_threshold_swing():
     low = 1.78e-15 * (5.0 + 0.055) ** 2
-    noise = math.sqrt(2 * KT * 85.375 / (42.625 ** 2 * low))
+    noise = math.sqrt(2 * KT * 86.125 / (43.375 ** 2 * low))
     return noise * math.sqrt(12) * 1024
 
 
@@ -169,10 +179,12 @@ def mismatch_threshold_width():
     return (5.0 + 0.055) * figure / caps.CARRY_LIMIT_LSB - 0.055
 
 
-def test_mismatch_bound_just_inside(capsys, tmp_path):
-    figures, _ = size(capsys, tmp_path / "size", "--spec", spec_with_unit(tmp_path, mismatch_threshold_width() + 0.01))
-    assert figures["mismatch"]["passed"]
-    assert figures["mismatch"]["margin"] == pytest.approx(1.0, abs=0.01)
+def test_mismatch_bound_just_inside(tmp_path):
+    # The chain bound fails first at units this small, so the figure is taken below the command.
+    spec = specs.load(spec_with_unit(tmp_path, mismatch_threshold_width() + 0.01))
+    figures = sizing.mismatch_figures(sizing.design_for(spec))
+    assert figures["passed"]
+    assert figures["margin"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_mismatch_bound_just_past(capsys, tmp_path):
@@ -212,6 +224,10 @@ def copy_kit(tmp_path, replace=None, drop=None):
     if replace:
         name, case = replace
         shutil.copy(CASES / "kit" / case, folder / name)
+    tech = Path("libs.tech") / "magic" / "sky130A.tech"
+    if drop != tech.name:
+        (tmp_path / "pdk" / "sky130A" / tech.parent).mkdir(parents=True)
+        shutil.copy(source.parents[2] / tech, tmp_path / "pdk" / "sky130A" / tech)
     return tmp_path / "pdk"
 
 
@@ -272,6 +288,7 @@ def test_output_path_that_is_a_file(capsys, tmp_path):
     (("models_global.spice", "models_global_no_mismatch.spice"), None, "sw_mm_cmim"),
     (("models_capacitors.spice", "models_capacitors_other_form.spice"), None, "expected term"),
     (None, "parameters_cap_low.spice", "parameters_cap_low.spice not found"),
+    (None, "sky130A.tech", "sky130A.tech not found"),
 ])
 def test_bad_kit_file(capsys, monkeypatch, tmp_path, replace, drop, message):
     monkeypatch.setenv("PDK_ROOT", str(copy_kit(tmp_path, replace, drop)))

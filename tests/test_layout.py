@@ -5,8 +5,9 @@ import klayout.db as db
 import pytest
 
 from clindb import ringcheck
-from clindb.caps import HALVES, default_array
-from clindb.layout.array import LAYERS, ArrayLayout
+from clindb.caps import HALVES
+from clindb.sizing import release_array
+from clindb.layout.array import ArrayLayout
 from clindb.layout.placement import Placement, Site
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,30 +16,30 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     path = tmp_path_factory.mktemp("layout") / "vga_caps.gds"
-    layout = ArrayLayout(default_array()).build()
+    layout = ArrayLayout(release_array()).build()
     layout.write(path)
     return layout, path
 
 
 # PLACEMENT
 def test_every_unit_is_placed_once():
-    array = default_array()
+    array = release_array()
     placement = Placement(array)
     placed = list(placement.sites.values())
-    assert len(placed) == array.unit_count() == 212
-    assert len({(u.half, u.name) for u in placed}) == 212
-    assert len(placement.spares()) == 15 * 15 - 212
+    assert len(placed) == array.unit_count() == 210
+    assert len({(u.half, u.name) for u in placed}) == 210
+    assert len(placement.spares()) == 15 * 15 - 210
 
 
 def test_both_halves_of_every_element_are_centred():
-    centroids = Placement(default_array()).centroids()
-    for element in default_array().elements:
+    centroids = Placement(release_array()).centroids()
+    for element in release_array().elements:
         dx, dy = centroids[(element.name, "both")]
         assert abs(dx) < 1e-9 and abs(dy) < 1e-9, element.name
 
 
 def test_even_single_elements_are_centred_in_each_half():
-    centroids = Placement(default_array()).centroids()
+    centroids = Placement(release_array()).centroids()
     for name in ("b4", "b5", "b6"):
         for half in HALVES:
             dx, dy = centroids[(name, half)]
@@ -46,7 +47,7 @@ def test_even_single_elements_are_centred_in_each_half():
 
 
 def test_chain_units_are_stacked_in_order():
-    placement = Placement(default_array())
+    placement = Placement(release_array())
     for site, unit in placement.sites.items():
         if unit.position > 0:
             below = placement.sites[Site(site.column, site.row - 1)]
@@ -56,7 +57,7 @@ def test_chain_units_are_stacked_in_order():
 
 def test_full_array_refuses_more_units():
     with pytest.raises(RuntimeError):
-        Placement(default_array(), size=14)
+        Placement(release_array(), size=14)
 
 
 # DRAWN ARRAY
@@ -68,7 +69,7 @@ def test_ring_check_passes_on_the_built_array(built):
 def test_every_port_is_labelled_on_metal(built):
     layout, path = built
     names = {text for text, *_ in ringcheck.labels(*ringcheck.load(path, "vga_caps"))}
-    assert names == set(default_array().ports())
+    assert names == set(release_array().ports())
 
 
 def test_unit_count_and_area(built):
@@ -118,7 +119,7 @@ def test_no_bottom_plate_wire_under_a_summing_node_without_met3(built):
 
 def test_shield_test_sees_a_planted_crossing(built, tmp_path):
     layout, _ = built
-    planted = ArrayLayout(default_array()).build()
+    planted = ArrayLayout(release_array()).build()
     x = planted.bus_x("b3p", "left")
     x_low, y_low, x_high, y_high = planted.ring_box()
     planted.rect("met4", x - 1.0, y_low + 2.0, x + 1.0, y_low + 2.6)
@@ -150,7 +151,7 @@ def test_no_track_under_a_floating_chain_plate(built):
 
 
 def test_plate_test_sees_a_planted_track(tmp_path):
-    planted = ArrayLayout(default_array()).build()
+    planted = ArrayLayout(release_array()).build()
     placement = planted.placement
     site = next(s for s, u in placement.sites.items() if placement.is_inner(u))
     x0, y0 = planted.origin(site.column, site.row)
@@ -161,7 +162,7 @@ def test_plate_test_sees_a_planted_track(tmp_path):
 
 
 def test_every_driven_plate_has_an_exit():
-    placement = Placement(default_array())
+    placement = Placement(release_array())
     for site, unit in placement.sites.items():
         if not placement.is_inner(unit):
             assert placement.exits(site), site

@@ -1,4 +1,3 @@
-from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -19,7 +18,7 @@ def test_release_spec():
     spec = specs.load(FINE)
     assert (spec.span_db, spec.step_db, spec.swing_vpp_diff, spec.rate_hz, spec.supply_v) == (6.0, 0.035, 2.0, 8e6, 3.3)
     assert (spec.kit, spec.unit_um, spec.cx_array) == ("sky130A", 5.0, "terminated")
-    assert (spec.ca0, spec.ca1, spec.ca2) == (64, Fraction(1, 4), Fraction(1, 2))
+    assert (spec.ca0, spec.ends, spec.fixed_split) == (None, None, False)
     assert isinstance(specs.plan_for(spec), CodePlan)
 
 
@@ -27,7 +26,7 @@ def test_eight_bit_spec():
     spec = specs.load(ROOT / "specs" / "esscirc_8bit.toml")
     plan = specs.plan_for(spec)
     assert isinstance(plan, DigitPlan)
-    assert spec.split(plan) == {"ca0": 24, "ca1": 0, "ca2": 0}
+    assert (spec.ca0, spec.ca1, spec.ca2, spec.ends) == (24, 0, 0, None)
 
 
 def test_flags_override_the_file():
@@ -40,7 +39,6 @@ def test_flags_fill_a_file_with_the_kit_only():
     spec = specs.load(CASES / "spec_flags_only.toml", flags)
     assert spec.unit_um == specs.DEFAULT_UNIT_UM
     assert spec.ca0 is None
-    assert spec.split(specs.plan_for(spec))["ca0"] == Fraction("64.25")
 
 
 def test_missing_key():
@@ -72,6 +70,14 @@ def test_missing_key():
     ({"ca2": -0.5}, "not a whole number"),
     ({"ca0": 0}, "ca0 .* must be above 0 Cu"),
     ({"ca0": 21.375}, "must exceed Cx at the top code"),
+    ({"ca1": 0.25}, "needs ca0"),
+    ({"ca0": 64, "ca1": 0.25, "ca2": 0.5}, "needs ca0, ca1, ca2 and ends"),
+    ({"ca0": 64, "ends": [118, 135, 170]}, "needs ca0, ca1, ca2 and ends"),
+    ({"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [118, 135]}, "three codes"),
+    ({"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [118, 135, "170"]}, "three codes"),
+    ({"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [135, 118, 170]}, "rise from code 0"),
+    ({"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [-1, 118, 170]}, "rise from code 0"),
+    ({"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [118, 135, 172]}, "past the last code 171"),
     ({"step_db": 5.9}, "do not fit the 8-bit weighted array"),
     ({"cx_array": "digits"}, "octal digits"),
 ])
@@ -85,6 +91,8 @@ def test_bad_value(changes, message):
     {"swing_vpp_diff": 3.3},
     {"step_db": 0.0351},
     {"ca0": 21.5},
+    {"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [118, 135, 171]},
+    {"ca0": 64, "ca1": 0, "ca2": 0},
 ])
 def test_value_just_inside_a_limit(changes):
     specs.validate(base() | changes, "case")

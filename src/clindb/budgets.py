@@ -50,3 +50,90 @@ def worst_corner(ratios):
         if worst is None or ratio > ratios[worst]:
             worst = corner
     return worst
+
+
+# STATIC SETTLING ERROR
+
+EXTRA_GAIN_DB = 6.0                # dynamic error and residual offset
+
+
+def feedback_factor(ca, cx, summing_f):
+    """Hold-phase beta = (Ca - Cx)/(Ca + Cx + Cp)."""
+    if not 0 <= cx < ca or summing_f < 0:
+        raise ValueError(f"beta needs 0 <= Cx < Ca and Cp >= 0, got Ca = {ca:g}, Cx = {cx:g}, Cp = {summing_f:g}")
+    return (ca - cx) / (ca + cx + summing_f)
+
+
+def required_gain_db(beta, bits=ACCURACY_BITS):
+    """DC gain for 1/(beta A) < 2^-bits."""
+    if not 0 < beta <= 1:
+        raise ValueError(f"beta must lie in (0, 1], got {beta:g}")
+    return 20.0 * math.log10(2 ** bits / beta)
+
+
+# DYNAMIC SETTLING
+
+NONOVERLAP_S = 2e-9
+EDGE_S = 0.5e-9
+SETTLE_LSB = 0.5
+SLEW_SHARE = 0.3                   # share of the hold given to slewing
+INPUT_GM_ID = 10.0                 # S/A, input pair in moderate inversion
+BIAS_SHARE = 0.25                  # bias branches as a share of the tail
+POWER_LIMIT_W = 6.6e-3             # the specification's power row
+
+
+def hold_time(rate_hz):
+    """Half a period less the non-overlap and both edges."""
+    if rate_hz <= 0:
+        raise ValueError(f"rate must be above 0 Hz, got {rate_hz:g} Hz")
+    return 0.5 / rate_hz - NONOVERLAP_S - 2 * EDGE_S
+
+
+def hold_load(ca, cx, beta, output_f, cmfb_f, parasitic_f):
+    """phi2 load on one output, C_L + Ca(1 - beta) + Cx(1 + beta) + Cc + Cs + parasitics."""
+    return output_f + ca * (1.0 - beta) + cx * (1.0 + beta) + cmfb_f + parasitic_f
+
+
+@dataclass(frozen=True)
+class Settling:
+    rate_hz: float
+    hold_s: float
+    load_f: float
+    beta: float
+    step_v: float                  # differential full-scale step
+    error_v: float                 # allowed error at the end of the hold
+    tau_s: float                   # largest closed-loop time constant
+    gbw_hz: float                  # OTA unity-gain frequency into the load
+    gm_s: float                    # per input device
+    slew_v_per_s: float            # on each output
+    tail_a: float
+    supply_v: float
+    power_w: float
+
+    @property
+    def passed(self):
+        return self.hold_s > 0 and self.power_w <= POWER_LIMIT_W
+
+
+def settling_budget(rate_hz, swing_vpp_diff, load_f, beta, supply_v, bits=ACCURACY_BITS):
+    """GBW, gm and slew for SETTLE_LSB at the end of the hold.
+
+    The output starts from the phi1 reset, so a full-scale step is half the
+    differential swing and each output moves a quarter of it. Slewing gets
+    SLEW_SHARE of the hold and linear settling the rest.
+    """
+    if not 0 < beta <= 1 or load_f <= 0 or swing_vpp_diff <= 0 or supply_v <= 0:
+        raise ValueError("settling needs 0 < beta <= 1 and a positive load, swing and supply")
+    hold = hold_time(rate_hz)
+    step = swing_vpp_diff / 2.0
+    error = SETTLE_LSB * lsb_voltage(swing_vpp_diff, bits)
+    if hold <= 0:
+        return Settling(rate_hz, hold, load_f, beta, step, error, math.nan, math.inf, math.inf, math.inf,
+                        math.inf, supply_v, math.inf)
+    tau = (1.0 - SLEW_SHARE) * hold / math.log(step / error)
+    gm = load_f / (beta * tau)
+    slew = (swing_vpp_diff / 4.0) / (SLEW_SHARE * hold)
+    tail = max(slew * load_f, 2.0 * gm / INPUT_GM_ID)
+    power = supply_v * tail * (1.0 + BIAS_SHARE)
+    return Settling(rate_hz, hold, load_f, beta, step, error, tau, gm / (2.0 * math.pi * load_f), gm, slew,
+                    tail, supply_v, power)

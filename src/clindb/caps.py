@@ -27,8 +27,12 @@ def code_count(span_db, step_db):
     return int(round(span_db / step_db))
 
 
-def branches_for(weight):
-    """Parallel branches for a weight in Cu, each a series chain of 1, 2, 4 or 8 units."""
+def branches_for(weight, counts=None):
+    """Parallel branches for a weight in Cu, each a series chain of 1, 2, 4 or 8 units.
+
+    counts maps a chain of 2, 4 or 8 to the units actually drawn in series
+    for it, which the chain model picks to make up for the inner nodes.
+    """
     weight = Fraction(weight)
     if weight < 0 or (weight / STEP_CU).denominator != 1:
         raise ValueError(f"weight {weight} Cu is not a multiple of {STEP_CU} Cu")
@@ -37,7 +41,7 @@ def branches_for(weight):
     chains = []
     for length in FRACTION_CHAINS:
         if rest >= Fraction(1, length):
-            chains.append(length)
+            chains.append(length if counts is None else counts[length])
             rest -= Fraction(1, length)
     return (1,) * whole + tuple(chains)
 
@@ -78,6 +82,10 @@ class CodePlan:
         self.codes = code_count(self.span_db, self.step_db)
         if self.codes < 2 ** (BINARY_BITS - 1) + 1 or self.codes > 2 ** (BINARY_BITS + 1) - 1:
             raise ValueError(f"{self.codes} codes do not fit the 8-bit weighted array")
+
+    @property
+    def target_span_db(self):
+        return self.span_db
 
     @property
     def top_weight_steps(self):
@@ -125,14 +133,16 @@ class CodePlan:
 class ArrayPlan:
     plan: CodePlan
     ca_parts: dict
+    counts: dict | None = None     # chain length -> units drawn in series
     elements: list = field(init=False)
 
     def __post_init__(self):
         self.elements = []
         for name, weight in self.plan.weights().items():
-            self.elements.append(Element(name, Fraction(weight), branches_for(weight)))
+            self.elements.append(Element(name, Fraction(weight), branches_for(weight, self.counts)))
         for name, weight in self.ca_parts.items():
-            self.elements.append(Element(name, Fraction(weight), branches_for(weight)))
+            if weight:
+                self.elements.append(Element(name, Fraction(weight), branches_for(weight, self.counts)))
 
     def element(self, name):
         return next(e for e in self.elements if e.name == name)
@@ -166,13 +176,6 @@ class ArrayPlan:
 
     def unit_count(self):
         return sum(len(self.units(h)) for h in HALVES)
-
-
-DEFAULT_SPLIT = {"ca0": Fraction(64), "ca1": Fraction(1, 4), "ca2": Fraction(1, 2)}
-
-
-def default_array():
-    return ArrayPlan(CodePlan(6.0, 0.035), dict(DEFAULT_SPLIT))
 
 
 def gain_db(ca, cx):
@@ -224,6 +227,10 @@ class DigitPlan:
             raise ValueError(f"{self.steps} steps do not fill whole octal digits (8 or 64 steps)")
         self.digits = digits
         self.codes = self.steps - 1
+
+    @property
+    def target_span_db(self):
+        return self.span_db * self.codes / self.steps
 
     @property
     def bit_count(self):

@@ -12,7 +12,7 @@ DEFAULT_SPEC = Path("specs") / "vga_fine.toml"
 REQUIRED = ("span_db", "step_db", "swing_vpp_diff", "rate_hz", "supply_v", "kit")
 NUMBERS = ("span_db", "step_db", "swing_vpp_diff", "rate_hz", "supply_v", "unit_um")
 SPLIT = ("ca0", "ca1", "ca2")
-KNOWN = REQUIRED + ("unit_um", "cx_array") + SPLIT
+KNOWN = REQUIRED + ("unit_um", "cx_array", "ends") + SPLIT
 
 ARRAYS = {"terminated": CodePlan, "digits": DigitPlan}
 DEFAULT_UNIT_UM = 5.0
@@ -32,15 +32,16 @@ class Spec:
     kit: str
     unit_um: float
     cx_array: str
-    ca0: Fraction | None
+    ca0: Fraction | None           # None lets the search choose the split
     ca1: Fraction
     ca2: Fraction
+    ends: tuple | None
     kit_dir: Path
     source: str
 
-    def split(self, plan):
-        ca0 = plan.ca_realisable() if self.ca0 is None else self.ca0
-        return {"ca0": ca0, "ca1": self.ca1, "ca2": self.ca2}
+    @property
+    def fixed_split(self):
+        return self.ca0 is not None
 
 
 # READING
@@ -133,12 +134,29 @@ def validate(data, source="flags"):
     split = {key: _weight(data, key, source) for key in SPLIT if key in data}
     if split.get("ca0") == 0:
         raise SpecError(f"ca0 in {source} must be above 0 Cu")
+    ends = _ends(data, source)
+    if split and "ca0" not in split:
+        raise SpecError(f"a fixed split in {source} needs ca0")
+    if (ends is not None or split.get("ca1") or split.get("ca2")) and not (set(split) == set(SPLIT) and ends):
+        raise SpecError(f"a piecewise split in {source} needs ca0, ca1, ca2 and ends")
 
     spec = Spec(span, step, numbers["swing_vpp_diff"], numbers["rate_hz"], numbers["supply_v"], kit,
                 numbers.get("unit_um", DEFAULT_UNIT_UM), array, split.get("ca0"),
-                split.get("ca1", Fraction(0)), split.get("ca2", Fraction(0)), kit_dir, source)
+                split.get("ca1", Fraction(0)), split.get("ca2", Fraction(0)), ends, kit_dir, source)
     plan_for(spec)
     return spec
+
+
+def _ends(data, source):
+    if "ends" not in data:
+        return None
+    value = data["ends"]
+    if (not isinstance(value, list) or len(value) != 3
+            or any(isinstance(end, bool) or not isinstance(end, int) for end in value)):
+        raise SpecError(f"ends in {source} must be three codes, got {value!r}")
+    if value != sorted(value) or value[0] < 0:
+        raise SpecError(f"ends in {source} must rise from code 0, got {value}")
+    return tuple(value)
 
 
 def plan_for(spec):
@@ -146,7 +164,8 @@ def plan_for(spec):
         plan = ARRAYS[spec.cx_array](spec.span_db, spec.step_db)
     except ValueError as error:
         raise SpecError(str(error)) from None
-    ca0 = spec.split(plan)["ca0"]
-    if ca0 <= plan.cx_max:
-        raise SpecError(f"ca0 of {float(ca0):g} Cu must exceed Cx at the top code ({float(plan.cx_max):g} Cu)")
+    if spec.ca0 is not None and spec.ca0 <= plan.cx_max:
+        raise SpecError(f"ca0 of {float(spec.ca0):g} Cu must exceed Cx at the top code ({float(plan.cx_max):g} Cu)")
+    if spec.ends is not None and spec.ends[-1] > plan.codes:
+        raise SpecError(f"range end {spec.ends[-1]} lies past the last code {plan.codes}")
     return plan

@@ -1,8 +1,10 @@
 # clindb
 
-clindb sizes, generates and verifies the linear-in-dB switched-capacitor VGA on SKY130. A binary-weighted Cx sits against a reference Ca, and the stage gain (Ca + Cx)/(Ca − Cx) approximates e^(2x) with x = Cx/Ca. From a gain span, a step in dB, a differential swing and a sample rate, the tool works out the Cx array with its series-connected fractional units, Ca and the noise and matching bounds. It then writes the SPICE netlist and the GDS of the block.
+clindb sizes, generates and verifies the linear-in-dB switched-capacitor VGA on SKY130. A binary-weighted Cx sits against a reference Ca, and the stage gain (Ca + Cx)/(Ca − Cx) approximates e^(2x) with x = Cx/Ca. From a gain span, a step in dB, a differential swing and a sample rate, the tool works out the Cx array with its series-connected fractional units, the piecewise split of Ca found by a search, the kT/C, matching and chain-parasitic bounds and the OTA's gain and settling budgets. It checks its gain equation against one ngspice run of every code, and writes the SPICE netlist and the GDS of the block.
 
-Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision builds its capacitor array `vga_caps` (see doc/vga_caps.rst). The OTA, the switches and the full stage are still open, and `signoff/pending` lists them.
+Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision has the sizing tool (doc/sizing.rst) and builds the capacitor array `vga_caps` from its result (doc/vga_caps.rst). The OTA, the switches and the full stage are still open, and `signoff/pending` lists them.
+
+`clindb size` reads a TOML file (`--spec`, default `specs/vga_fine.toml`) or the flags `--span`, `--step`, `--swing` and `--rate`, with a 3.3 V supply unless `--supply` is given. It writes report.md, report.json and codes.csv to build/size, or ends with one line on stderr and writes nothing.
 
 ## Quick start
 
@@ -13,14 +15,15 @@ make setup all      # venv, sizing report, netlists, layouts and the ring check
 make setup test     # venv and the test suite
 ```
 
-`make setup` makes a virtual environment in `.venv` and installs numpy, scipy, klayout and pytest from PyPI. Every package the requirements name is served, so none is replaced.
+`make setup` makes a virtual environment in `.venv` and installs numpy, scipy, klayout and pytest from PyPI, at the versions pinned in the Makefile because the searched split follows scipy's random stream. Every package the requirements name is served, so none is replaced. The requirements allow scipy or optuna for the search, and scipy is used.
 
 ## Tools the project needs
 
 | tool | use |
 |---|---|
 | `signoff` | the sign-off command: the kit's DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification table |
-| Magic, netgen, KLayout, ngspice | called by `signoff` |
+| Magic, netgen, KLayout | called by `signoff` |
+| ngspice | called by `signoff`, by `clindb size` for the equation check and by the tests |
 | SKY130 PDK at `$PDK_ROOT/sky130A` | models, Magic tech file, DRC decks |
 | Python 3.11, make, patch | the tool, the flow and the fault patches |
 
@@ -38,7 +41,7 @@ make setup test     # venv and the test suite
 | `check` | the ring check on the built GDS (dummy ring and guard rings) |
 | `signoff` | netlist, layout and `signoff run signoff/vga_fine.toml` |
 | `test` | the test suite |
-| `bench` | timings of the sizing and the layout generator |
+| `bench` | `clindb size` end to end on one core, and the layout generator |
 
 CI runs `.ci/run`, which installs what it needs, runs the test suite, builds everything from source, runs `signoff run` whole and prints `signoff/pending`.
 
@@ -46,7 +49,7 @@ CI runs `.ci/run`, which installs what it needs, runs the test suite, builds eve
 
 | folder | contents |
 |---|---|
-| src/clindb | the package (caps, spec, budgets, netlist, layout, ringcheck, cli) |
+| src/clindb | the package (spec, caps, piecewise, linearity, chains, budgets, equation, sizing, report, netlist, layout, ringcheck, cli) |
 | specs | input files of the sizing tool |
 | netlist | generated netlists, committed with their generator |
 | signoff | sign-off configuration, the locked limits and the pending list |
