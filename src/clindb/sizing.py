@@ -217,7 +217,7 @@ def budget_figures(design):
                   for _, _, _, _, cx, ca in table]
         code = linearity.least_index(values)
         betas[name] = {"code": code, "beta": values[code]}
-    corner = min(betas, key=lambda name: (betas[name]["beta"], name))
+    corner = budgets.worst_corner({name: 1.0 / row["beta"] for name, row in betas.items()})
     beta_min = betas[corner]["beta"]
     gain = budgets.required_gain_db(beta_min)
 
