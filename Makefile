@@ -14,6 +14,11 @@ all: size netlist layout check
 
 setup: $(VENV)/.ready
 
+# The flow targets set up the venv first, unless the caller brings its own
+# interpreter in PYTHON (as CI does for the copies that signoff builds).
+READY = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.ready)
+size netlist layout check test bench: | $(READY)
+
 $(VENV)/.ready: pyproject.toml Makefile
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip

@@ -104,9 +104,11 @@ def test_eight_bit_digits():
     assert list(plan.weights().values()) == [Fraction(1, 8), Fraction(1, 4), Fraction(1, 2), 1, 2, 4]
 
 
-def test_eight_bit_case_does_not_fit_the_terminated_array():
-    with pytest.raises(ValueError, match="64 codes"):
-        CodePlan(6.0, 0.094)
+def test_eight_bit_steps_in_the_terminated_array_need_no_termination():
+    plan = CodePlan(6.0, 0.094)
+    assert (plan.codes, plan.terminated) == (64, False)
+    assert list(plan.weights()) == [f"b{i}" for i in range(7)]
+    assert plan.cx_max == 8
 
 
 def test_digit_plan_needs_whole_digits():

@@ -78,7 +78,7 @@ def test_missing_key():
     ({"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [135, 118, 170]}, "rise from code 0"),
     ({"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [-1, 118, 170]}, "rise from code 0"),
     ({"ca0": 64, "ca1": 0.25, "ca2": 0.5, "ends": [118, 135, 172]}, "past the last code 171"),
-    ({"step_db": 5.9}, "do not fit the 8-bit weighted array"),
+    ({"step_db": 5.9}, "gives 1 codes, and the weighted array realises 2 to 255"),
     ({"cx_array": "digits"}, "octal digits"),
 ])
 def test_bad_value(changes, message):
@@ -99,7 +99,7 @@ def test_value_just_inside_a_limit(changes):
 
 
 def test_step_just_below_the_span_passes_the_limit_but_not_the_array():
-    with pytest.raises(specs.SpecError, match="1 codes do not fit"):
+    with pytest.raises(specs.SpecError, match="gives 1 codes"):
         specs.validate(base() | {"step_db": 5.999}, "case")
 
 

@@ -72,28 +72,48 @@ class Unit:
         return f"{self.element}{self.half}_{self.branch}_{self.position}"
 
 
+MIN_CODES = 2
+MAX_CODES = 2 ** (BINARY_BITS + 1) - 1   # b7 of up to 2^7 steps
+
+
 @dataclass
 class CodePlan:
+    """Binary bits of Cu/8 and, from code 128 on, the termination b7.
+
+    Below 128 codes the termination is not needed and only the binary bits
+    that the last code uses are drawn.
+    """
+
     span_db: float
     step_db: float
     codes: int = field(init=False)
 
     def __post_init__(self):
         self.codes = code_count(self.span_db, self.step_db)
-        if self.codes < 2 ** (BINARY_BITS - 1) + 1 or self.codes > 2 ** (BINARY_BITS + 1) - 1:
-            raise ValueError(f"{self.codes} codes do not fit the 8-bit weighted array")
+        if not MIN_CODES <= self.codes <= MAX_CODES:
+            raise ValueError(f"a span of {self.span_db:g} dB in steps of {self.step_db:g} dB gives {self.codes} "
+                             f"codes, and the weighted array realises {MIN_CODES} to {MAX_CODES}")
 
     @property
     def target_span_db(self):
         return self.span_db
 
     @property
+    def terminated(self):
+        return self.codes >= 2 ** BINARY_BITS
+
+    @property
+    def binary_bits(self):
+        return min(BINARY_BITS, self.codes.bit_length())
+
+    @property
     def top_weight_steps(self):
         return self.codes - (2 ** BINARY_BITS - 1)
 
     def weights(self):
-        weights = {f"b{i}": STEP_CU * 2 ** i for i in range(BINARY_BITS)}
-        weights[f"b{BINARY_BITS}"] = STEP_CU * self.top_weight_steps
+        weights = {f"b{i}": STEP_CU * 2 ** i for i in range(self.binary_bits)}
+        if self.terminated:
+            weights[f"b{BINARY_BITS}"] = STEP_CU * self.top_weight_steps
         return weights
 
     def bits(self, code):
@@ -103,18 +123,15 @@ class CodePlan:
             return code, 0
         return code - self.top_weight_steps, 1
 
-    def cx(self, code):
+    def word(self, code):
         low, top = self.bits(code)
-        weights = self.weights()
-        total = sum(weights[f"b{i}"] for i in range(BINARY_BITS) if low >> i & 1)
-        return total + top * weights[f"b{BINARY_BITS}"]
+        return [low >> i & 1 for i in range(self.binary_bits)] + ([top] if self.terminated else [])
+
+    def cx(self, code):
+        return sum(weight for weight, bit in zip(self.weights().values(), self.word(code)) if bit)
 
     def table(self):
-        rows = []
-        for code in range(self.codes + 1):
-            low, top = self.bits(code)
-            rows.append((code, [low >> i & 1 for i in range(BINARY_BITS)] + [top], self.cx(code)))
-        return rows
+        return [(code, self.word(code), self.cx(code)) for code in range(self.codes + 1)]
 
     @property
     def cx_max(self):
@@ -467,9 +484,15 @@ def worst_carry(errors):
 
 
 def top_carry(plan, errors):
-    """The carry at which the top weight first switches in."""
+    """The carry at which the top weight first switches in.
+
+    None when it first switches in alone, as b7 of 1/8 Cu does at 128 codes.
+    """
     top = list(plan.weights())[-1]
-    for error in errors:
-        if top in error.entering:
-            return error
-    raise ValueError(f"no carry switches in {top}")
+    for code, bits, _ in plan.table():
+        if bits[-1]:
+            first = code - 1
+            break
+    else:
+        raise ValueError(f"{top} never switches in")
+    return next((error for error in errors if error.code == first), None)

@@ -14,6 +14,15 @@ DEFAULT_SUPPLY_V = 3.3
 DEFAULT_KIT = "sky130A"
 NGSPICE = "ngspice"
 INPUT_FLAGS = ("span_db", "step_db", "swing_vpp_diff", "rate_hz")
+REALISABLE = (
+    f"The span over the step rounds to N steps, and the weighted array realises N = {caps.MIN_CODES} to "
+    f"{caps.MAX_CODES}: b0 to b6 in binary steps of Cu/8 and, from N = 128 on, the termination b7 of "
+    "(N - 127)/8 Cu. Every span gives a ratio x = (G - 1)/(G + 1) between 0 and 1 and Ca = Cx(N)/x. "
+    "Ca is drawn in steps of Cu/8, so a split must still bring the span within "
+    f"{piecewise.SPAN_TOLERANCE_DB:g} dB with every step at least {piecewise.STEP_MIN_LSB:g} LSB, and the "
+    "kT/C, mismatch, chain and settling bounds must hold. An input outside any of these ends the command "
+    "with one line that names the limit."
+)
 
 
 class CommandError(Exception):
@@ -99,7 +108,7 @@ def add_size(subparsers):
     parser = subparsers.add_parser(
         "size", help="capacitor arrays, piecewise split, bounds and OTA budgets",
         description="Size the stage from a TOML file or from flags, and write report.md, report.json and "
-                    "codes.csv.")
+                    "codes.csv. " + REALISABLE)
     parser.add_argument("--spec", type=Path, metavar="FILE",
                         help=f"TOML spec file, whose values the flags override (default {specs.DEFAULT_SPEC} "
                              "when no input flag is given)")

@@ -49,12 +49,18 @@ def codes_section(figures):
     spec, plan = figures["spec"], figures["plan"]
     last = plan["last_code"]
     lines = ["## Codes and Cx array", ""]
-    if spec["cx_array"] == "terminated":
+    if spec["cx_array"] == "terminated" and plan["terminated"]:
         lines.append(
             f"The weights follow equation (2) of \"{LETTER}\" (section 2). "
             f"{plan['code_count']} steps of {spec['step_db']:g} dB fill the span, so the last code is {last}. "
             f"For codes below 128 the bits b6..b0 equal the code and b7 is 0. "
             f"From code 128 on, b7 is set and b6..b0 equal the code minus {plan['top_offset']}.")
+    elif spec["cx_array"] == "terminated":
+        top = len(figures["weights"]) - 1
+        lines.append(
+            f"The weights follow equation (2) of \"{LETTER}\" (section 2) without the termination b7, which only "
+            f"codes from 128 on need. {plan['code_count']} steps of {spec['step_db']:g} dB fill the span, so the "
+            f"last code is {last}, and the bits b{top}..b0 equal the code.")
     else:
         lines.append(
             f"The array follows the slides \"VGA design: VGA2\" and \"Variable Capacitor\" of \"{SLIDES}\". "
@@ -229,17 +235,21 @@ def mismatch_section(figures):
     ]
     corner = mismatch["corners"][mismatch["worst_corner"]]
     shown = sorted(corner["carries"], key=lambda row: row["error_lsb"], reverse=True)[:SHOWN_CARRIES]
-    if corner["top"] not in shown:
+    if corner["top"] is not None and corner["top"] not in shown:
         shown.append(corner["top"])
     for row in shown:
         lines.append(f"| {row['code']} to {row['next_code']} | {', '.join(row['entering'])} | "
                      f"{', '.join(row['leaving'])} | {row['sigma_cu']:.5f} | {row['error_lsb']:.4f} |")
     verdict = "holds" if mismatch["passed"] else "fails"
     worst, top = corner["worst"], corner["top"]
+    opening = f"The table lists the largest carries at the worst MIM corner ({mismatch['worst_corner']})"
+    if top is None:
+        opening += ", and the top bit first switches in alone."
+    else:
+        opening += f" and the carry where {top['entering'][0]} first switches in."
     lines += [
         "",
-        f"The table lists the largest carries at the worst MIM corner ({mismatch['worst_corner']}) and the carry "
-        f"where {top['entering'][0]} first switches in. The worst is code {worst['code']} to {worst['next_code']} "
+        opening + f" The worst is code {worst['code']} to {worst['next_code']} "
         f"at {worst['error_lsb']:.4f} LSB. The limit is {mismatch['limit_lsb']} LSB, so the bound {verdict} with "
         f"a margin of {mismatch['margin']:.2f}x. The smallest square unit that meets it is "
         f"W = L = {mismatch['smallest_width_um']:.2f} um.",

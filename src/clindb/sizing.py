@@ -181,6 +181,10 @@ def carry_figures(error):
             "leaving": list(error.leaving), "sigma_cu": error.sigma_cu, "error_lsb": error.error_lsb}
 
 
+def _optional(error):
+    return None if error is None else carry_figures(error)
+
+
 def mismatch_figures(design):
     spec, plan, mim = design.spec, design.plan, design.mim
     width = spec.unit_um
@@ -190,7 +194,7 @@ def mismatch_figures(design):
         errors = caps.carry_errors(plan, ca0, mim.unit_sigma(width, width, name))
         corners[name] = {
             "worst": carry_figures(caps.worst_carry(errors)),
-            "top": carry_figures(caps.top_carry(plan, errors)),
+            "top": _optional(caps.top_carry(plan, errors)),
             "carries": [carry_figures(error) for error in errors],
         }
     worst = budgets.worst_corner({name: row["worst"]["error_lsb"] for name, row in corners.items()})
@@ -263,7 +267,14 @@ def _driven_plates(design, row):
 
 
 def equation_figures(design):
-    plan, split = design.plan, design.split
+    spec = design.spec
+    return dict(_equation_check(spec.cx_array, spec.span_db, spec.step_db, design.split))
+
+
+@functools.lru_cache(maxsize=64)
+def _equation_check(kind, span_db, step_db, split):
+    """One ngspice run for each code table and split, since swing and rate do not change it."""
+    plan = specs.ARRAYS[kind](span_db, step_db)
     names = list(plan.weights())
     cx_weights = {name: weight for name, weight in plan.weights().items()}
     ca_weights = split.parts()
@@ -278,8 +289,8 @@ def equation_figures(design):
     codes = [row[0] for row in rows]
     result = equation.compare(measured, tool, equation.TOLERANCE_DB, codes)
     check = equation.compare(expected, tool, equation.TOLERANCE_DB, codes)
-    return {"codes": len(rows), "worst_code": result.code, "worst_difference_db": result.difference_db,
-            "tolerance_db": equation.TOLERANCE_DB, "passed": result.passed and check.passed}
+    return tuple({"codes": len(rows), "worst_code": result.code, "worst_difference_db": result.difference_db,
+                  "tolerance_db": equation.TOLERANCE_DB, "passed": result.passed and check.passed}.items())
 
 
 # REFERENCE CASES
@@ -368,7 +379,9 @@ def size_figures(spec):
         figures["split"]["search"] = {"seed": piecewise.SEED, "evaluations": design.search.evaluations,
                                       "feasible": design.search.feasible}
     if isinstance(plan, caps.CodePlan):
-        figures["plan"]["top_offset"] = plan.top_weight_steps
+        figures["plan"]["terminated"] = plan.terminated
+        if plan.terminated:
+            figures["plan"]["top_offset"] = plan.top_weight_steps
     else:
         figures["plan"]["steps"] = plan.steps
         figures["plan"]["digits"] = plan.digits

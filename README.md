@@ -6,6 +6,8 @@ Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revis
 
 `clindb size` reads a TOML file (`--spec`, default `specs/vga_fine.toml`) or the flags `--span`, `--step`, `--swing` and `--rate`, with a 3.3 V supply unless `--supply` is given. It writes report.md, report.json and codes.csv to build/size, or ends with one line on stderr and writes nothing.
 
+The span over the step rounds to N steps, and the weighted array realises N = 2 to 255. It is built from b0 to b6 in binary steps of Cu/8 and, from N = 128 on, the termination b7 of (N − 127)/8 Cu. Every span gives a ratio x = (G − 1)/(G + 1) between 0 and 1 and Ca = Cx(N)/x, so x sets no limit of its own. Ca is drawn in steps of Cu/8, though, so the search must still find a split within 0.05 dB of the span with every step at least 0.25 LSB, which fails for some short arrays with a wide span (for example 9 dB in 45 steps). The kT/C, mismatch, chain and settling bounds must hold as well. An input outside any of these limits ends the command with one line that names the limit. The digit array of the 8-bit case (`cx_array = "digits"` in a TOML file) takes 8 or 64 steps.
+
 ## Quick start
 
 On a fresh machine with the tools below, run from the clone:

@@ -16,3 +16,16 @@ Both runs are `bash .ci/run` on a fresh clone of commit 39a52c5 (the rerouted ar
 A separate `taskset -c 0,1 signoff run signoff/vga_fine.toml` on an existing build of the first placement took 11.5 s.
 
 Only the array is built at this landing, so no bench runs yet. The plan's estimate of 36 minutes on 8 cores and 88 minutes on 2 cores is dominated by the codes bench and the faults that rerun its rows, and it has to be measured again when those land.
+
+## Sizing landing
+
+Both runs are `bash .ci/run` on a fresh clone of commit 6550ab5 (the sizing tool and the array rebuilt from the searched split), with an empty HOME, CI=true and a copy of shared/ beside the clone, on the same 8-core machine. The 2-core run was the same command under `taskset -c 0,1`, started after the 8-core run had ended. Other work of this session ran on the machine during the 2-core run.
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| venv, pip installs and test suite (305 tests, 1 xfail) | 88 s | 97 s |
+| sizing report, netlist, layout and ring check | 8 s | 8 s |
+| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, 4 faults) | 18 s | 21 s |
+| total | 114 s | 126 s |
+
+The test suite grew from 34 s to about 70 s, mostly because about 30 tests run `clindb size` whole, with its search and its ngspice run of every code.
