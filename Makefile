@@ -14,9 +14,10 @@ all: size netlist layout check
 
 setup: $(VENV)/.ready
 
-# The flow targets set up the venv first, unless the caller brings its own
-# interpreter in PYTHON (as CI does for the copies that signoff builds).
-READY = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.ready)
+# The flow targets set up a missing venv first, unless the caller brings its
+# own interpreter in PYTHON (as CI does for the copies that signoff builds).
+# A venv that exists is taken as it is, because a copied tree has new times.
+READY = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(if $(wildcard $(VENV)/.ready),,$(VENV)/.ready))
 size netlist layout check test bench: | $(READY)
 
 $(VENV)/.ready: pyproject.toml Makefile

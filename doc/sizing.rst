@@ -13,6 +13,27 @@ split and the chosen chain counts.
 Every figure in this note comes from ``make size`` on the commit that added the
 note (build/size/report.md), unless the text names another run.
 
+Range
+-----
+
+The span over the step rounds to N steps, and the weighted array realises N = 2
+to 255. It is built from b0 to b6 in binary steps of Cu/8 and, from N = 128 on,
+the termination b7 of (N - 127)/8 Cu. Below 128 steps the termination is not
+drawn, and neither are the binary bits that the last code does not use. Every
+span gives a ratio x = (G - 1)/(G + 1) between 0 and 1 and Ca = Cx(N)/x, so x
+sets no limit of its own. Ca moves in steps of Cu/8, though, and a short array
+with a wide span (9 dB in 45 steps, for example) has no split within 0.05 dB of
+its span. The kT/C, mismatch, chain and settling bounds decide the rest. Each
+limit ends the command with one line that names it, and nothing is written.
+
+``test_range.py`` runs 144 inputs through the command (spans of 0.5, 2, 6 and
+18 dB, steps of 0.01, 0.035, 0.1 and 0.5 dB, swings of 0.5, 2 and 4 V, and
+rates of 1, 8 and 50 MS/s). On the commit that added this section 45 of them were sized and
+99 ended in one line: 45 for a swing above the supply, 18 for a step count
+outside 2 to 255, 9 for a step not below the span, 12 for the kT/C bound, 6 for
+the settling budget at 50 MS/s, 6 for no split within the span window and 3 for
+the chain bound. None ended in a traceback.
+
 Piecewise split
 ---------------
 
