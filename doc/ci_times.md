@@ -19,13 +19,13 @@ Only the array is built at this landing, so no bench runs yet. The plan's estima
 
 ## Sizing landing
 
-Both runs are `bash .ci/run` on a fresh clone of commit 6550ab5 (the sizing tool and the array rebuilt from the searched split), with an empty HOME, CI=true and a copy of shared/ beside the clone, on the same 8-core machine. The 2-core run was the same command under `taskset -c 0,1`, started after the 8-core run had ended. Other work of this session ran on the machine during the 2-core run.
+Each run is `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone, on the same 8-core machine. The 2-core runs were the same command under `taskset -c 0,1`, each started after the 8-core run of its commit had ended. Commit 6550ab5 adds the sizing tool and rebuilds the array from the searched split, and commit b2c4a9a adds the grid of 144 inputs (issue 9). Other work of this session ran on the machine during the runs of 6550ab5.
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| venv, pip installs and test suite (305 tests, 1 xfail) | 88 s | 97 s |
-| sizing report, netlist, layout and ring check | 8 s | 8 s |
-| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, 4 faults) | 18 s | 21 s |
-| total | 114 s | 126 s |
+| step | 6550ab5, 8 cores | 6550ab5, 2 cores | b2c4a9a, 8 cores | b2c4a9a, 2 cores |
+|---|---|---|---|---|
+| venv, pip installs and test suite | 88 s (305 tests) | 97 s | 109 s (467 tests) | 111 s |
+| sizing report, netlist, layout and ring check | 8 s | 8 s | 9 s | 11 s |
+| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, 4 faults) | 18 s | 21 s | 19 s | 33 s |
+| total | 114 s | 126 s | 137 s | 155 s |
 
-The test suite grew from 34 s to about 70 s, mostly because about 30 tests run `clindb size` whole, with its search and its ngspice run of every code.
+The test suite grew from 34 s to about 90 s, mostly because about 190 tests run `clindb size` whole. Its search and its ngspice run of every code are cached within one test process for each code table, so only the first run of each table pays for them.
