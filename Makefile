@@ -8,9 +8,9 @@ SPEC ?= specs/vga_fine.toml
 PACKAGES = numpy==2.4.6 scipy==1.17.1 klayout==0.30.12 pytest==9.2.0
 export PYTHON
 
-.PHONY: all setup size netlist layout check signoff test bench clean
+.PHONY: all setup size lut netlist layout check switches signoff test bench clean
 
-all: size netlist layout check
+all: size netlist layout check switches
 
 setup: $(VENV)/.ready
 
@@ -18,7 +18,13 @@ setup: $(VENV)/.ready
 # own interpreter in PYTHON (as CI does for the copies that signoff builds).
 # A venv that exists is taken as it is, because a copied tree has new times.
 READY = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(if $(wildcard $(VENV)/.ready),,$(VENV)/.ready))
-size netlist layout check test bench: | $(READY)
+size lut netlist layout check switches test bench: | $(READY)
+
+# The OTA netlist and the tests need the lookup tables, which are built once
+# and kept, because a sweep takes a minute or two.
+LUT = build/lut/index.json
+LUT_READY = $(if $(wildcard $(LUT)),,$(LUT))
+netlist test bench: | $(LUT_READY)
 
 $(VENV)/.ready: pyproject.toml Makefile
 	python3 -m venv $(VENV)
@@ -29,8 +35,18 @@ $(VENV)/.ready: pyproject.toml Makefile
 size:
 	$(CLINDB) clindb size --spec $(SPEC)
 
+lut:
+	$(CLINDB) clindb.lut build
+
+$(LUT): | $(READY)
+	$(CLINDB) clindb.lut build
+
 netlist:
 	$(CLINDB) clindb netlist --spec $(SPEC)
+	$(CLINDB) clindb ota --spec $(SPEC)
+
+switches:
+	$(CLINDB) clindb switches --spec $(SPEC)
 
 layout:
 	$(CLINDB) clindb layout --spec $(SPEC)
@@ -47,6 +63,8 @@ test:
 bench:
 	$(CLINDB) bench.bench_size
 	$(CLINDB) bench.bench_layout
+	$(CLINDB) bench.bench_ota
+	$(CLINDB) bench.bench_lut
 
 clean:
 	rm -rf build

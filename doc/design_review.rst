@@ -56,8 +56,15 @@ means that the part the row guards does not exist yet and its case stands in
      - With a fixed ``vbcm`` the output common mode follows V_load from 1.56 V
        to 2.20 V, and the tail leaves saturation at code 171 at ss 85 C.
      - serious
-     - ``vbcm`` from a replica of the PMOS load and cascode inside ``vga_ota``.
-     - Not built yet (``clindb:cell:vga_ota``).
+     - ``vbcm`` from a replica of the PMOS load and cascode inside ``vga_ota``,
+       drawn four times smaller at the same current density. The tool picks
+       ``vcmx`` = 1.38 V from the window that keeps every device saturated at
+       every corner and output extreme, and prints the phi2 output and
+       summing-node common mode at every corner and crossing (doc/vga_ota.rst).
+     - ``test_every_corner_and_crossing_is_reported``. The loop bench prints
+       ``vcmfb - vbcm`` (16 to 19 mV). The settle bench and the crossing runs
+       of the stage are not built yet (``vga_fine:spec:settling``,
+       ``clindb:study:crossings``).
    * - R4
      - The summing nodes, the chain nodes and ``vcmfb`` reach DC only through
        capacitors, so ngspice starts from an arbitrary operating point, and
@@ -65,8 +72,12 @@ means that the part the row guards does not exist yet and its case stands in
      - serious
      - Static benches hold floating nets through 1 TOhm resistors with
        ``noisy=0`` or servo them, and transient benches run 40 warm-up cycles.
-       The rule is written into doc/benches.rst.
-     - Not built yet (the bench rows of ``signoff/pending``).
+       The rule is written into doc/benches.rst. The loop bench closes the
+       differential loop at DC through 1 Gohm noiseless resistors and servos
+       ``vcmfb``, and it prints the operating point of every device.
+     - The loop bench in ``signoff run`` at tt, ss, ff and 20 samples, and
+       ``test_loop_bench_against_the_prediction``. The codes, noise and settle
+       benches are not built yet.
    * - R5
      - At code 171 and ss with cap high the hold load is about 5.3 pF, and an
        OTA sized for 3.5 pF leaves 0.57 to 1.6 LSB after the hold.
@@ -74,11 +85,11 @@ means that the part the row guards does not exist yet and its case stands in
      - ``clindb.budgets`` takes the hold load at code 171 with cap high,
        C_L + Ca(1 - beta) + Cx(1 + beta) + Cc + Cs plus the bottom plates and a
        switch allowance, 5.47 pF in all. Settling to 0.5 LSB then needs
-       1.91 mS per input device and a 382 uA tail. The OTA sizing against it is
-       not built yet.
-     - ``test_budget_figures_by_hand`` and ``test_settling_budget_by_hand``.
-       The OTA and the settle bench are not built yet
-       (``clindb:cell:vga_ota``, ``vga_fine:spec:settling``).
+       1.91 mS per input device and a 382 uA tail. The OTA is sized for
+       1.15 times that gm at ss (2.29 mS) with a 400 uA tail, 1.46 to 1.78 mW.
+     - ``test_budget_figures_by_hand``, ``test_settling_budget_by_hand`` and
+       ``test_targets_are_met_in_the_prediction``. The settle bench is not
+       built yet (``vga_fine:spec:settling``).
    * - R6
      - The CI budget did not close on 2 cores in the plan's estimate.
      - serious
@@ -95,17 +106,22 @@ means that the part the row guards does not exist yet and its case stands in
    * - R8
      - The short-cascode fault may not fall below 65 dB.
      - moderate
-     - Gain comes from long cascodes, and the tool reports the faulted OTA at
-       every corner. A fault that is not caught stands as a listed miss.
-     - Not built yet (``clindb:fault:short_cascode``).
+     - Gain comes from long cascodes (2 and 4 um) with a short input pair and
+       short loads. The tables give 51.8 to 56.4 dB with both cascodes at
+       0.5 um, against 76.6 dB or more as drawn.
+     - The fault ``short_cascode`` in ``signoff/vga_fine.toml``, caught at
+       54.1 to 55.6 dB over 20 samples, and
+       ``test_short_cascodes_fail_the_row_in_ngspice``.
    * - R9
      - Complementary switch resistance peaks away from mid-supply and grows at
        low supply and temperature, so switches sized at mid-swing reach R C of
        0.36 tau.
      - moderate
      - Switches are sized at their peak over 1.15 to 2.15 V at ss 85 C and
-       ss -40 C, and the tables reach Vsb of 2.2 V.
-     - Not built yet (``clindb:cell:vga_fine``).
+       ss -40 C (``clindb switches``: 1036 ohm at 1.66 V at -40 C for 10/30 um),
+       and the tables reach Vsb of 2.2 V.
+     - ``test_switches.py`` and the edge tests of ``test_lut.py``. The stage
+       that uses the switches is not built yet (``clindb:cell:vga_fine``).
    * - S1
      - The settle bench subtracts a 1 MS/s reference that carries the same
        static error. At code 171 (beta = 0.47) an OTA of 66 dB leaves 1.07 mV,

@@ -177,11 +177,87 @@ def add_generators(subparsers):
         parser.set_defaults(run=run)
 
 
+def ota_command(args):
+    from . import lut, ota
+
+    try:
+        spec = specs.load(args.spec, {})
+        budget = sizing.budget_figures(sizing.design_for(spec))
+        figures, sized = ota.design(args.lut, budget)
+    except sizing.SizingError as error:
+        return fail(error, error.status)
+    except (specs.SpecError, caps.KitError, piecewise.SearchError, lut.LutError, ota.OtaError) as error:
+        return fail(error, 2)
+    try:
+        args.out.mkdir(parents=True, exist_ok=True)
+        (args.out / "report.md").write_text(ota.markdown(figures))
+        (args.out / "report.json").write_text(json.dumps(figures, indent=2, default=plain) + "\n")
+        for path, text in ((args.netlist, ota.netlist(sized)), (args.bench, ota.loop_bench(sized))):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+    except OSError as error:
+        return fail(f"cannot write: {error}", 1)
+    checks = figures["checks"]
+    missed = [name for name, row in checks.items() if not row["passed"]]
+    corners = figures["corners"]
+    print(f"vga_ota: tail {figures['sizing']['tail_ua']:g} uA, vcmx {figures['vcmx']['chosen_v']:g} V, gain "
+          f"{min(row['gain_db'] for row in corners.values()):.1f} to {max(row['gain_db'] for row in corners.values()):.1f} dB, "
+          f"phase margin {min(row['phase_margin_deg'] for row in corners.values()):.1f} deg, short cascodes "
+          f"{figures['fault']['worst_gain_db']:.1f} dB at worst")
+    print(f"targets missed: {', '.join(missed)}" if missed else "every target met")
+    print(f"wrote {args.out / 'report.md'}, {args.netlist} and {args.bench}")
+    return 0
+
+
+def switches_command(args):
+    import tempfile
+
+    from . import switches
+
+    try:
+        design = sizing.design_for(specs.load(args.spec, {}))
+        with tempfile.TemporaryDirectory(prefix="clindb-switches-") as folder:
+            reference = switches.characterise(folder, design.spec.kit_dir)
+        plan = switches.switch_plan(design, reference)
+    except sizing.SizingError as error:
+        return fail(error, error.status)
+    except (specs.SpecError, caps.KitError, piecewise.SearchError, switches.SwitchError) as error:
+        return fail(error, 2)
+    text = "\n".join(["# Switches of vga_fine", "",
+                       "Every switch is a complementary pair at L = 0.5 um, sized at the peak on-resistance of the "
+                       "reference pair over the signal swing at ss and 2.97 V, so that R C stays within its share "
+                       "of tau/5.", "",
+                       switches.peak_table(reference).rstrip("\n"), "", switches.plan_table(plan).rstrip("\n")]) + "\n"
+    try:
+        args.out.mkdir(parents=True, exist_ok=True)
+        (args.out / "report.md").write_text(text)
+        (args.out / "report.json").write_text(json.dumps(switches.plan_rows(plan), indent=2, default=plain) + "\n")
+    except OSError as error:
+        return fail(f"cannot write {args.out}: {error.strerror}", 1)
+    print(f"switches: {len(plan)} sized at their peak on-resistance, wrote {args.out / 'report.md'}")
+    return 0
+
+
+def add_ota(subparsers):
+    parser = subparsers.add_parser("ota", help="gm/ID sizing of vga_ota from the lookup tables")
+    parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
+    parser.add_argument("--lut", type=Path, default=Path("build") / "lut", metavar="DIR")
+    parser.add_argument("--out", type=Path, default=Path("build") / "ota", metavar="DIR")
+    parser.add_argument("--netlist", type=Path, default=Path("build") / "netlist" / "vga_ota.spice", metavar="FILE")
+    parser.add_argument("--bench", type=Path, default=Path("build") / "benches" / "loop.sp", metavar="FILE")
+    parser.set_defaults(run=ota_command)
+    parser = subparsers.add_parser("switches", help="complementary switches sized at their on-resistance peak")
+    parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
+    parser.add_argument("--out", type=Path, default=Path("build") / "switches", metavar="DIR")
+    parser.set_defaults(run=switches_command)
+
+
 def build_parser():
     parser = Parser(prog="clindb", description="Sizing of linear-in-dB switched-capacitor VGAs on SKY130")
     subparsers = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
     add_size(subparsers)
     add_generators(subparsers)
+    add_ota(subparsers)
     return parser
 
 

@@ -1,0 +1,167 @@
+import math
+import re
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from clindb import lut, ota
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "lut"
+LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+@pytest.fixture(scope="module")
+def designed():
+    return ota.design(TABLES)
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return ota.Tables(TABLES)
+
+
+# SIZING
+
+def test_targets_are_met_in_the_prediction(designed):
+    figures, _ = designed
+    assert {name: row["passed"] for name, row in figures["checks"].items()} == {
+        "gain_tt": True, "gain_corners": True, "phase_margin": True, "power": True, "saturation": True}
+    assert figures["sizing"]["tail_ua"] == 400
+
+
+def test_gain_comes_from_the_cascodes(designed):
+    figures, _ = designed
+    lengths = figures["sizing"]["lengths_um"]
+    assert lengths["cascode_n"] > lengths["input"] and lengths["cascode_p"] > lengths["load"]
+    assert figures["fault"]["caught"]
+    assert all(row["gain_db"] < ota.GAIN_ROW_DB for row in figures["fault"]["corners"].values())
+
+
+def test_vcmx_lies_inside_its_window(designed):
+    figures, sizing = designed
+    low, high = figures["vcmx"]["window_v"]
+    assert low < sizing.vcmx < high
+    assert sizing.vcmx == ota.choose_vcmx((low, high))
+    assert ota.choose_vcmx((1.30, 1.46)) == 1.38
+
+
+def test_every_corner_and_crossing_is_reported(designed):
+    figures, _ = designed
+    assert set(figures["corners"]) == set(ota.CORNERS) | set(ota.CROSSINGS)
+    assert len(figures["swing"]) == 2 * len(ota.CORNERS)
+    for row in figures["corners"].values():
+        assert abs(row["output_cm_v"] - ota.VCM_V) < 0.05
+        assert row["summing_cm_v"] == figures["vcmx"]["chosen_v"]
+
+
+def test_gain_and_power_by_hand(designed, tables):
+    _, sizing = designed
+    point = ota.evaluate(tables, sizing, "tt_27", 3.3)
+    inp, casn, casp, load = (point.devices[name] for name in ("inp", "casnp", "caspp", "loadp"))
+    rout_n = (casn["gm"] + casn["gmbs"] + casn["gds"]) / (inp["gds"] * casn["gds"])
+    rout_p = (casp["gm"] + casp["gmbs"] + casp["gds"]) / (load["gds"] * casp["gds"])
+    hand = inp["gm"] * rout_n * rout_p / (rout_n + rout_p)
+    assert point.gain_db == pytest.approx(20 * math.log10(hand), abs=1e-9)
+    assert point.power_w == pytest.approx(3.3 * (400e-6 + 50e-6 + 40e-6), rel=1e-9)
+    assert inp["id"] == pytest.approx((400e-6 - 10e-6) / 2, rel=0.02)
+
+
+def test_worst_margin_in_both_orders():
+    def point(margins):
+        return ota.Point("tt_27", 3.3, 1.4, 1.65, {}, {}, 0, 0, 0, 0, 1.65, margins)
+    assert point({"inp": 0.2, "tail": 0.1}).worst_margin == ("tail", 0.1)
+    assert point({"tail": 0.1, "inp": 0.2}).worst_margin == ("tail", 0.1)
+
+
+def test_fixed_point_that_does_not_settle_fails():
+    with pytest.raises(ota.OtaError):
+        ota._fixed_point(lambda value: -value + 1.0, 0.0)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(lut.LutError):
+        ota.design(tmp_path / "nokit")
+
+
+# NETLIST AND BENCH
+
+def test_netlist_holds_kit_devices_only(designed):
+    _, sizing = designed
+    text = ota.netlist(sizing)
+    assert re.search(r"^\.subckt vga_ota inp inn outp outn vcmfb vbcm ibias vdd vss$", text, re.M)
+    devices = [line for line in text.splitlines() if line.startswith("x")]
+    assert len(devices) == len(sizing.devices) == 19
+    for line in devices:
+        assert line.split()[5] in (ota.NFET, ota.PFET)
+        assert not re.search(r"\bm=", line)
+
+
+def test_committed_views_are_the_generated_ones(designed):
+    _, sizing = designed
+    assert (ROOT / "netlist" / "vga_ota.spice").read_text() == ota.netlist(sizing)
+    assert (ROOT / "benches" / "loop.sp").read_text() == ota.loop_bench(sizing)
+
+
+def run_loop(folder, sizing, table="tt", temperature=27, vdd=3.3):
+    bench = ota.loop_bench(sizing).splitlines()
+    deck = [bench[0], f".lib {LIBRARY} {table}", f".temp {temperature}", f".param vdd={vdd}",
+            *ota.netlist(sizing).splitlines(), *bench[1:]]
+    deck = [line if line != ".control" else ".control\nset num_threads=1" for line in deck]
+    (folder / "loop.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert not re.search(r"error|singular", result.stdout + result.stderr, re.I)
+    figures = {}
+    for name in ("dc_gain_db", "pm_deg", "cm_offset_mv", "out_cm_v"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M)
+        assert match, f"{name} not printed"
+        figures[name] = float(match.group(1))
+    return figures
+
+
+@pytest.mark.slow
+def test_loop_bench_against_the_prediction(designed, tables, tmp_path):
+    # The tables hold no impact ionisation and interpolate between grid
+    # points, so the gain is held within 3 dB and the phase margin within 5 deg.
+    _, sizing = designed
+    simulated = run_loop(tmp_path, sizing)
+    point = ota.evaluate(tables, sizing, "tt_27", 3.3)
+    assert simulated["dc_gain_db"] == pytest.approx(point.gain_db, abs=3.0)
+    assert simulated["pm_deg"] == pytest.approx(point.phase_margin_deg, abs=5.0)
+    assert simulated["cm_offset_mv"] == pytest.approx((point.nodes["vcmfb"] - point.nodes["vbcm"]) * 1e3, abs=25)
+    assert simulated["out_cm_v"] == pytest.approx(ota.VCM_V, abs=1e-3)
+    assert simulated["dc_gain_db"] >= ota.GAIN_ROW_DB
+
+
+@pytest.mark.slow
+def test_short_cascodes_fail_the_row_in_ngspice(tables, tmp_path):
+    faulted = replace(ota.size(tables, ota.VCMX_NOMINAL, ota.FAULT_LENGTHS), vcmx=ota.VCMX_NOMINAL)
+    assert run_loop(tmp_path, faulted)["dc_gain_db"] < ota.GAIN_ROW_DB
+
+
+# COMMAND
+
+def test_command_writes_the_views(capsys, tmp_path):
+    from clindb.cli import main
+    status = main(["ota", "--spec", str(ROOT / "specs" / "vga_fine.toml"), "--lut", str(TABLES), "--out",
+                   str(tmp_path / "ota"), "--netlist", str(tmp_path / "vga_ota.spice"), "--bench",
+                   str(tmp_path / "loop.sp")])
+    captured = capsys.readouterr()
+    assert (status, captured.err) == (0, "")
+    assert "every target met" in captured.out
+    assert sorted(path.name for path in (tmp_path / "ota").iterdir()) == ["report.json", "report.md"]
+    assert (tmp_path / "vga_ota.spice").read_text() == (ROOT / "netlist" / "vga_ota.spice").read_text()
+
+
+def test_command_without_tables_ends_in_one_line(capsys, tmp_path):
+    from clindb.cli import main
+    status = main(["ota", "--spec", str(ROOT / "specs" / "vga_fine.toml"), "--lut", str(tmp_path / "nokit"),
+                   "--out", str(tmp_path / "ota"), "--netlist", str(tmp_path / "n.spice"), "--bench",
+                   str(tmp_path / "l.sp")])
+    captured = capsys.readouterr()
+    assert status == 2 and captured.out == ""
+    assert captured.err.startswith("clindb: error: ") and captured.err.count("\n") == 1
+    assert not (tmp_path / "ota").exists() and not (tmp_path / "n.spice").exists()
