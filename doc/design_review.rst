@@ -58,11 +58,11 @@ means that the part the row guards does not exist yet and its case stands in
      - serious
      - ``vbcm`` from a replica of the PMOS load and cascode inside ``vga_ota``,
        drawn four times smaller at the same current density. The tool picks
-       ``vcmx`` = 1.38 V from the window that keeps every device saturated at
+       ``vcmx`` = 1.35 V from the window that keeps every device saturated at
        every corner and output extreme, and prints the phi2 output and
        summing-node common mode at every corner and crossing (doc/vga_ota.rst).
      - ``test_every_corner_and_crossing_is_reported``. The loop bench prints
-       ``vcmfb - vbcm`` (16 to 19 mV). The settle bench and the crossing runs
+       ``vcmfb - vbcm`` (17 to 20 mV). The settle bench and the crossing runs
        of the stage are not built yet (``vga_fine:spec:settling``,
        ``clindb:study:crossings``).
    * - R4
@@ -86,7 +86,7 @@ means that the part the row guards does not exist yet and its case stands in
        C_L + Ca(1 - beta) + Cx(1 + beta) + Cc + Cs plus the bottom plates and a
        switch allowance, 5.47 pF in all. Settling to 0.5 LSB then needs
        1.91 mS per input device and a 382 uA tail. The OTA is sized for
-       1.15 times that gm at ss (2.29 mS) with a 400 uA tail, 1.46 to 1.78 mW.
+       1.15 times that gm at ss (2.30 mS) with a 400 uA tail, 1.46 to 1.78 mW.
      - ``test_budget_figures_by_hand``, ``test_settling_budget_by_hand`` and
        ``test_targets_are_met_in_the_prediction``. The settle bench is not
        built yet (``vga_fine:spec:settling``).
@@ -106,11 +106,11 @@ means that the part the row guards does not exist yet and its case stands in
    * - R8
      - The short-cascode fault may not fall below 65 dB.
      - moderate
-     - Gain comes from long cascodes (2 and 4 um) with a short input pair and
-       short loads. The tables give 51.8 to 56.4 dB with both cascodes at
-       0.5 um, against 76.6 dB or more as drawn.
+     - Gain comes from long cascodes (1.5 and 4 um) with a short input pair and
+       short loads. The tables give 48.6 to 53.8 dB with both cascodes at
+       0.5 um, against 75.9 dB or more as drawn.
      - The fault ``short_cascode`` in ``signoff/vga_fine.toml``, caught at
-       54.1 to 55.6 dB over 20 samples, and
+       52.9 to 55.2 dB over 20 samples, and
        ``test_short_cascodes_fail_the_row_in_ngspice``.
    * - R9
      - Complementary switch resistance peaks away from mid-supply and grows at

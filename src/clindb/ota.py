@@ -18,7 +18,7 @@ TAIL_RATIO = 40                    # tail against the ibias diode
 REPLICA_SCALE = 4                  # the vbcm replica is a load and cascode drawn this much smaller
 LENGTHS = {                        # um
     "input": 0.75,
-    "cascode_n": 2.0,
+    "cascode_n": 1.5,
     "cascode_p": 4.0,
     "load": 1.0,
     "tail": 1.0,
@@ -28,14 +28,15 @@ LENGTHS = {                        # um
 }
 GM_ID = {                          # 1/V at tt
     "input": 14.0,
-    "cascode_n": 7.0,
-    "cascode_p": 8.0,
+    "cascode_n": 11.0,
+    "cascode_p": 10.0,
     "load": 6.0,
 }
 REFERENCE_W = {"diode_n": 2.5, "diode_p": 10.0}   # um, 10 uA reference diodes
-VDS_INPUT = 0.30                   # input drain above the tail, set by the vbn2 diode
+VDS_INPUT = 0.22                   # input drain above the tail, set by the vbn2 diode
 VSD_LOAD = 0.42                    # load drain below vdd, set by the vbp2 diode
 WIDTH_STEP = 0.05                  # um
+MAX_PART_W = 100.0                 # um, wider devices are split into equal parallel instances
 
 # TARGETS
 GAIN_TT_DB = 75.0
@@ -78,8 +79,19 @@ class Device:
     def kind(self):
         return "nfet" if self.model == NFET else "pfet"
 
-    def line(self):
-        return f"x{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} w={self.w:g} l={self.l:g}"
+    @property
+    def parts(self):
+        return max(1, math.ceil(self.w / MAX_PART_W - 1e-9))
+
+    def instances(self):
+        if self.parts == 1:
+            return [f"x{self.name}"]
+        return [f"x{self.name}_{index}" for index in range(1, self.parts + 1)]
+
+    def lines(self):
+        width = round(self.w / self.parts, 4)
+        return [f"{instance} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} w={width:g} l={self.l:g}"
+                for instance in self.instances()]
 
 
 @dataclass(frozen=True)
@@ -316,6 +328,7 @@ LOOP_LOAD_F = 1.6e-12              # each output at code 0 in phi2, the widest l
 VCMX_NOMINAL = 1.40                # sizing point
 VCMX_PROBE = 0.05                  # V, step for the slope of every margin
 VCMX_RESOLUTION = 0.01
+VCMX_GUARD = 0.04                  # V above the lowest vcmx that keeps the tail saturated
 
 
 def extremes():
@@ -357,8 +370,17 @@ def vcmx_window(tables, sizing):
 
 
 def choose_vcmx(window):
+    """vcmx a guard above the low edge of the window.
+
+    Every millivolt above the low edge comes off the headroom of the NMOS
+    cascodes at the bottom of the swing, so the middle of the window is not
+    taken.
+    """
     low, high = window
-    return round(round((low + high) / 2 / VCMX_RESOLUTION) * VCMX_RESOLUTION, 6)
+    chosen = math.ceil((low + VCMX_GUARD) / VCMX_RESOLUTION - 1e-9) * VCMX_RESOLUTION
+    if chosen > high:
+        raise OtaError(f"the vcmx window {low:.3f} V to {high:.3f} V is narrower than the {VCMX_GUARD:g} V guard")
+    return round(chosen, 6)
 
 
 # NETLIST AND LOOP BENCH
@@ -372,13 +394,14 @@ def netlist(sizing):
         f"* telescopic OTA, tail {sizing.tail_a * 1e6:g} uA from ibias = {IBIAS_A * 1e6:g} uA, vcmx = {sizing.vcmx:g} V",
         ".subckt vga_ota " + " ".join(PORTS),
     ]
-    lines += [device.line() for device in sizing.devices]
+    for device in sizing.devices:
+        lines += device.lines()
     lines.append(".ends vga_ota")
     return "\n".join(lines) + "\n"
 
 
 def _instance(device):
-    return f"@m.xdut.x{device.name}.m{device.model}"
+    return f"@m.xdut.{device.instances()[0]}.m{device.model}"
 
 
 OP_FIGURES = ("id", "gm", "gds", "vgs", "vds", "vdsat")
@@ -425,6 +448,8 @@ def loop_bench(sizing, load_f=LOOP_LOAD_F):
     for device in sizing.devices:
         for figure in OP_FIGURES:
             scale, unit = OP_SCALE[figure]
+            if figure in ("id", "gm", "gds"):
+                scale *= device.parts
             lines.append(f"let op_{device.name}_{figure}_{unit} = {scale:g}*abs({_instance(device)}[{figure}])")
         lines.append("print " + " ".join(f"op_{device.name}_{figure}_{OP_SCALE[figure][1]}" for figure in OP_FIGURES))
     lines += [
@@ -492,6 +517,8 @@ def design(folder, budget=None):
     if budget is not None:
         needed = budget["settling"]["gm_ms"] * GM_MARGIN
         checks["gm_slow"] = (slow, needed, slow >= needed)
+        least = min(row["gain_db"] for row in swing.values())
+        checks["gain_swing"] = (least, budget["dc_gain_db"], least >= budget["dc_gain_db"])
     fault_worst = max(row["gain_db"] for row in faulted.values())
     return {
         "sizing": {"widths_um": sizing.widths, "lengths_um": sizing.lengths, "tail_ua": sizing.tail_a * 1e6,
@@ -525,6 +552,7 @@ CHECK_TEXT = {
     "power": ("OTA power, worst corner or crossing", "mW", "<="),
     "saturation": ("saturation margin at both output extremes, worst", "V", ">="),
     "gm_slow": ("input gm at ss, worse temperature", "mS", ">="),
+    "gain_swing": ("DC gain at either output extreme, worst corner", "dB", ">="),
 }
 
 
@@ -567,8 +595,9 @@ def markdown(figures, switch_table=None):
         "",
         f"vcmx keeps every device at least {vcmx['margin_v']:g} V into saturation at every corner with the outputs "
         f"at {vcmx['outputs_v'][0]:g} V and {vcmx['outputs_v'][1]:g} V between {vcmx['window_v'][0]:.3f} V and "
-        f"{vcmx['window_v'][1]:.3f} V, and the middle of that window, {vcmx['chosen_v']:g} V, is chosen. In phi2 the "
-        "summing nodes return to vcmx, and the output common mode settles at vcm + (V_load - vbcm).",
+        f"{vcmx['window_v'][1]:.3f} V. The tool takes {vcmx['chosen_v']:g} V, {VCMX_GUARD * 1e3:g} mV above the low "
+        "edge, because a higher vcmx only takes headroom from the NMOS cascodes at the bottom of the swing. In phi2 "
+        "the summing nodes return to vcmx, and the output common mode settles at vcm + (V_load - vbcm).",
         "",
         "| case | supply (V) | DC gain (dB) | phase margin (deg) | unity gain (MHz) | gm input (mS) | "
         "phi2 output CM (V) | summing CM (V) | worst saturation margin | power (mW) |",
