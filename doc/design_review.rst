@@ -4,7 +4,10 @@ Design review
 The R rows are the findings of "Design review of the vga_fine plan", which
 records that its reviewers had only the specification and the plan. The S rows
 came from a second reading of the plan and the specification, in which nothing
-was simulated. The L rows are the review of the changed layout plan of
+was simulated. The O rows are the review of the changed OTA plan
+(doc/vga_ota.rst), whose reviewer had only the requirements, the plan's OTA
+section, that note, the OTA netlist and its loop bench, and ran its own ngspice
+decks, which are not kept in the project. The L rows are the review of the changed layout plan of
 ``vga_caps`` (doc/vga_caps.rst) after the first drawing of the array. Its
 reviewer had only the requirements, the plan and that note, and its figures
 come from its own Magic extractions of small test geometries and a nodal model
@@ -194,8 +197,42 @@ means that the part the row guards does not exist yet and its case stands in
        dummy and spare units would fail LVS.
      - none
      - Wrong for this flow. ``signoff run`` drops shorted dummies before the
-       match, and its LVS reports 212 devices and 25 ports matched.
+       match, and its LVS reports 210 devices and 25 ports matched.
      - LVS of ``vga_caps`` in ``signoff run``.
+   * - O1
+     - The ``vbcm`` replica closes a loop through its own cascode, whose source
+       carries about 2.4 pF of cascode gate. With nothing on ``vbcm`` a 5 uA,
+       1 ns kick grows into an 85 MHz limit cycle of 1.4 to 1.8 V at every
+       corner, and op and ac analyses cannot show it.
+     - serious
+     - Fixed. A 32 x 32 um cap_mim_m3_1 (about 2 pF) from ``vbcm`` to ``vdd``
+       inside ``vga_ota``.
+     - ``test_vbcm_replica_settles_after_a_kick`` at tt, ss -40 C and ff 85 C,
+       and ``test_kick_check_catches_a_replica_without_its_cap``.
+   * - O2
+     - ``vcmfb`` acts through the loads, so the PMOS cascode source node (about
+       9 pF) is the second pole of the common-mode loop. Its phase margin is
+       49 deg with Cc + Cs of 0.25 pF per side and 33 deg with 1 pF.
+     - minor
+     - Open. Cc and Cs are sized with the SC CMFB of ``vga_fine``, which must
+       keep the common-mode unity-gain frequency well below that pole.
+     - ``clindb:review:cm_loop_margin`` in ``signoff/pending``.
+   * - O3
+     - With only the PMOS cascodes at 0.5 um (old width) the gain stays above
+       65 dB at the output common mode at every corner (67.4 dB at worst), so
+       a patch that shortens only those is not caught by the ota_gain row.
+     - minor
+     - Open. The specification's fault shortens both cascodes and is caught.
+     - ``test_pmos_cascodes_alone_at_minimum_length_fail_the_row`` (xfail,
+       ``clindb:case:pmos_short_cascode``).
+   * - O4
+     - The replica's sink carried 53.5 to 58.5 uA against a quarter of a load's
+       47.9 to 51.7 uA, so ``vcmfb`` sat 17 to 20 mV above ``vbcm``. The note
+       also stated the gm margin and the ``vcmx`` guard loosely.
+     - minor
+     - Fixed. The sink is sized for a quarter of (tail - 10 uA)/2, which leaves
+       13 to 15 mV, and the note gives the figures as computed.
+     - ``test_loop_bench_against_the_prediction``.
 
 The layout review also raised four points without a failing case: the
 substrate current of the guard ring flowing in the ``vss`` plane that shields

@@ -69,7 +69,7 @@ def test_gain_and_power_by_hand(designed, tables):
     rout_p = (casp["gm"] + casp["gmbs"] + casp["gds"]) / (load["gds"] * casp["gds"])
     hand = inp["gm"] * rout_n * rout_p / (rout_n + rout_p)
     assert point.gain_db == pytest.approx(20 * math.log10(hand), abs=1e-9)
-    assert point.power_w == pytest.approx(3.3 * (400e-6 + 50e-6 + 40e-6), rel=1e-9)
+    assert point.power_w == pytest.approx(3.3 * (400e-6 + 390e-6 / 2 / 4 + 40e-6), rel=1e-9)
     assert inp["id"] == pytest.approx((400e-6 - 10e-6) / 2, rel=0.02)
 
 
@@ -96,7 +96,9 @@ def test_netlist_holds_kit_devices_only(designed):
     _, sizing = designed
     text = ota.netlist(sizing)
     assert re.search(r"^\.subckt vga_ota inp inn outp outn vcmfb vbcm ibias vdd vss$", text, re.M)
-    devices = [line for line in text.splitlines() if line.startswith("x")]
+    devices = [line for line in text.splitlines() if line.startswith("x") and ota.MIM not in line]
+    assert [line for line in text.splitlines() if ota.MIM in line] == [
+        f"xcbcm vbcm vdd {ota.MIM} w={ota.VBCM_CAP_UM:g} l={ota.VBCM_CAP_UM:g}"]
     assert len(sizing.devices) == 19
     assert len(devices) == sum(device.parts for device in sizing.devices)
     for line in devices:
@@ -121,7 +123,7 @@ def run_loop(folder, sizing, table="tt", temperature=27, vdd=3.3, bench=None):
     assert result.returncode == 0, result.stderr
     assert not re.search(r"error|singular", result.stdout + result.stderr, re.I)
     figures = {}
-    for name in ("dc_gain_db", "pm_deg", "cm_offset_mv", "out_cm_v"):
+    for name in ("dc_gain_db", "pm_deg", "cm_offset_mv", "out_cm_v", "vcmfb_v"):
         match = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M)
         assert match, f"{name} not printed"
         figures[name] = float(match.group(1))
@@ -162,6 +164,63 @@ def test_gain_at_the_bottom_of_the_swing(designed, tmp_path):
     assert simulated["out_cm_v"] == pytest.approx(1.15, abs=1e-3)
     assert simulated["dc_gain_db"] >= 20 * math.log10(1024 / 0.4678)
     assert simulated["dc_gain_db"] == pytest.approx(figures["swing"]["ff_hot_1.15"]["gain_db"], abs=3.0)
+
+
+def kick_deck(sizing, table, temperature, vdd, vcmfb):
+    bench = ota.loop_bench(sizing).splitlines()
+    body = [line for line in bench[1:bench.index(".control")] if not line.startswith("ecm ")]
+    return "\n".join([
+        "vbcm replica kicked with vcmfb held", f".lib {LIBRARY} {table}", f".temp {temperature}",
+        f".param vdd={vdd}", *ota.netlist(sizing).splitlines(), *body,
+        f"vfb vcmfb 0 {vcmfb:.6f}",
+        "ikick vbcm 0 pulse(0 5u 20n 0.1n 0.1n 1n 1)",
+        ".control", "set num_threads=1", "tran 0.1n 500n",
+        "meas tran ring_v pp v(vbcm) from=300n to=500n",
+        "meas tran kick_v pp v(vbcm) from=20n to=100n",
+        ".endc", ".end", ""])
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("table, temperature, vdd", [("tt", 27, 3.3), ("ss", -40, 2.97), ("ff", 85, 3.63)])
+def test_vbcm_replica_settles_after_a_kick(designed, tmp_path, table, temperature, vdd):
+    # op and ac cannot show an oscillation, so the replica is kicked in a transient
+    _, sizing = designed
+    vcmfb = run_loop(tmp_path, sizing, table, temperature, vdd)["vcmfb_v"]
+    (tmp_path / "kick.sp").write_text(kick_deck(sizing, table, temperature, vdd, vcmfb))
+    result = subprocess.run(["ngspice", "-b", "kick.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0 and not re.search(r"error", result.stdout + result.stderr, re.I)
+    values = {name: float(value) for name, value in re.findall(r"^(ring_v|kick_v)\s*=\s*(\S+)", result.stdout, re.M)}
+    assert set(values) == {"ring_v", "kick_v"}
+    assert values["kick_v"] > 1e-3          # the kick reached the node
+    assert values["ring_v"] < 1e-4
+
+
+@pytest.mark.slow
+def test_kick_check_catches_a_replica_without_its_cap(designed, tmp_path):
+    _, sizing = designed
+    vcmfb = run_loop(tmp_path, sizing)["vcmfb_v"]
+    deck = "\n".join(line for line in kick_deck(sizing, "tt", 27, 3.3, vcmfb).splitlines()
+                     if not line.startswith("xcbcm "))
+    (tmp_path / "kick.sp").write_text(deck + "\n")
+    result = subprocess.run(["ngspice", "-b", "kick.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    ring = re.search(r"^ring_v\s*=\s*(\S+)", result.stdout, re.M)
+    assert ring and float(ring.group(1)) > 1e-4
+
+
+def test_pmos_cascodes_alone_at_minimum_length(tables, designed):
+    figures, sizing = designed
+    short = replace(sizing, devices=ota.devices(sizing.widths, dict(sizing.lengths, cascode_p=0.5)))
+    gains = [ota.evaluate(tables, short, table, vdd).gain_db for table, vdd in ota.CORNERS.values()]
+    assert max(gains) < figures["corners"]["tt"]["gain_db"]
+
+
+@pytest.mark.xfail(strict=True, reason="clindb:case:pmos_short_cascode: with only the pmos cascodes at 0.5 um the "
+                                       "gain stays above 65 dB at every corner at the output common mode")
+def test_pmos_cascodes_alone_at_minimum_length_fail_the_row(tables, designed):
+    _, sizing = designed
+    short = replace(sizing, devices=ota.devices(sizing.widths, dict(sizing.lengths, cascode_p=0.5)))
+    gains = [ota.evaluate(tables, short, table, vdd).gain_db for table, vdd in ota.CORNERS.values()]
+    assert min(gains) < ota.GAIN_ROW_DB
 
 
 @pytest.mark.slow

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 from . import lut
 
@@ -33,6 +33,11 @@ GM_ID = {                          # 1/V at tt
     "load": 6.0,
 }
 REFERENCE_W = {"diode_n": 2.5, "diode_p": 10.0}   # um, 10 uA reference diodes
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# The replica closes a loop through its own cascode, whose source carries the
+# gate capacitance of the cascode, and with nothing on vbcm it rings at about
+# 85 MHz. About 2 pF from vbcm to vdd makes it settle at every corner.
+VBCM_CAP_UM = 32.0                 # side of one MIM square
 VDS_INPUT = 0.22                   # input drain above the tail, set by the vbn2 diode
 VSD_LOAD = 0.42                    # load drain below vdd, set by the vbp2 diode
 WIDTH_STEP = 0.05                  # um
@@ -100,7 +105,7 @@ class Sizing:
     lengths: dict                  # role -> um
     vcmx: float
     tail_a: float
-    devices: tuple = field(default=())
+    devices: tuple = ()
 
 
 class Tables:
@@ -148,8 +153,8 @@ def devices(widths, lengths):
         Device("sinkp", n, "vbp2", "ibias", "vss", "vss", REFERENCE_W["diode_n"], l["tail"]),
         Device("biasp", p, "vbp2", "vbp2", "vdd", "vdd", w["bias_p"], l["bias_p"]),
         # vbcm replica of one load and its cascode
-        Device("sinkc", n, "vbcm", "ibias", "vss", "vss", REFERENCE_W["diode_n"] * TAIL_RATIO / 2 / REPLICA_SCALE,
-               l["tail"]),
+        Device("sinkc", n, "vbcm", "ibias", "vss", "vss",
+               snap(REFERENCE_W["diode_n"] * (TAIL_RATIO - 1) / 2 / REPLICA_SCALE), l["tail"]),
         Device("repl", p, "sr", "vbcm", "vdd", "vdd", snap(w["load"] / REPLICA_SCALE), l["load"]),
         Device("repc", p, "vbcm", "vbp2", "sr", "vdd", snap(w["cascode_p"] / REPLICA_SCALE), l["cascode_p"]),
     )
@@ -245,7 +250,7 @@ def evaluate(tables, sizing, corner, vdd, output=VCM_V, load_f=None):
     parts = {device.name: device for device in sizing.devices}
     tail_a = TAIL_RATIO * IBIAS_A
     drain_a = (tail_a - IBIAS_A) / 2
-    replica_a = tail_a / 2 / REPLICA_SCALE
+    replica_a = drain_a / REPLICA_SCALE
     vcmx = sizing.vcmx
 
     def vgs(table, name, current, vds, vsb):
@@ -396,6 +401,7 @@ def netlist(sizing):
     ]
     for device in sizing.devices:
         lines += device.lines()
+    lines.append(f"xcbcm vbcm vdd {MIM} w={VBCM_CAP_UM:g} l={VBCM_CAP_UM:g}")
     lines.append(".ends vga_ota")
     return "\n".join(lines) + "\n"
 
@@ -443,7 +449,8 @@ def loop_bench(sizing, load_f=LOOP_LOAD_F):
         "let cm_offset_mv = 1000*(v(vcmfb) - v(vbcm))",
         "let out_cm_v = (v(outp) + v(outn))/2",
         "let tail_v = v(xdut.tail)",
-        "print cm_offset_mv out_cm_v tail_v",
+        "let vcmfb_v = v(vcmfb)",
+        "print cm_offset_mv out_cm_v tail_v vcmfb_v",
     ]
     for device in sizing.devices:
         for figure in OP_FIGURES:
@@ -595,8 +602,9 @@ def markdown(figures, switch_table=None):
         "",
         f"vcmx keeps every device at least {vcmx['margin_v']:g} V into saturation at every corner with the outputs "
         f"at {vcmx['outputs_v'][0]:g} V and {vcmx['outputs_v'][1]:g} V between {vcmx['window_v'][0]:.3f} V and "
-        f"{vcmx['window_v'][1]:.3f} V. The tool takes {vcmx['chosen_v']:g} V, {VCMX_GUARD * 1e3:g} mV above the low "
-        "edge, because a higher vcmx only takes headroom from the NMOS cascodes at the bottom of the swing. In phi2 "
+        f"{vcmx['window_v'][1]:.3f} V. The tool takes {vcmx['chosen_v']:g} V, at least {VCMX_GUARD * 1e3:g} mV above "
+        "the low edge and rounded up to 10 mV, because a higher vcmx only takes headroom from the NMOS cascodes at "
+        "the bottom of the swing. In phi2 "
         "the summing nodes return to vcmx, and the output common mode settles at vcm + (V_load - vbcm).",
         "",
         "| case | supply (V) | DC gain (dB) | phase margin (deg) | unity gain (MHz) | gm input (mS) | "

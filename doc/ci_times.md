@@ -29,3 +29,16 @@ Each run is `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a co
 | total | 114 s | 126 s | 137 s | 155 s |
 
 The test suite grew from 34 s to about 90 s, mostly because about 190 tests run `clindb size` whole. Its search and its ngspice run of every code are cached within one test process for each code table, so only the first run of each table pays for them.
+
+## OTA landing
+
+Commit ffeb746 adds the lookup tables, the OTA and its loop bench, which signoff runs at tt, ss and ff and on 20 samples, and the short-cascode fault, which reruns that row. The runs were made as for the sizing landing. A design review of the OTA ran ngspice on the same machine during the 8-core run, and nothing else ran during the 2-core run.
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| venv, pip installs, lookup tables and test suite (517 tests, 2 xfail) | 198 s | 225 s |
+| sizing report, netlists, OTA report, layout, ring check and switches | 23 s | 25 s |
+| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, loop bench on 23 runs, 5 faults) | 32 s | 38 s |
+| total | 253 s | 288 s |
+
+The table sweep alone took 56 s on 8 cores and 101 s on 2 cores in `bench/bench_lut.py`. From the next landing on, `.ci/run` stamps it as its own step.
