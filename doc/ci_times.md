@@ -32,13 +32,14 @@ The test suite grew from 34 s to about 90 s, mostly because about 190 tests run 
 
 ## OTA landing
 
-Commit ffeb746 adds the lookup tables, the OTA and its loop bench, which signoff runs at tt, ss and ff and on 20 samples, and the short-cascode fault, which reruns that row. The runs were made as for the sizing landing. A design review of the OTA ran ngspice on the same machine during the 8-core run, and nothing else ran during the 2-core run.
+Commit ffeb746 adds the lookup tables, the OTA and its loop bench, which signoff runs at tt, ss and ff and on 20 samples, and the short-cascode fault, which reruns that row. Commit 2296500 adds the capacitor on `vbcm` and the kick tests of the replica, which run ngspice transients in the test suite. The runs were made as for the sizing landing. A design review of the OTA ran ngspice on the same machine during the 8-core run of ffeb746, and nothing else ran during the other runs.
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| venv, pip installs, lookup tables and test suite (517 tests, 2 xfail) | 198 s | 225 s |
-| sizing report, netlists, OTA report, layout, ring check and switches | 23 s | 25 s |
-| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, loop bench on 23 runs, 5 faults) | 32 s | 38 s |
-| total | 253 s | 288 s |
+| step | ffeb746, 8 cores | ffeb746, 2 cores | 2296500, 8 cores | 2296500, 2 cores |
+|---|---|---|---|---|
+| venv, pip installs and lookup tables | with the tests | with the tests | 52 s | 99 s |
+| test suite | 198 s with the above (517 tests, 2 xfail) | 225 s | 195 s (522 tests, 3 xfail) | 171 s |
+| sizing report, netlists, OTA report, layout, ring check and switches | 23 s | 25 s | 22 s | 18 s |
+| `signoff run signoff/vga_fine.toml` (DRC, LVS, extraction, rebuilt, loop bench on 23 runs, 5 faults) | 32 s | 38 s | 29 s | 35 s |
+| total | 253 s | 288 s | 298 s | 323 s |
 
-The table sweep alone took 56 s on 8 cores and 101 s on 2 cores in `bench/bench_lut.py`. From the next landing on, `.ci/run` stamps it as its own step.
+The table sweep alone took 56 s on 8 cores and 101 s on 2 cores in `bench/bench_lut.py`, with the compressed tables of the first build. The test suite runs mostly on one core, so 2 cores cost it nothing.
