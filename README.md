@@ -13,8 +13,8 @@ The span over the step rounds to N steps, and the weighted array realises N = 2 
 On a fresh machine with the tools below, run from the clone:
 
 ```
-make setup all      # venv, sizing report, netlists, layouts and the ring check
-make setup test     # venv and the test suite
+make setup all      # venv, sizing report, lookup tables, netlists, OTA report, layout, ring check, switches
+make setup test     # venv, lookup tables when missing, and the test suite
 ```
 
 Every flow target sets up a missing `.venv` first, so `make layout` alone also works on a fresh clone. `make setup` makes a virtual environment in `.venv` and installs numpy, scipy, klayout and pytest from PyPI, at the versions pinned in the Makefile because the searched split follows scipy's random stream. Every package the requirements name is served, so none is replaced. The requirements allow scipy or optuna for the search, and scipy is used.
