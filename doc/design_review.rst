@@ -89,7 +89,7 @@ means that the part the row guards does not exist yet and its case stands in
        C_L + Ca(1 - beta) + Cx(1 + beta) + Cc + Cs plus the bottom plates and a
        switch allowance, 5.47 pF in all. Settling to 0.5 LSB then needs
        1.91 mS per input device and a 382 uA tail. The OTA is sized for
-       1.15 times that gm at ss (2.30 mS) with a 400 uA tail, 1.46 to 1.78 mW.
+       1.15 times that gm at ss (2.30 mS) with a 400 uA tail, 1.42 to 1.74 mW.
      - ``test_budget_figures_by_hand``, ``test_settling_budget_by_hand`` and
        ``test_targets_are_met_in_the_prediction``. The settle bench is not
        built yet (``vga_fine:spec:settling``).

@@ -51,7 +51,7 @@ Many splits reach the same largest \|INL\|, because it is set by the first range
 and the span limit. Among those the search prefers the widest smallest step and
 then the lowest rms INL, with a weight of 1e-3, so that the result does not
 depend on where the population stops. Seeds 1, 2, 3 and the fixed seed all
-return the same split.
+return the same split (``test_search_does_not_depend_on_the_seed``).
 
 =======  ===========  =====  =====  =========
 range    codes        sel1   sel2   Ca (Cu)

@@ -69,7 +69,8 @@ def test_gain_and_power_by_hand(designed, tables):
     rout_p = (casp["gm"] + casp["gmbs"] + casp["gds"]) / (load["gds"] * casp["gds"])
     hand = inp["gm"] * rout_n * rout_p / (rout_n + rout_p)
     assert point.gain_db == pytest.approx(20 * math.log10(hand), abs=1e-9)
-    assert point.power_w == pytest.approx(3.3 * (400e-6 + 390e-6 / 2 / 4 + 40e-6), rel=1e-9)
+    # tail (which carries the vbn2 current), the replica at a quarter of a load, and ibias, vbp1 and vbp2
+    assert point.power_w == pytest.approx(3.3 * (400e-6 + 390e-6 / 2 / 4 + 3 * 10e-6), rel=1e-9)
     assert inp["id"] == pytest.approx((400e-6 - 10e-6) / 2, rel=0.02)
 
 
@@ -123,7 +124,7 @@ def run_loop(folder, sizing, table="tt", temperature=27, vdd=3.3, bench=None):
     assert result.returncode == 0, result.stderr
     assert not re.search(r"error|singular", result.stdout + result.stderr, re.I)
     figures = {}
-    for name in ("dc_gain_db", "pm_deg", "cm_offset_mv", "out_cm_v", "vcmfb_v"):
+    for name in ("dc_gain_db", "pm_deg", "cm_offset_mv", "out_cm_v", "vcmfb_v", "supply_ua"):
         match = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M)
         assert match, f"{name} not printed"
         figures[name] = float(match.group(1))
@@ -145,6 +146,10 @@ def test_loop_bench_against_the_prediction(designed, tables, loop_tt):
     assert loop_tt["cm_offset_mv"] == pytest.approx((point.nodes["vcmfb"] - point.nodes["vbcm"]) * 1e3, abs=25)
     assert loop_tt["out_cm_v"] == pytest.approx(ota.VCM_V, abs=1e-3)
     assert loop_tt["dc_gain_db"] >= ota.GAIN_ROW_DB
+
+    # The tables take every mirror at its ratio, while the tail and the sinks
+    # run at a higher Vds than the reference diode and carry a few % more.
+    assert loop_tt["supply_ua"] * 3.3e-6 == pytest.approx(point.power_w, rel=0.05)
 
 
 @pytest.mark.slow

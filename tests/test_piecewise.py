@@ -109,6 +109,11 @@ def test_search_is_repeatable(plan, searched):
     assert again.split == searched.split
 
 
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_search_does_not_depend_on_the_seed(plan, searched, seed):
+    assert piecewise.search(plan, seed=seed).split == searched.split
+
+
 def test_cost_penalises_each_constraint(plan):
     cx = np.array([float(row[2]) for row in plan.table()])
     ones = np.ones(1)

@@ -1,10 +1,8 @@
 import math
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
-from pathlib import Path
 
+from . import spice
 from .caps import HALVES, gain_db
 
 # TESTBENCH
@@ -246,28 +244,7 @@ def parse(text, codes):
 
 
 def run(rows, ca_weights, cx_weights, folder, ngspice="ngspice", timeout=TIMEOUT_S):
-    program = shutil.which(ngspice)
-    if program is None:
-        raise EquationError(f"{ngspice} not found on PATH")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text(deck(rows, ca_weights, cx_weights))
-
-    try:
-        result = subprocess.run([program, "-b", DECK], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise EquationError(f"ngspice did not finish within {timeout:g} s") from None
-    except OSError as error:
-        raise EquationError(f"cannot start {program}: {error.strerror}") from None
-
-    # ngspice exits with 0 after an aborted transient or a failed measurement,
-    # so the log is read for both before any value is taken.
-    log = folder / LOG
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise EquationError(f"ngspice exited with {result.returncode}, see {log}")
+    log = spice.run_batch(deck(rows, ca_weights, cx_weights), DECK, folder, EquationError, ngspice, timeout, LOG)
     return parse(log.read_text(), [row[0] for row in rows])
 
 

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import zipfile
 from concurrent.futures.process import BrokenProcessPool
@@ -15,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
+
+from . import spice
 
 DEVICES = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
@@ -313,26 +314,11 @@ def _gm_id(gm, current):
 
 def run(device, corner, grid, folder, target, kit, ngspice="ngspice", timeout=TIMEOUT_S):
     """One ngspice run over every length and Vsb of one device and corner, saved as one table."""
-    program = shutil.which(ngspice)
-    if program is None:
-        raise LutError(f"{ngspice} not found on PATH")
     axes = grid.axes()
     sign = POLARITY[device]
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lut.cir").write_text(deck(device, corner, grid, kit))
-
-    try:
-        result = subprocess.run([program, "-b", "lut.cir"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise LutError(f"ngspice on {device} {corner} did not finish within {timeout:g} s") from None
-    except OSError as error:
-        raise LutError(f"cannot start {program}: {error.strerror}") from None
-    log = folder / "lut.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LutError(f"ngspice exited with {result.returncode} on {device} {corner}, see {log}")
+    log = spice.run_batch(deck(device, corner, grid, kit), "lut.cir", folder, LutError, ngspice, timeout, "lut.log",
+                          where=f" on {device} {corner}")
     for number, line in enumerate(log.read_text().splitlines(), 1):
         if _TROUBLE.search(line):
             raise LutError(f"ngspice reports on line {number} of {log}: {line.strip()}")

@@ -318,7 +318,9 @@ def evaluate(tables, sizing, corner, vdd, output=VCM_V, load_f=None):
     pole_n = (casn["gm"] + casn["gmbs"]) / (2 * math.pi * (inp["cdd"] + casn["cgg"]))
     margin = 90.0 - math.degrees(math.atan(unity / pole_n))
 
-    supply_a = tail_a + replica_a + 3 * IBIAS_A + IBIAS_A
+    # The vbn2 current returns through the tail, so beside the tail only the
+    # reference, the two pmos diodes and the replica draw from vdd.
+    supply_a = tail_a + replica_a + 3 * IBIAS_A
     nodes = {"tail": v_tail, "dp": v_drain, "vbn2": vbn2, "sp": v_source, "vbp2": vbp2, "vcmfb": vcmfb,
              "vbcm": vbcm}
     return Point(corner, vdd, vcmx, output, nodes, figures, 20 * math.log10(gain), margin, unity,
@@ -450,7 +452,8 @@ def loop_bench(sizing, load_f=LOOP_LOAD_F):
         "let out_cm_v = (v(outp) + v(outn))/2",
         "let tail_v = v(xdut.tail)",
         "let vcmfb_v = v(vcmfb)",
-        "print cm_offset_mv out_cm_v tail_v vcmfb_v",
+        "let supply_ua = -1e6*i(vdd)",
+        "print cm_offset_mv out_cm_v tail_v vcmfb_v supply_ua",
     ]
     for device in sizing.devices:
         for figure in OP_FIGURES:

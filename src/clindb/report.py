@@ -29,6 +29,15 @@ def split_text(row):
             f"Ca2 = {fraction_text(row['ca2_cu'])} Cu, ranges ending at {', '.join(str(e) for e in row['ends'])}")
 
 
+def element_table(kind, rows):
+    lines = [f"| {kind} | weight (Cu) | branches (count x units in series) | units | predicted at nom (Cu) |",
+             "|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['name']} | {fraction_text(row['weight_cu'])} | {branch_text(row['branches'])} | "
+                     f"{row['units']} | {row['predicted_cu']:.4f} |")
+    return lines
+
+
 # SECTIONS
 
 def inputs(figures):
@@ -68,14 +77,7 @@ def codes_section(figures):
             f"so the codes run from 0 to {last} and Cx at the span ({fraction_text(plan['cx_span_cu'])} Cu) "
             f"is code 0 of the next coarse setting. Code k sets n2a = k mod 8 and n2b = k div 8, "
             f"and each digit is built from three binary bits, so the bits equal the code.")
-    lines += [
-        "",
-        "| bit | weight (Cu) | branches (count x units in series) | units | predicted at nom (Cu) |",
-        "|---|---|---|---|---|",
-    ]
-    for row in figures["weights"]:
-        lines.append(f"| {row['name']} | {fraction_text(row['weight_cu'])} | {branch_text(row['branches'])} | "
-                     f"{row['units']} | {row['predicted_cu']:.4f} |")
+    lines += ["", *element_table("bit", figures["weights"])]
     lines += [
         "",
         f"Cx steps by {fraction_text(plan['step_cu'])} Cu and reaches {plan['cx_top_cu']:g} Cu at code {last}, "
@@ -121,14 +123,7 @@ def split_section(figures):
         held = ", Cx held" if row["held"] else ""
         lines.append(f"| {row['range']} | {row['first']} to {row['last']} | {row['sel1']} | {row['sel2']} | "
                      f"{fraction_text(row['ca_cu'])}{held} |")
-    lines += [
-        "",
-        "| part | weight (Cu) | branches (count x units in series) | units | predicted at nom (Cu) |",
-        "|---|---|---|---|---|",
-    ]
-    for row in figures["parts"]:
-        lines.append(f"| {row['name']} | {fraction_text(row['weight_cu'])} | {branch_text(row['branches'])} | "
-                     f"{row['units']} | {row['predicted_cu']:.4f} |")
+    lines += ["", *element_table("part", figures["parts"])]
     lines += [
         "",
         f"Each half holds {figures['units_per_half']} units. With ideal capacitors the split gives a span of "

@@ -1,11 +1,9 @@
 import math
 import re
-import shutil
-import subprocess
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import budgets, piecewise, sizing
+from . import budgets, piecewise, sizing, spice
 from . import spec as specs
 
 # REFERENCE PAIR
@@ -230,28 +228,10 @@ def read_spot(text):
 # NGSPICE
 
 def _run(deck_text, deck_name, folder, ngspice, timeout):
-    program = shutil.which(ngspice)
-    if program is None:
-        raise SwitchError(f"{ngspice} not found on PATH")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     # The kit's models are written for HSPICE compatibility mode, which
     # ngspice takes only from a .spiceinit in the folder it runs in.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / deck_name).write_text(deck_text)
-    try:
-        result = subprocess.run([program, "-b", deck_name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SwitchError(f"ngspice did not finish within {timeout:g} s") from None
-    except OSError as error:
-        raise SwitchError(f"cannot start {program}: {error.strerror}") from None
-
-    log = folder / LOG
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SwitchError(f"ngspice exited with {result.returncode}, see {log}")
+    spiceinit = {".spiceinit": "set ngbehavior=hsa\nset ng_nomodcheck\n"}
+    log = spice.run_batch(deck_text, deck_name, folder, SwitchError, ngspice, timeout, LOG, spiceinit)
     return log.read_text()
 
 

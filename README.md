@@ -53,7 +53,7 @@ CI runs `.ci/run`, which installs what it needs, runs the test suite, builds eve
 
 | folder | contents |
 |---|---|
-| src/clindb | the package (spec, caps, piecewise, linearity, chains, budgets, equation, sizing, report, lut, ota, switches, netlist, layout, ringcheck, cli) |
+| src/clindb | the package (spec, caps, piecewise, linearity, chains, budgets, equation, sizing, report, spice, lut, ota, switches, netlist, layout, ringcheck, cli) |
 | benches | testbenches that `signoff` runs, generated with their cell where they carry its bias |
 | specs | input files of the sizing tool |
 | netlist | generated netlists, committed with their generator |

@@ -19,7 +19,7 @@ Only the array is built at this landing, so no bench runs yet. The plan's estima
 
 ## Sizing landing
 
-Each run is `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone, on the same 8-core machine. The 2-core runs were the same command under `taskset -c 0,1`, each started after the 8-core run of its commit had ended. Commit 6550ab5 adds the sizing tool and rebuilds the array from the searched split, and commit b2c4a9a adds the grid of 144 inputs (issue 9). Other work of this session ran on the machine during the runs of 6550ab5.
+Each run is `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone, on the same 8-core machine. The 2-core runs were the same command under `taskset -c 0,1`, each started after the 8-core run of its commit had ended. Commit 6550ab5 adds the sizing tool and rebuilds the array from the searched split, and commit b2c4a9a adds the grid of 144 inputs (issue 9). Other ngspice and test jobs ran on the machine during the runs of 6550ab5.
 
 | step | 6550ab5, 8 cores | 6550ab5, 2 cores | b2c4a9a, 8 cores | b2c4a9a, 2 cores |
 |---|---|---|---|---|
