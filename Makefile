@@ -44,6 +44,7 @@ $(LUT): | $(READY)
 netlist:
 	$(CLINDB) clindb netlist --spec $(SPEC)
 	$(CLINDB) clindb ota --spec $(SPEC)
+	$(CLINDB) clindb stage --spec $(SPEC)
 
 switches:
 	$(CLINDB) clindb switches --spec $(SPEC)
@@ -65,6 +66,7 @@ bench:
 	$(CLINDB) bench.bench_layout
 	$(CLINDB) bench.bench_ota
 	$(CLINDB) bench.bench_lut
+	$(CLINDB) bench.bench_codes
 
 clean:
 	rm -rf build

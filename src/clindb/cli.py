@@ -238,6 +238,60 @@ def switches_command(args):
     return 0
 
 
+STAGE_CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}   # the specification's corners in the OTA's names
+
+
+def stage_figures(design, plan, ota_figures):
+    """vcmx and the phi2 common modes that the tool predicts at tt, ss and ff."""
+    from . import ota
+
+    vcmx = ota_figures["vcmx"]["chosen_v"]
+    rows = {}
+    for name, key in STAGE_CORNERS.items():
+        corner = ota_figures["corners"][key]
+        # The plates move from vcm to the output common mode in phi2, and the
+        # summing nodes follow them by the same step.
+        rows[name] = {"output_cm_v": corner["output_cm_v"],
+                      "summing_cm_v": vcmx + corner["output_cm_v"] - ota.VCM_V}
+    return {"vcmx_v": vcmx, "corners": rows, "switches": len(plan)}
+
+
+def stage_command(args):
+    import tempfile
+
+    from . import codes, lut, netlist, ota, switches
+
+    try:
+        spec, array = array_for(args)
+        design = sizing.design_for(spec)
+        budget = sizing.budget_figures(design)
+        ota_figures, _ = ota.design(args.lut, budget)
+        with tempfile.TemporaryDirectory(prefix="clindb-stage-") as folder:
+            reference = switches.characterise(folder, spec.kit_dir)
+        plan = switches.switch_plan(design, reference)
+        text = netlist.vga_fine(array, plan, spec.unit_um)
+        table = [(code, bits, sel1, sel2) for code, bits, sel1, sel2, _, _ in piecewise.rows(design.plan, design.split)]
+        bench = codes.deck(table, ota_figures["vcmx"]["chosen_v"], netlist.fine_ports(array))
+    except sizing.SizingError as error:
+        return fail(error, error.status)
+    except (specs.SpecError, caps.KitError, CommandError, piecewise.SearchError, lut.LutError, ota.OtaError,
+            switches.SwitchError, netlist.NetlistError, codes.CodesError) as error:
+        return fail(error, 2)
+    figures = stage_figures(design, plan, ota_figures)
+    try:
+        for path, content in ((args.out, text), (args.bench, bench)):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(content)
+    except OSError as error:
+        return fail(f"cannot write: {error}", 1)
+    print(f"vga_fine: {len(netlist.stage_switches(array, plan))} switches, vcmx {figures['vcmx_v']:g} V, "
+          f"written to {args.out} with the codes bench {args.bench}")
+    for name, row in figures["corners"].items():
+        print(f"phi2 common mode at {name}: output {row['output_cm_v']:.3f} V, summing nodes "
+              f"{row['summing_cm_v']:.3f} V")
+    return 0
+
+
 def add_ota(subparsers):
     parser = subparsers.add_parser("ota", help="gm/ID sizing of vga_ota from the lookup tables")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
@@ -246,6 +300,12 @@ def add_ota(subparsers):
     parser.add_argument("--netlist", type=Path, default=Path("build") / "netlist" / "vga_ota.spice", metavar="FILE")
     parser.add_argument("--bench", type=Path, default=Path("build") / "benches" / "loop.sp", metavar="FILE")
     parser.set_defaults(run=ota_command)
+    parser = subparsers.add_parser("stage", help="netlist of vga_fine and its codes bench")
+    parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
+    parser.add_argument("--lut", type=Path, default=Path("build") / "lut", metavar="DIR")
+    parser.add_argument("--out", type=Path, default=Path("build") / "netlist" / "vga_fine.spice", metavar="FILE")
+    parser.add_argument("--bench", type=Path, default=Path("build") / "benches" / "codes.sp", metavar="FILE")
+    parser.set_defaults(run=stage_command)
     parser = subparsers.add_parser("switches", help="complementary switches sized at their on-resistance peak")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
     parser.add_argument("--out", type=Path, default=Path("build") / "switches", metavar="DIR")

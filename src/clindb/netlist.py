@@ -1,3 +1,5 @@
+import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from .caps import HALVES
@@ -39,3 +41,157 @@ def write(array, path, unit_um=5.0):
     path.write_text(vga_caps(array, unit_um))
     return path
 
+
+
+# VGA_FINE
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+SWITCH_L_UM = 0.5
+MAX_PART_W_UM = 100.0              # wider devices are split into equal parallel instances
+WIDTH_STEP_UM = 0.5
+PMOS_RATIO = 3
+OPPOSITE = {"p": "n", "n": "p"}
+PHASES = ("phi1", "phi1e", "phi2")
+PART_SELECT = {"ca1": "sel1", "ca2": "sel2"}
+
+# An unselected plate only has to sit on vcm, and the Cs switches move
+# 2 units, so these pairs are small and fixed.
+PARK_WN_UM = 1.0
+CMFB_WN_UM = 2.0
+STATIC_INVERTER_WN_UM = 1.0
+CLOCK_FANOUT = 4                   # driven PMOS gate width against the inverter's own gate width
+CMFB_SENSE_UNITS = 2               # Cc, from each output to vcmfb
+CMFB_REFRESH_UNITS = 2             # Cs, refreshed in phi1 and across Cc in phi2
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def _round_up(width_um):
+    return max(WIDTH_STEP_UM, math.ceil(width_um / WIDTH_STEP_UM - 1e-9) * WIDTH_STEP_UM)
+
+
+def _transistors(name, model, drain, gate, source, bulk, width_um, length_um=SWITCH_L_UM):
+    parts = max(1, math.ceil(width_um / MAX_PART_W_UM - 1e-9))
+    width = round(width_um / parts, 4)
+    names = [name] if parts == 1 else [f"{name}_{index}" for index in range(1, parts + 1)]
+    return [f"{instance} {drain} {gate} {source} {bulk} {model} w={width:g} l={length_um:g}" for instance in names]
+
+
+def _pair(name, a, b, on, wn_um, wp_um):
+    """Complementary switch from a to b, closed while on is high."""
+    return (_transistors(f"x{name}_n", NFET, a, on, b, "vss", wn_um)
+            + _transistors(f"x{name}_p", PFET, a, complement(on), b, "vdd", wp_um))
+
+
+def complement(signal):
+    return signal.removesuffix("_b") if signal.endswith("_b") else f"{signal}_b"
+
+
+def _inverter(name, wn_um):
+    return (_transistors(f"xinv_{name}_n", NFET, f"{name}_b", name, "vss", "vss", wn_um)
+            + _transistors(f"xinv_{name}_p", PFET, f"{name}_b", name, "vdd", "vdd", wn_um * PMOS_RATIO))
+
+
+@dataclass(frozen=True)
+class StageSwitch:
+    name: str
+    a: str
+    b: str
+    on: str
+    wn_um: float
+    wp_um: float
+
+
+def stage_switches(array, plan):
+    """Every switch of vga_fine, from the sized plan and the fixed small pairs."""
+    sizes = {switch.name: (switch.wn_um, switch.wp_um) for switch in plan}
+    bits = [element.name for element in array.elements if element.name.startswith("b")]
+    parts = [element.name for element in array.elements if element.name in PART_SELECT]
+    needed = ["ca_in", "ca_fb", "cx_in", "cx_fb", "sum_cm", "out_short"]
+    needed += [f"sel_{name}" for name in bits + parts]
+    missing = [name for name in needed if name not in sizes]
+    if missing:
+        raise NetlistError(f"the switch plan has no size for {', '.join(missing)}")
+
+    park = (PARK_WN_UM, PARK_WN_UM * PMOS_RATIO)
+    cmfb = (CMFB_WN_UM, CMFB_WN_UM * PMOS_RATIO)
+    switches = []
+    for half in HALVES:
+        other = OPPOSITE[half]
+        ca, cx, summing = f"ca0{half}", f"cx{half}", f"x{half}"
+        switches += [
+            StageSwitch(f"ca_in_{half}", f"in{half}", ca, "phi1", *sizes["ca_in"]),
+            StageSwitch(f"ca_fb_{half}", ca, f"out{half}", "phi2", *sizes["ca_fb"]),
+            StageSwitch(f"cx_in_{half}", f"in{half}", cx, "phi1", *sizes["cx_in"]),
+            StageSwitch(f"cx_fb_{half}", cx, f"out{other}", "phi2", *sizes["cx_fb"]),
+            StageSwitch(f"sum_cm_{half}", summing, "vcmx", "phi1e", *sizes["sum_cm"]),
+        ]
+        for name in bits:
+            switches += [StageSwitch(f"sel_{name}{half}", cx, f"{name}{half}", name, *sizes[f"sel_{name}"]),
+                         StageSwitch(f"park_{name}{half}", f"{name}{half}", "vcm", f"{name}_b", *park)]
+        for name in parts:
+            select = PART_SELECT[name]
+            switches += [StageSwitch(f"sel_{name}{half}", ca, f"{name}{half}", select, *sizes[f"sel_{name}"]),
+                         StageSwitch(f"park_{name}{half}", f"{name}{half}", "vcm", f"{select}_b", *park)]
+        switches += [
+            StageSwitch(f"cs_vcm_{half}", f"csout{half}", "vcm", "phi1", *cmfb),
+            StageSwitch(f"cs_bcm_{half}", f"csfb{half}", "vbcm", "phi1", *cmfb),
+            StageSwitch(f"cs_out_{half}", f"csout{half}", f"out{half}", "phi2", *cmfb),
+            StageSwitch(f"cs_fb_{half}", f"csfb{half}", "vcmfb", "phi2", *cmfb),
+        ]
+    switches.append(StageSwitch("out_short", "outp", "outn", "phi1", *sizes["out_short"]))
+    return switches
+
+
+def inverter_widths(switches, array):
+    """Wn of the inverter that makes each complement."""
+    widths = {}
+    for phase in PHASES:
+        load = sum(switch.wp_um for switch in switches if switch.on == phase)
+        widths[phase] = max(STATIC_INVERTER_WN_UM, _round_up(load / (CLOCK_FANOUT * (1 + PMOS_RATIO))))
+    statics = [element.name for element in array.elements if element.name.startswith("b")]
+    statics += [PART_SELECT[element.name] for element in array.elements if element.name in PART_SELECT]
+    for name in statics:
+        widths[name] = STATIC_INVERTER_WN_UM
+    return widths
+
+
+def fine_ports(array):
+    bits = [element.name for element in array.elements if element.name.startswith("b")]
+    selects = [PART_SELECT[element.name] for element in array.elements if element.name in PART_SELECT]
+    return ["inp", "inn", "outp", "outn", *bits, *selects, *PHASES, "vcm", "vcmx", "ibias", "vdd", "vss"]
+
+
+def vga_fine(array, plan, unit_um=5.0, generator="clindb stage"):
+    switches = stage_switches(array, plan)
+    inverters = inverter_widths(switches, array)
+    lines = [
+        f"* vga_fine: generated by {generator} from the array and switch plans, do not edit",
+        f"* {len(switches)} complementary switches at L = {SWITCH_L_UM:g} um, {len(inverters)} inverters, "
+        f"SC CMFB of {MIM} units",
+    ]
+    lines += _wrap([".subckt", "vga_fine", *fine_ports(array)])
+
+    lines.append("* ARRAY AND OTA")
+    lines += _wrap(["xcaps", *array.ports(), "vga_caps"])
+    lines.append("xota xn xp outp outn vcmfb vbcm ibias vdd vss vga_ota")
+
+    lines.append("* SWITCHES")
+    for switch in switches:
+        lines += _pair(switch.name, switch.a, switch.b, switch.on, switch.wn_um, switch.wp_um)
+
+    lines.append("* COMPLEMENTS")
+    for name, width in inverters.items():
+        lines += _inverter(name, width)
+
+    lines.append("* SC CMFB")
+    for half in HALVES:
+        for index in range(CMFB_SENSE_UNITS):
+            lines.append(f"xcc{half}{index} vcmfb out{half} {MIM} w={unit_um:g} l={unit_um:g}")
+        for index in range(CMFB_REFRESH_UNITS):
+            lines.append(f"xcs{half}{index} csfb{half} csout{half} {MIM} w={unit_um:g} l={unit_um:g}")
+    lines.append(".ends vga_fine")
+    return "\n".join(lines) + "\n"
