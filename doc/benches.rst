@@ -1,10 +1,11 @@
 Testbenches of vga_fine
 =======================
 
-None of these benches is built yet. Each bench row of the specification stands
+The loop and codes benches are built and run on the schematic. The noise and
+settle benches are not built yet. Each bench row of the specification stands
 in ``signoff/pending`` until its deck runs on the extracted netlists. This note
-fixes the rules that each deck must keep when it is written, so that a row can
-only pass for the right reason.
+fixes the rules that each deck must keep, so that a row can only pass for the
+right reason.
 
 Every deck sets ``set num_threads=1``, uses fixed seeds and runs at least 40
 clock cycles before its first measured cycle, so that the CMFB and the floating
@@ -18,6 +19,19 @@ differential), with the output taken at the end of phi2 and the offset removed
 by the difference. It prints ``span_db``, ``step_min_db``, ``dnl_lsb`` and
 ``inl_lsb`` through ``clindb.linearity``, and the post-processing must refuse a
 code that is missing or a cycle from the warm-up.
+
+The deck (benches/codes.sp, written by ``clindb stage`` from the code table)
+holds code 0 for the 40 warm-up cycles and then steps through codes 0 to 171.
+The input changes sign on the rising edge of phi2 and a new code is set on the
+rising edge of phi1, so neither adds breakpoints. The deck writes the
+differential input at the fall of phi1e and the differential output 0.5 ns
+before phi2 starts to fall into codes_samples.txt, headed by the last code.
+benches/codes.py reads that file after each run, refuses a missing or extra
+cycle, an input of the wrong sign or size and any value that is not a number,
+drops the warm-up cycles and prints the figures. The operating point starts
+from ``rshunt = 1e12``, which gives every floating plate a DC path of 1 TOhm,
+and the maximum step is 5 ns, because longer steps misjudge the slow end of the
+settling at the top codes by up to 0.09 dB.
 
 loop
 ----

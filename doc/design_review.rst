@@ -37,8 +37,10 @@ means that the part the row guards does not exist yet and its case stands in
        chain model at cap low).
      - ``test_search_meets_its_constraints``,
        ``test_search_against_exhaustive_grid`` and ``test_release_design``.
-       The codes bench at all corners and samples is not built yet
-       (``clindb:cell:vga_fine``).
+       The codes bench on the schematic at tt, ss, ff and 20 samples (CI run
+       of bffb2e3): the smallest step is 0.0082 dB (0.24 LSB) at worst, at the
+       boundary from code 155 to 156, and no step sits on a limit
+       (doc/vga_fine.rst). The extracted stage is not built yet.
    * - R2
      - The series chains lose weight to inner-node capacitance (about
        10.5 Cp/Cu for b0), and a per-unit reset pair alone makes b0 0.12 LSB
@@ -65,8 +67,12 @@ means that the part the row guards does not exist yet and its case stands in
        every corner and output extreme, and prints the phi2 output and
        summing-node common mode at every corner and crossing (doc/vga_ota.rst).
      - ``test_every_corner_and_crossing_is_reported``. The loop bench prints
-       ``vcmfb - vbcm`` (17 to 20 mV). The settle bench and the crossing runs
-       of the stage are not built yet (``vga_fine:spec:settling``,
+       ``vcmfb - vbcm`` (17 to 20 mV). ``clindb stage`` prints the phi2 output
+       and summing-node common mode at tt, ss and ff, and the codes bench
+       prints both at every corner (1.665 to 1.674 V and 1.374 to 1.382 V in
+       the CI run of bffb2e3). ``test_common_modes_against_the_tool`` holds the
+       bench to the tool within 50 mV at tt. The settle bench and the crossing
+       runs of the stage are not built yet (``vga_fine:spec:settling``,
        ``clindb:study:crossings``).
    * - R4
      - The summing nodes, the chain nodes and ``vcmfb`` reach DC only through
@@ -79,8 +85,11 @@ means that the part the row guards does not exist yet and its case stands in
        differential loop at DC through 1 Gohm noiseless resistors and servos
        ``vcmfb``, and it prints the operating point of every device.
      - The loop bench in ``signoff run`` at tt, ss, ff and 20 samples, and
-       ``test_loop_bench_against_the_prediction``. The codes, noise and settle
-       benches are not built yet.
+       ``test_loop_bench_against_the_prediction``. The codes bench starts from
+       an operating point with ``rshunt = 1e12`` on every node, runs 40
+       warm-up cycles and drops them, which ``test_warmup_is_discarded`` and
+       ``test_first_code_cycle_counts`` check. The noise and settle benches
+       are not built yet.
    * - R5
      - At code 171 and ss with cap high the hold load is about 5.3 pF, and an
        OTA sized for 3.5 pF leaves 0.57 to 1.6 LSB after the hold.
@@ -96,9 +105,16 @@ means that the part the row guards does not exist yet and its case stands in
    * - R6
      - The CI budget did not close on 2 cores in the plan's estimate.
      - serious
-     - Every step is measured. The first landing runs far below the budget
-       because only the array is built.
-     - doc/ci_times.md, measured on 8 cores and under ``taskset -c 0,1``.
+     - Every step is measured. The codes deck's time points were cut first:
+       reltol = 3e-3, trtol = 40 and 5 ns steps away from the edges, with the
+       input and code changes on clock edges, about 85 points a cycle and
+       85.5 s a run at tt on one core. Longer steps were tried and misjudge
+       the settling at the top codes (doc/vga_fine.rst). The codes bench runs
+       63 times in CI, 23 for the rows and 20 for each 4.5 Cu fault. The
+       whole ``.ci/run`` of bffb2e3 took 41.8 min on 6 cores and 52.9 min on
+       2 cores (doc/ci_times.md).
+     - doc/ci_times.md, measured under ``taskset -c 2-7`` and
+       ``taskset -c 0,1`` at this landing.
    * - R7
      - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so
        trnoise sized against .noise of a switch is wrong by up to 3.7 in power.
@@ -123,8 +139,12 @@ means that the part the row guards does not exist yet and its case stands in
      - Switches are sized at their peak over 1.15 to 2.15 V at ss 85 C and
        ss -40 C (``clindb switches``: 1036 ohm at 1.66 V at -40 C for 10/30 um),
        and the tables reach Vsb of 2.2 V.
-     - ``test_switches.py`` and the edge tests of ``test_lut.py``. The stage
-       that uses the switches is not built yet (``clindb:cell:vga_fine``).
+     - ``test_switches.py`` and the edge tests of ``test_lut.py``.
+       ``clindb stage`` draws every switch of ``vga_fine`` at the size of the
+       plan, which ``test_selector_widths_scale_with_weight`` and
+       ``test_committed_netlist_matches_a_live_sweep`` check, and the codes
+       bench runs the stage at ss. The settle bench is not built yet
+       (``vga_fine:spec:settling``).
    * - S1
      - The settle bench subtracts a 1 MS/s reference that carries the same
        static error. At code 171 (beta = 0.47) an OTA of 66 dB leaves 1.07 mV,

@@ -1,0 +1,186 @@
+vga_fine
+========
+
+``vga_fine`` is the fine stage of the VGA: two halves of a switched-capacitor
+gain cell around the capacitor array ``vga_caps`` and the OTA ``vga_ota``, with
+complementary switches, own inverters for every complement and a
+switched-capacitor CMFB. ``clindb stage`` writes the netlist
+(netlist/vga_fine.spice) from the array plan and the switch plan, and the codes
+bench (benches/codes.sp) from the code table. ``signoff run`` holds both
+committed files to the ones just built. The stage has no layout yet, so its
+rows are held on the schematic.
+
+Operation
+---------
+
+In phi1 the bottom plates of Ca and of the selected Cx units sit on the input of
+their own half, the summing nodes ``xp`` and ``xn`` sit on ``vcmx`` through the
+phi1e switches and the outputs are shorted together. phi1e falls 1 ns before
+phi1, so the charge is taken against ``vcmx``. In phi2 the Ca plates move to the
+output of their own half and the Cx plates to the output of the opposite half,
+which gives G = (Ca + Cx)/(Ca - Cx). A plate that is not selected stays on
+``vcm`` through a small park switch in both phases.
+
+``xp`` drives the ``inn`` input of the OTA and ``xn`` drives ``inp``, because
+``inp`` pulls ``outn`` down through its cascode. The Ca plates of a half share
+the node ``ca0p`` (``ca0n``), on which Ca1 and Ca2 hang behind their select
+switches, and the Cx plates share ``cxp`` (``cxn``), on which every bit hangs
+behind its own selector. Only four phase switches per half carry the signal.
+
+The CMFB has two units (Cc) from each output to ``vcmfb`` and two units (Cs) per
+half that sit between ``vcm`` and ``vbcm`` in phi1 and across Cc in phi2. The
+output common mode then settles at vcm + (V_load - vbcm), and ``vbcm`` comes
+from the replica inside ``vga_ota`` (design review R3).
+
+Ports
+-----
+
+==========  ==========  ===================================================
+port        direction   function
+==========  ==========  ===================================================
+inp, inn    input       differential input, common mode ``vcm``
+outp, outn  output      differential output, 2 Vpp differential full scale
+b0 to b7    input       Cx bits, static during operation
+sel1, sel2  input       Ca1 and Ca2 select, static
+phi1        input       sampling phase, 3.3 V
+phi1e       input       early phase of the summing-node switches, 3.3 V
+phi2        input       hold phase, 3.3 V
+vcm         input       signal common mode, 1.65 V
+vcmx        input       OTA input common mode, 1.35 V from ``clindb ota``
+ibias       input       10 uA reference current into the cell
+vdd, vss    supply      3.3 V and ground
+==========  ==========  ===================================================
+
+Switches
+--------
+
+Every switch is a pair of nfet_g5v0d10v5 and pfet_g5v0d10v5 at L = 0.5 um with
+Wp = 3 Wn. ``clindb switches`` sizes each one at the on-resistance peak of a
+10/30 um reference pair over the 1.15 to 2.15 V swing at ss and 2.97 V, which is
+1036 ohm at 1.66 V at -40 C and 766 ohm at 1.74 V at 85 C, so that its R C stays
+within its share of tau/5 at both temperatures (design review R9). A phase
+switch and the selectors behind it split that share so that their gate width is
+least. Devices wider than 100 um are drawn as equal parallel instances.
+
+=================  =======  =====  =======  =======  ===========================
+switch             phase    count  Wn (um)  Wp (um)  load
+=================  =======  =====  =======  =======  ===========================
+ca_in, ca_fb       phi1/2   4      38       114      Ca at code 171, 3.97 pF
+cx_in, cx_fb       phi1/2   4      23       69       Cx at code 171, 1.31 pF
+sel_b0 to sel_b2   static   6      1        3        b0 to b2
+sel_b3             static   2      1.5      4.5      b3
+sel_b4             static   2      2.5      7.5      b4
+sel_b5             static   2      4.5      13.5     b5
+sel_b6             static   2      8.5      25.5     b6
+sel_b7             static   2      6        18       b7
+sel_ca1            static   2      1.5      4.5      Ca1
+sel_ca2            static   2      3        9        Ca2
+sum_cm             phi1e    2      48.5     145.5    summing node
+out_short          phi1     1      9        27       1 pF on one output
+park               static   20     1        3        an unselected plate
+cs (four a half)   phi1/2   8      2        6        Cs, 2 units
+=================  =======  =====  =======  =======  ===========================
+
+The park and Cs switches are fixed small pairs, because a park switch only
+holds a plate that moves no charge and a Cs switch moves two units. Each
+complement comes from an own inverter. A clock inverter is sized at a fanout of
+4 by gate width onto the PMOS gates of its phase, which gives 26.5/79.5 um for
+phi1, 18.5/55.5 um for phi1e and 24.5/73.5 um for phi2. The inverters of the
+bits and selects are 1/3 um.
+
+Common mode
+-----------
+
+``clindb ota`` chooses ``vcmx`` = 1.35 V, 40 mV above the lowest value that
+keeps the tail saturated at ss and -40 C, and ``clindb stage`` prints the phi2
+common modes that the tool predicts. The tool takes the output at ``vcm`` and
+the summing nodes at ``vcmx`` plus the same shift.
+
+====  ========================  ============================
+      phi2 output CM (V)        phi2 summing-node CM (V)
+====  ========================  ============================
+tool  1.650 at tt, ss and ff    1.350 at tt, ss and ff
+====  ========================  ============================
+
+The codes bench prints both at the end of phi2 of its last cycle, and its
+figures are in the results below.
+``test_common_modes_against_the_tool`` holds the bench to the tool within 50 mV
+at tt. The output sits higher than ``vcm`` because the replica is a quarter of a
+load, so ``vcmfb`` sits 13 to 15 mV above ``vbcm`` in the loop bench, and the
+phi1e switches inject charge onto the summing nodes as they open.
+
+Codes bench
+-----------
+
+benches/codes.sp runs the stage at 8 MS/s with 1 pF on each output, 40 warm-up
+cycles at code 0 and then two cycles for every code (+0.45 V and then -0.45 V
+differential), and benches/codes.py takes the gain of each code from the
+difference of its two outputs, so the offset drops out (doc/benches.rst). One
+run at tt took 85.5 s on one core in ``make bench`` (bench/bench_codes.py, on
+commit bffb2e3), within its 3 minute budget.
+
+The figures below come from ``signoff run signoff/vga_fine.toml`` in the CI run
+of commit bffb2e3 under ``taskset -c 2-7`` (build/signoff/vga_fine/spec/codes).
+ss is 2.97 V at 85 C with cap high, ff is 3.63 V at -40 C with cap low, and the
+20 samples are the mismatch samples at tt. 1 LSB is the span over 171.
+
+=============  =========  ==============  ===============  ===============  ==========  ==========
+run            span (dB)  least step      largest |DNL|    largest |INL|    output CM   summing CM
+               5.9 - 6.1  (dB) >= 0       (LSB) <= 1       (LSB) <= 2       (V)         (V)
+=============  =========  ==============  ===============  ===============  ==========  ==========
+tt             5.962      0.0095 (155)    0.727 (155)      1.530 (84)       1.674       1.382
+ss             5.964      0.0092 (155)    0.736 (155)      1.555 (84)       1.667       1.374
+ff             5.963      0.0095 (155)    0.728 (155)      1.519 (86)       1.665       1.375
+20 samples     5.961 to   0.0082 to       0.716 to         1.516 to
+               5.964      0.0099          0.764            1.553
+=============  =========  ==============  ===============  ===============  ==========  ==========
+
+The gain span, monotonic, DNL and INL rows are met on the schematic at every
+corner and sample. The rows themselves stay in ``signoff/pending`` until the
+stage is drawn and extracted. The INL stretch row (1.5 LSB) is missed by 0.02 to
+0.06 LSB.
+
+The smallest step lies at the boundary from code 155 to 156, where Ca2 is
+switched in. It is 0.27 LSB on the schematic against 0.42 LSB with ideal
+capacitors, because b0 is drawn as 7 units in series for the inner-node
+parasitic of the layout, and the schematic has no such parasitic, so its b0 is
+Cu/7 and 14 % heavy. The curve of the drawn weights gives the same step
+(0.2705 LSB at code 155) and an INL of 1.526 LSB at code 84. With the chain
+model the tool predicts 0.338 LSB and 1.571 LSB for the extracted array.
+
+Tool against schematic
+----------------------
+
+``test_schematic_gain_follows_the_tool`` runs the committed bench at tt and
+compares every code with the tool. On commit bffb2e3 the largest difference
+from the tool's predicted curve (codes.csv, with its chain model) was 0.0129 dB
+at code 147, and from the curve of the drawn weights 0.0030 dB. The test holds
+the second within 0.01 dB (0.29 LSB), which covers the OTA's static error of
+1/(beta A) = 0.0084 dB at the 66.8 dB budget and beta = 0.468, and the first
+within that bound plus the largest gap between the two curves (0.0159 dB),
+which is the chain parasitic that the schematic lacks.
+``test_schematic_figures_against_the_drawn_curve`` holds the span within
+0.02 dB and the DNL at the boundary code within 0.1 LSB of the drawn curve.
+
+Simulation accuracy
+-------------------
+
+The bench runs gear integration with reltol = 3e-3, trtol = 40 and a largest
+step of 5 ns, about 85 time points a cycle. The output settles at the top codes
+with a slow tail of about 15 ns after slewing. Steps of 10 or 20 ns misjudge
+that tail, and an earlier deck with 20 ns steps reported an INL of 2.90 LSB at
+tt and 2.66 LSB at ss, where runs with reltol = 1e-3 and 2 ns steps gave 1.52
+to 1.53 LSB. With 5 ns steps code 171 lies within 3e-4 dB of the tight run.
+The comparison test above is what caught the error, so it stays in the suite.
+
+Faults
+------
+
+Two ``[[fault]]`` entries apply tests/faults/b7_4p5cu.patch, which draws b7 as
+4.5 Cu in the array plan while the code table still counts 5.5 Cu, and rebuild
+the netlists and the layout. One must fail spec:gain_span and the other
+spec:dnl. Both are caught in the CI run of bffb2e3, where signoff reran each
+row on the 20 samples of the patched copy. Without the unit the gain from code
+128 up falls by about 8 steps, so the span is 5.662 to 5.664 dB against the
+5.9 dB limit, and the step from code 127 to 128 is -0.26 dB, a DNL of 8.74 to
+8.80 LSB against 1 LSB.

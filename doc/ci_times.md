@@ -43,3 +43,19 @@ Commit ffeb746 adds the lookup tables, the OTA and its loop bench, which signoff
 | total | 253 s | 288 s | 298 s | 323 s |
 
 The table sweep alone took 56 s on 8 cores and 101 s on 2 cores in `bench/bench_lut.py`, with the compressed tables of the first build. The test suite runs mostly on one core, so 2 cores cost it nothing.
+
+## Stage landing
+
+Commit bffb2e3 adds `vga_fine` on the schematic, the codes bench, which signoff runs at tt, ss and ff and on 20 samples, and the two 4.5 Cu faults, each of which reruns its row on the 20 samples of a patched copy. The test suite now runs the codes bench once at tt. Both runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone. They ran at the same time on the 8-core machine, one under `taskset -c 0,1` and the other under `taskset -c 2-7`, so the second is a 6-core figure, and the two shared the memory bus.
+
+| step | bffb2e3, 6 cores | bffb2e3, 2 cores |
+|---|---|---|
+| venv, pip installs and lookup tables | 68 s | 115 s |
+| test suite (620 tests, 3 xfail) | 288 s | 284 s |
+| sizing report, netlists, OTA report, stage, layout, ring check and switches | 30 s | 49 s |
+| DRC, LVS, extraction and rebuilt | 20 s | 24 s |
+| spec rows (loop and codes benches, 23 runs each) | 433 s | 1076 s |
+| 7 faults (the two 4.5 Cu faults rerun 20 codes runs each) | 1686 s | 1649 s |
+| total | 2506 s (41.8 min) | 3173 s (52.9 min) |
+
+One codes run of the schematic at tt takes 85.5 s on one core (`make bench`). signoff runs the runs of each fault one after another, so the fault step lasts about 20 codes runs whatever the number of cores, and it is the longest step on 6 cores as on 2. The 2-core total is 7 minutes under the 60-minute budget. The codes deck's time points were cut before this landing (doc/vga_fine.rst, Simulation accuracy), and a further cut that keeps the rows' accuracy has not been found. A longer step was tried and misjudges the settling at the top codes by up to 0.09 dB.
