@@ -30,8 +30,8 @@ benches/codes.py reads that file after each run, refuses a missing or extra
 cycle, an input of the wrong sign or size and any value that is not a number,
 drops the warm-up cycles and prints the figures. The operating point starts
 from ``rshunt = 1e12``, which gives every floating plate a DC path of 1 TOhm,
-and the maximum step is 5 ns, because longer steps misjudge the slow end of the
-settling at the top codes by up to 0.09 dB.
+and the maximum step is 5 ns, because longer steps misjudge the settling at the
+top codes by up to 0.09 dB.
 
 loop
 ----

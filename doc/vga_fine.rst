@@ -166,11 +166,12 @@ Simulation accuracy
 -------------------
 
 The bench runs gear integration with reltol = 3e-3, trtol = 40 and a largest
-step of 5 ns, about 85 time points a cycle. The output settles at the top codes
-with a slow tail of about 15 ns after slewing. Steps of 10 or 20 ns misjudge
-that tail, and an earlier deck with 20 ns steps reported an INL of 2.90 LSB at
-tt and 2.66 LSB at ss, where runs with reltol = 1e-3 and 2 ns steps gave 1.52
-to 1.53 LSB. With 5 ns steps code 171 lies within 3e-4 dB of the tight run.
+step of 5 ns, about 85 time points a cycle. At code 171 the output slews for
+about 20 ns after phi2 rises and then settles linearly, within 0.1 mV of its
+final value by 47 ns. Steps of 10 or 20 ns ring through that settling and leave
+the output up to 10 mV off at the end of phi2. An earlier deck with 20 ns
+steps reported an INL of 2.90 LSB at tt and 2.66 LSB at ss, where runs with
+reltol = 1e-3 and 2 ns steps gave 1.52 to 1.53 LSB. With 5 ns steps code 171 lies within 3e-4 dB of the tight run.
 The comparison test above is what caught the error, so it stays in the suite.
 
 Faults

@@ -30,10 +30,11 @@ IBIAS_A = 10e-6
 LOAD_F = 1e-12
 MAX_STEP_PS = 5000
 # reltol and trtol are looser than the defaults, which halves the time points.
-# The step away from the edges must stay at 5 ns or less, because the output
-# settles with a slow tail of about 15 ns after the slewing at code 171, and
-# 10 or 20 ns steps overshoot it by 0.01 to 0.09 dB. With 5 ns steps code 171
-# lies within 3e-4 dB of a run at reltol = 1e-3 and 2 ns steps at tt.
+# The step away from the edges must stay at 5 ns or less. At code 171 the
+# output still settles linearly for about 40 ns after slewing, and 10 or 20 ns
+# steps ring through that and leave it 0.01 to 0.09 dB off at the end of phi2.
+# With 5 ns steps code 171 lies within 3e-4 dB of a run at reltol = 1e-3 and
+# 2 ns steps at tt.
 # rshunt gives the floating plates and chain nodes a DC path of 1 Tohm for the
 # operating point.
 OPTIONS = "method=gear reltol=3e-3 trtol=40 rshunt=1e12"
