@@ -58,4 +58,6 @@ Commit bffb2e3 adds `vga_fine` on the schematic, the codes bench, which signoff 
 | 7 faults (the two 4.5 Cu faults rerun 20 codes runs each) | 1686 s | 1649 s |
 | total | 2506 s (41.8 min) | 3173 s (52.9 min) |
 
+Commit 7623852 changes only docs, pending rows and a code comment after bffb2e3. Its `bash .ci/run` on a fresh clone, with an empty HOME, CI=true and a copy of shared/ beside the clone, ran alone on all 8 cores and took 2322 s (38.7 min): 78 s for the venv and the tables, 285 s for the test suite, 31 s for the build, 333 s for the spec rows and 1594 s for the faults. It was not run on 2 cores.
+
 One codes run of the schematic at tt takes 85.5 s on one core (`make bench`). signoff runs the runs of each fault one after another, so the fault step lasts about 20 codes runs whatever the number of cores, and it is the longest step on 6 cores as on 2. The 2-core total is 7 minutes under the 60-minute budget. The codes deck's time points were cut before this landing (doc/vga_fine.rst, Simulation accuracy), and a further cut that keeps the rows' accuracy has not been found. A longer step was tried and misjudges the settling at the top codes by up to 0.09 dB.
