@@ -1,9 +1,9 @@
 Testbenches of vga_fine
 =======================
 
-The loop and codes benches are built and run on the schematic. The noise and
-settle benches are not built yet. Each bench row of the specification stands
-in ``signoff/pending`` until its deck runs on the extracted netlists. This note
+The loop, codes, noise and settle benches are built and run on the schematic.
+Each bench row of the specification stands in ``signoff/pending`` until its
+deck runs on the extracted netlists. This note
 fixes the rules that each deck must keep, so that a row can only pass for the
 right reason.
 
@@ -44,24 +44,85 @@ operating point of every device.
 noise
 -----
 
-.noise in the static phi2 state at code 171, plus the sampled kT/C from trnoise
-sources at the inputs. The bench must close the differential DC loop from the
-outputs to the summing nodes through noiseless resistors and servo ``vcmfb``.
-A run fails unless both outputs lie within 50 mV of ``vcm``, because an OTA left
-in open loop at DC rails under mismatch and its .noise then reads low (second
-review, case 2). The trnoise sources are sized from kT/C and checked against the
-analytic value and against .noise of an ideal resistor into the same capacitor
-(design review R7).
+benches/noise.sp runs the stage at code 171 in three steps, and benches/noise.py
+turns what it writes into ``noise_samples.txt`` into the figures.
+
+- The clock is placed so that phi2 is high at t = 0, so the operating point and
+  .noise see the static phi2 state. Each output reaches its own summing node
+  (``outp`` to ``xdut.xp``, the sense of the Ca feedback) through a source of
+  vcmx - vcm and a 1 Gohm resistor with ``noisy=0``, ``xdut.vcmfb`` is driven
+  through another 1 Gohm noiseless resistor by a servo at vbcm + 100 (Vout,cm -
+  vcm), and every chain inner net of the array has 1 Tohm with ``noisy=0`` to
+  ``vcm`` by hierarchical name.
+- The run fails unless both outputs lie within 50 mV of ``vcm`` at the
+  operating point, because an OTA left open at DC rails under mismatch and its
+  .noise then reads low (second review, case 2).
+- .noise of v(outp, outn) from 1 kHz to 10 GHz, 20 points a decade, gives the
+  hold-phase noise. Below about 30 Hz the 1 Gohm paths set the noise gain, so
+  the band starts at 1 kHz.
+- A transient from the same state runs 40 warm-up cycles and 100 measured
+  cycles at 8 MS/s. Each input is ``vcm`` plus its own trnoise source of rms 1
+  scaled by k sqrt(T), with k = sqrt(k_B (Ca + Cx + Cp))/(Ca + Cx) at code 171
+  with the unit at cap low, so the charge sampled on each summing node has the
+  variance k_B T (Ca + Cx + Cp). trnoise draws a new point every half period
+  and interpolates between points, so the clock is placed with a point a
+  quarter of an edge into every fall of phi1e. A point exactly on the edge
+  stops ngspice with a time step too small. The sampled part is the standard
+  deviation of the 100 differential outputs at the end of phi2.
+
+The figure is ``out_mv_rms`` = sqrt(hold^2 + sampled^2). The script also prints
+the two parts, the gain of the outputs on the sampled inputs, the input rms and
+the offset of each output from ``vcm``. It fails on a value that is not a
+number (a nan is a failed run), on a sampled input rms more than 30 % from its
+size, which would show the points and the sampling instants apart, and on a
+missing or garbled line.
+
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so the
+hold-phase part under-reads the closed switches (design review R7), by an
+amount that differs between corners. The trnoise size is held to the analytic
+kT/C and to .noise of an ideal resistor of the sampling switch's largest
+on-resistance into the same capacitance (``test_trnoise_size_against_kt_over_c_and_a_resistor``).
+The fallback of the plan for a block that reads nan, which joins the extracted
+``vga_ota`` and ``vga_caps`` with resistors for the closed switches, is not
+built, because no corner or sample reads nan.
 
 settle
 ------
 
-Transient at 8 MS/s at codes 0 and 171 with a full-scale step. The settled
-reference must come from the same extracted capacitors and switches with an
-ideal amplifier (gain 1e6) in place of the OTA, and the error is half the
-difference between the positive and negative full-scale outputs, which removes
-offset. A reference deck at 1 MS/s with the same OTA would carry the same
-static error 1/(beta A) and subtract it away, and at code 171 (beta = 0.47) an
-OTA of 66 dB alone leaves 0.55 LSB (second review, case 1). The bench also
-prints the power from the mean supply current and the phi2 output and
-summing-node common mode.
+benches/settle.sp holds the stage and an ideal copy of it, ``vga_fine_ideal``,
+which ``clindb stage`` writes from the same generator with the same array cell,
+switches and inverters and the amplifier ``ideal_amp`` in place of
+``vga_ota``. ``ideal_amp`` is a transconductance into R parallel C (DC gain
+1e6, one pole, 100 MHz gain-bandwidth) with VCVS outputs at vcm plus and minus
+half of it, and ``vbcm`` tied to ``vcm``. Both copies take the same clocks,
+inputs and code lines, and each has its own supply source.
+
+- 40 warm-up cycles at code 0, then four cycles at code 0 and four at code 171.
+  The last two of each code are measured, +Vin and then -Vin. The input is full
+  scale for the code, 1 V/G differential, so every hold is a step from 0 to
+  +-1 V differential.
+- The output of each copy is read 0.5 ns before phi2 starts to fall. The error
+  of a code is ((Vout(+) - Vref(+)) - (Vout(-) - Vref(-)))/2 on the differential
+  outputs, in LSB of 2 V/1024, which removes the offset of both copies and keeps
+  the OTA's static 1/(beta A) error. A reference from the same deck at a lower
+  rate would carry that error too and subtract it, and at code 171 an OTA of
+  66 dB alone leaves 0.55 LSB (second review, case 1).
+- ``error_lsb`` is the largest magnitude over both codes, and the first code on
+  a tie. The script also prints the signed error of each code and the ideal
+  copy's own output against 1 V (``ideal_code171_lsb``), which holds the static
+  error of the switches and capacitors that the difference removes.
+- ``power_mw`` is the mean supply voltage times the mean current of the stage's
+  ``vdd`` source over the eight measured cycles. It includes the 10 uA into
+  ``ibias`` and the own inverters, and not the power of the clock sources.
+- The script refuses a missing or extra cycle, a code block that does not hold
+  one code, inputs of the wrong sign or of unequal size, an ideal copy more than
+  2 % from full scale (the step was not full scale) and a supply current that is
+  not a positive number.
+- The deck uses reltol = 3e-3, trtol = 40 and 1 ns steps, because the step sets
+  the error left at the end of the hold. At ss, 2 ns steps read the error at
+  code 171 5 % low against a run at reltol = 1e-4 and 0.5 ns steps, and 1 ns
+  steps agree with it within 0.5 %. ``test_settling_error_holds_at_half_the_step``
+  holds the figure at ss within 2 % of a run with 0.5 ns steps.
+
+The deck also prints the phi2 output and summing-node common mode at the end of
+the last cycle (design review R3).

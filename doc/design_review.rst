@@ -12,7 +12,12 @@ decks, which are not kept in the project. The L rows are the review of the chang
 reviewer had only the requirements, the plan and that note, and its figures
 come from its own Magic extractions of small test geometries and a nodal model
 of the chains, which are not kept in the project. L1 changed the placement and
-routing, and the rerouted array has not been reviewed again. "Not built yet"
+routing, and the rerouted array has not been reviewed again. The V rows are the
+review of the changed plan of the settle and noise benches, and the T rows the
+review of the change of the OTA's tail from 400 to 600 uA. Each of those
+reviewers had only the requirements and the changed plan, ran its own ngspice
+decks with its own bias of the OTA or a behavioural amplifier, and kept none of
+them in the project. "Not built yet"
 means that the part the row guards does not exist yet and its case stands in
 ``signoff/pending``.
 
@@ -99,9 +104,14 @@ means that the part the row guards does not exist yet and its case stands in
        switch allowance, 5.47 pF in all. Settling to 0.5 LSB then needs
        1.91 mS per input device and a 382 uA tail. The OTA is sized for
        1.15 times that gm at ss (2.30 mS) with a 400 uA tail, 1.42 to 1.74 mW.
+       After the settle bench the slow corners need 1.7 times that gm, and the
+       tail is 600 uA (3.48 mS at ss, 2.09 to 2.56 mW).
      - ``test_budget_figures_by_hand``, ``test_settling_budget_by_hand`` and
-       ``test_targets_are_met_in_the_prediction``. The settle bench is not
-       built yet (``vga_fine:spec:settling``).
+       ``test_targets_are_met_in_the_prediction``. The settle bench in
+       ``signoff run`` at tt, ss, ff and 20 samples (doc/vga_fine.rst), and
+       ``test_settling_error_against_a_hand_calculation``. The bench showed that
+       the hold decays more slowly than the budget assumes, and the tail went
+       from 400 to 600 uA (doc/vga_ota.rst, T rows).
    * - R6
      - The CI budget did not close on 2 cores in the plan's estimate.
      - serious
@@ -121,7 +131,9 @@ means that the part the row guards does not exist yet and its case stands in
      - moderate
      - trnoise is sized from kT/C and checked against the analytic value and
        .noise of an ideal resistor. The rule is in doc/benches.rst.
-     - Not built yet (``vga_fine:spec:noise``).
+     - ``test_trnoise_size_against_kt_over_c_and_a_resistor`` and
+       ``test_sampled_noise_against_kt_over_c``. The noise bench in
+       ``signoff run`` on 20 samples and at tt, ss and ff.
    * - R8
      - The short-cascode fault may not fall below 65 dB.
      - moderate
@@ -152,16 +164,21 @@ means that the part the row guards does not exist yet and its case stands in
      - serious
      - The settled reference comes from the same capacitors and switches with
        an ideal amplifier of gain 1e6, and the error is half the difference of
-       the two full-scale outputs. The rule is in doc/benches.rst.
-     - Not built yet (``clindb:case:settle_static_error``).
+       the two full-scale outputs. Built in benches/settle.sp and
+       benches/settle.py.
+     - ``test_settling_error_against_a_hand_calculation``, where the bench's
+       0.18 LSB at tt follows the static 1/(beta A) error integrated over the
+       step by hand, and ``test_settled_output_lies_short_of_the_ideal_copy``.
    * - S2
      - In static phi2 the noise bench gives the OTA no DC feedback, so 1 mV of
        offset asks for 3.2 V, the outputs rail and .noise reads low.
      - serious
      - The bench closes the differential DC loop through noiseless resistors,
        servos ``vcmfb`` and fails unless both outputs lie within 50 mV of
-       ``vcm``. The rule is in doc/benches.rst.
-     - Not built yet (``clindb:case:noise_open_loop``).
+       ``vcm``. Built in benches/noise.sp and benches/noise.py.
+     - ``test_outputs_must_sit_near_vcm`` (49.9 mV passes and 50.1 mV fails on
+       either output and side) and ``test_noise_total_is_the_sum_of_its_parts``.
+       The outputs sat within 1.8 mV of ``vcm`` on every sample.
    * - S3
      - A closed guard ring without its metal tie to ``vss`` passes a ring check
        that only looks for closure, and Magic joins it to ``vss`` through the
@@ -253,6 +270,142 @@ means that the part the row guards does not exist yet and its case stands in
      - Fixed. The sink is sized for a quarter of (tail - 10 uA)/2, which leaves
        13 to 15 mV, and the note gives the figures as computed.
      - ``test_loop_bench_against_the_prediction``.
+
+   * - V1
+     - The ideal copy has the same switches, so an error that the switches
+       leave (sampling or feedback R C) drops out of the difference. With
+       4/12 um switches near 1 kOhm a reviewer's deck left 5.8 LSB at ss.
+     - serious
+     - Partly. The rule of the plan keeps the same switches, so that the
+       difference holds the OTA alone. The script also prints the ideal copy's
+       own output against full scale (``ideal_code171_lsb``), which holds what
+       the switches and capacitors leave, and the codes bench holds the gain of
+       every code. The drawn phase switches are 23/69 to 38/114 um.
+     - ``ideal_code0_lsb`` and ``ideal_code171_lsb`` of the settle bench in
+       ``signoff run`` (doc/vga_fine.rst), and the codes rows.
+   * - V2
+     - gear, reltol = 3e-3, trtol = 40 and 2 ns steps read a settling-limited
+       error about 17 % low.
+     - serious
+     - Fixed. The step is 1 ns. At ss 2 ns steps read 5 % low against
+       reltol = 1e-4 and 0.5 ns, and 1 ns agrees within 0.5 %.
+     - ``test_settling_error_holds_at_half_the_step`` (ss, within 2 %).
+   * - V3
+     - One trnoise source feeding both inputs makes the sampled noise common
+       mode, and it cancels.
+     - serious
+     - None. Each input has its own source.
+     - ``test_deck_reads_the_inputs_on_trnoise_points`` and the sampled input
+       rms check of benches/noise.py.
+   * - V4
+     - trnoise interpolates between its points and the input switch lags, so
+       the sampled part reads up to 17 % low.
+     - moderate
+     - Fixed. A point falls halfway into each fall of phi1e, and the sampled
+       part is the gain of the outputs on the source's value at that point
+       times the size, so a lag shows as a lower gain (1.95 against 1.99).
+     - ``test_sampled_noise_against_kt_over_c`` (gain within 3 % of the code's).
+   * - V5
+     - A point exactly on the edge stops ngspice, and trnoise draws differ from
+       run to run, so the figure moves by 7 %.
+     - moderate
+     - Fixed. The point sits half an edge in. ngspice seeds trnoise from its
+       process id, so the sampled part comes from the regression, which
+       repeats within 1 %, and the spread of the draws is only printed.
+     - ``test_sampled_part_follows_the_size_and_not_the_draws``. The noise
+       figure spans 0.1426 to 0.1438 mV over the 20 samples.
+   * - V6
+     - .noise under-reads a fully-on switch by 11 to 37 %, by a different
+       amount at each corner.
+     - moderate
+     - Open. The hold-phase figure states it (design review R7). The closed
+       switches give about 40 uV of the 107 uV of hold noise at tt, so even
+       twice their figure leaves the total far under 0.56 mV.
+     - ``test_hold_noise_against_a_hand_calculation`` at tt.
+   * - V7
+     - The switch on-resistance peaks at slow and cold, and the benches run
+       only at the specification's corners.
+     - moderate
+     - Open. The crossings are one study for every bench.
+     - ``clindb:study:crossings`` in ``signoff/pending``.
+   * - V8
+     - A fallback that replaces a block reading nan would pass a block that is
+       broken there.
+     - moderate
+     - A nan fails the run. The fallback is not built, and no corner or sample
+       reads nan.
+     - ``test_bad_samples_fail_in_one_line`` (nan in the hold noise and in an
+       output), ``clindb:case:noise_nan_fallback``.
+   * - V9
+     - Flicker noise below 1 kHz is dropped.
+     - minor
+     - Open. Below about 30 Hz the bench's 1 Gohm paths set the noise gain. The
+       flicker noise is about 37 uV of the hold noise at tt from 1 kHz.
+     - doc/benches.rst (noise).
+   * - V10
+     - The error formula is ambiguous, and mismatch is run at tt only.
+     - minor
+     - None. The formula is written on the differential outputs of the +Vin and
+       -Vin cycles, and the samples follow the specification's rows.
+     - ``test_unequal_errors_of_the_two_signs``.
+   * - T1
+     - The error ((Vout(+) - Vref(+)) - (Vout(-) - Vref(-)))/2 is half the
+       differential error, so every settle figure is read 2 times low.
+     - none
+     - Wrong for this bench. The +Vin and -Vin errors have opposite signs, so
+       the half difference is the error of one sample of the differential
+       output, in LSB of its 2 V full scale.
+     - ``test_one_millivolt_short_at_full_scale`` (1 mV short gives 0.512 LSB)
+       and ``test_settling_error_against_a_hand_calculation``.
+   * - T2
+     - With 68.2 dB at the swing end the static error alone is 0.42 LSB, and
+       the settle bench was run only at ss after the change.
+     - serious
+     - Partly. The static error follows the gain over the whole step, not at
+       its end (0.18 LSB at tt in the bench against 0.18 LSB by hand). The
+       settle bench runs at tt, ss, ff and 20 samples in ``signoff run``.
+     - The settle bench in ``signoff run`` (doc/vga_fine.rst),
+       ``clindb:study:crossings``.
+   * - T3
+     - The common-mode loop has its second pole at the PMOS cascode sources,
+       and a reviewer's deck gave about 47 deg at 1.75 pF of load with the
+       600 uA tail.
+     - moderate
+     - Open, as O2.
+     - ``clindb:review:cm_loop_margin``.
+   * - T4
+     - The 60 deg at beta = 1 leaves nothing for the parasitics of a layout.
+     - moderate
+     - Open. The loop bench gives 56.3 to 58.6 deg into 1.6 pF at tt, ss and
+       ff, while the tables give 60.1 deg at worst. The settle bench at code 0
+       shows no sign of it.
+     - ``clindb:review:ota_phase_margin``.
+   * - T5
+     - The ratio 1.7 does not follow from the budget's own numbers (6.0 ns for
+       1.91 mS).
+     - moderate
+     - Fixed in the text. The bench's 8.7 ns was set against the 5.0 ns that
+       the budget's load and beta give for the 2.30 mS of the 400 uA tail, and
+       reaching the budget's 6.0 ns needs 1.74 times its gm.
+     - doc/vga_ota.rst (Tail current).
+   * - T6
+     - The power leaves out a replica at half the tail.
+     - none
+     - Wrong for this OTA. The replica runs at a quarter of a load's current
+       (73.75 uA) and is counted.
+     - ``test_gain_and_power_by_hand`` and ``test_power_against_the_bias_currents``.
+   * - T7
+     - 87 mV of saturation margin at the swing ends leaves no room for a
+       common-mode overshoot.
+     - minor
+     - Open. The settle bench prints the phi2 common modes, and no
+       overshoot has been looked for.
+     - None.
+   * - T8
+     - The larger input pair lowers beta by 2 to 3 %.
+     - none
+     - None.
+     - None.
 
 The layout review also raised four points without a failing case: the
 substrate current of the guard ring flowing in the ``vss`` plane that shields

@@ -85,7 +85,7 @@ def test_common_modes_against_the_tool(schematic, design):
         pytest.fail("lookup tables missing, run make lut")
     _, printed = schematic
     figures, _ = ota.design(TABLES, sizing.budget_figures(design))
-    predicted = cli.stage_figures(design, [], figures)["corners"]["tt"]
+    predicted = cli.stage_figures(figures)["corners"]["tt"]
 
     assert printed["out_cm_v"] == pytest.approx(predicted["output_cm_v"], abs=COMMON_MODE_BOUND_V)
     assert printed["summing_cm_v"] == pytest.approx(predicted["summing_cm_v"], abs=COMMON_MODE_BOUND_V)

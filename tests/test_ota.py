@@ -30,7 +30,7 @@ def test_targets_are_met_in_the_prediction(designed):
     assert {name: row["passed"] for name, row in figures["checks"].items()} == {
         "gain_tt": True, "gain_corners": True, "phase_margin": True, "power": True, "saturation": True}
     assert figures["vcmx"]["chosen_v"] == pytest.approx(figures["vcmx"]["window_v"][0] + ota.VCMX_GUARD, abs=0.01)
-    assert figures["sizing"]["tail_ua"] == 400
+    assert figures["sizing"]["tail_ua"] == 600
 
 
 def test_gain_comes_from_the_cascodes(designed):
@@ -70,8 +70,8 @@ def test_gain_and_power_by_hand(designed, tables):
     hand = inp["gm"] * rout_n * rout_p / (rout_n + rout_p)
     assert point.gain_db == pytest.approx(20 * math.log10(hand), abs=1e-9)
     # tail (which carries the vbn2 current), the replica at a quarter of a load, and ibias, vbp1 and vbp2
-    assert point.power_w == pytest.approx(3.3 * (400e-6 + 390e-6 / 2 / 4 + 3 * 10e-6), rel=1e-9)
-    assert inp["id"] == pytest.approx((400e-6 - 10e-6) / 2, rel=0.02)
+    assert point.power_w == pytest.approx(3.3 * (600e-6 + 590e-6 / 2 / 4 + 3 * 10e-6), rel=1e-9)
+    assert inp["id"] == pytest.approx((600e-6 - 10e-6) / 2, rel=0.02)
 
 
 def test_worst_margin_in_both_orders():

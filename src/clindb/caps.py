@@ -194,6 +194,11 @@ class ArrayPlan:
     def unit_count(self):
         return sum(len(self.units(h)) for h in HALVES)
 
+    def inner_nets(self):
+        """Nets between the units of a chain, which no switch reaches."""
+        ports = set(self.ports())
+        return [unit.bottom for half in HALVES for unit in self.units(half) if unit.bottom not in ports]
+
 
 def gain_db(ca, cx):
     ca, cx = float(ca), float(cx)

@@ -122,13 +122,18 @@ def add_size(subparsers):
     parser.set_defaults(run=size)
 
 
-def array_for(args):
+def design_for(args):
     spec = specs.load(args.spec, {})
     plan = specs.plan_for(spec)
     if not isinstance(plan, caps.CodePlan):
         raise CommandError(f"{args.spec} describes a {spec.cx_array} Cx array, and only the terminated array "
                            "has a netlist and layout generator")
-    return spec, sizing.design_for(spec).array
+    return spec, sizing.design_for(spec)
+
+
+def array_for(args):
+    spec, design = design_for(args)
+    return spec, design.array
 
 
 def netlist_command(args):
@@ -241,7 +246,7 @@ def switches_command(args):
 STAGE_CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}   # the specification's corners in the OTA's names
 
 
-def stage_figures(design, plan, ota_figures):
+def stage_figures(ota_figures):
     """vcmx and the phi2 common modes that the tool predicts at tt, ss and ff."""
     from . import ota
 
@@ -253,39 +258,65 @@ def stage_figures(design, plan, ota_figures):
         # summing nodes follow them by the same step.
         rows[name] = {"output_cm_v": corner["output_cm_v"],
                       "summing_cm_v": vcmx + corner["output_cm_v"] - ota.VCM_V}
-    return {"vcmx_v": vcmx, "corners": rows, "switches": len(plan)}
+    return {"vcmx_v": vcmx, "corners": rows}
+
+
+def stage_benches(design, plan, vcmx):
+    """The codes, settle and noise decks of vga_fine."""
+    from . import codes, netlist, noise, settle
+
+    array, ports = design.array, netlist.fine_ports(design.array)
+    table = piecewise.rows(design.plan, design.split)
+    first, last = table[0], table[-1]
+
+    def gain(row):
+        cx, ca = float(row[4]), float(row[5])
+        return (ca + cx) / (ca - cx)
+
+    ideal = netlist.vga_fine(array, plan, design.spec.unit_um, cell=settle.REFERENCE_CELL,
+                             amplifier=settle.AMPLIFIER_CELL)
+    settle_rows = [(row[0], row[1], row[2], row[3], gain(row)) for row in (first, last)]
+
+    # The unit at cap low gives the largest kT/C.
+    unit = design.mim.corners["low"].capacitance(design.spec.unit_um, design.spec.unit_um)
+    coefficient = noise.input_coefficient(float(last[5]) * unit, float(last[4]) * unit, sizing.SUMMING_ALLOWANCE_F)
+    return {
+        "codes": codes.deck([row[:4] for row in table], vcmx, ports),
+        "settle": settle.deck(settle_rows, vcmx, ports, ideal),
+        "noise": noise.deck(last[:4], vcmx, ports, coefficient, array.inner_nets()),
+    }
 
 
 def stage_command(args):
     import tempfile
 
-    from . import codes, lut, netlist, ota, switches
+    from . import codes, lut, netlist, noise, ota, settle, switches
 
     try:
-        spec, array = array_for(args)
-        design = sizing.design_for(spec)
+        spec, design = design_for(args)
         budget = sizing.budget_figures(design)
         ota_figures, _ = ota.design(args.lut, budget)
         with tempfile.TemporaryDirectory(prefix="clindb-stage-") as folder:
             reference = switches.characterise(folder, spec.kit_dir)
         plan = switches.switch_plan(design, reference)
-        text = netlist.vga_fine(array, plan, spec.unit_um)
-        table = [(code, bits, sel1, sel2) for code, bits, sel1, sel2, _, _ in piecewise.rows(design.plan, design.split)]
-        bench = codes.deck(table, ota_figures["vcmx"]["chosen_v"], netlist.fine_ports(array))
+        text = netlist.vga_fine(design.array, plan, spec.unit_um)
+        benches = stage_benches(design, plan, ota_figures["vcmx"]["chosen_v"])
     except sizing.SizingError as error:
         return fail(error, error.status)
     except (specs.SpecError, caps.KitError, CommandError, piecewise.SearchError, lut.LutError, ota.OtaError,
-            switches.SwitchError, netlist.NetlistError, codes.CodesError) as error:
+            switches.SwitchError, netlist.NetlistError, codes.CodesError, settle.SettleError,
+            noise.NoiseError) as error:
         return fail(error, 2)
-    figures = stage_figures(design, plan, ota_figures)
+    figures = stage_figures(ota_figures)
+    outputs = [(args.out, text)] + [(args.benches / f"{name}.sp", deck) for name, deck in benches.items()]
     try:
-        for path, content in ((args.out, text), (args.bench, bench)):
+        for path, content in outputs:
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(content)
     except OSError as error:
         return fail(f"cannot write: {error}", 1)
-    print(f"vga_fine: {len(netlist.stage_switches(array, plan))} switches, vcmx {figures['vcmx_v']:g} V, "
-          f"written to {args.out} with the codes bench {args.bench}")
+    print(f"vga_fine: {len(netlist.stage_switches(design.array, plan))} switches, vcmx {figures['vcmx_v']:g} V, "
+          f"written to {args.out} with the codes, settle and noise benches in {args.benches}")
     for name, row in figures["corners"].items():
         print(f"phi2 common mode at {name}: output {row['output_cm_v']:.3f} V, summing nodes "
               f"{row['summing_cm_v']:.3f} V")
@@ -300,11 +331,11 @@ def add_ota(subparsers):
     parser.add_argument("--netlist", type=Path, default=Path("build") / "netlist" / "vga_ota.spice", metavar="FILE")
     parser.add_argument("--bench", type=Path, default=Path("build") / "benches" / "loop.sp", metavar="FILE")
     parser.set_defaults(run=ota_command)
-    parser = subparsers.add_parser("stage", help="netlist of vga_fine and its codes bench")
+    parser = subparsers.add_parser("stage", help="netlist of vga_fine and its codes, settle and noise benches")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
     parser.add_argument("--lut", type=Path, default=Path("build") / "lut", metavar="DIR")
     parser.add_argument("--out", type=Path, default=Path("build") / "netlist" / "vga_fine.spice", metavar="FILE")
-    parser.add_argument("--bench", type=Path, default=Path("build") / "benches" / "codes.sp", metavar="FILE")
+    parser.add_argument("--benches", type=Path, default=Path("build") / "benches", metavar="DIR")
     parser.set_defaults(run=stage_command)
     parser = subparsers.add_parser("switches", help="complementary switches sized at their on-resistance peak")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import linearity
+from .caps import MAX_CODES
 
 # CLOCK, IN PS
 PERIOD_PS = 125000                 # 8 MS/s
@@ -43,7 +44,6 @@ SAMPLES = "codes_samples.txt"
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _LINE = re.compile(rf"^(cycle|input|output)\s*=\s*({_NUMBER})$")
 _HEADER = re.compile(rf"^codes\s*=\s*({_NUMBER})$")
-MAX_CODES = 255                    # the largest array the tool draws
 
 
 class CodesError(ValueError):
@@ -62,7 +62,7 @@ def cycle_count(codes):
 
 # DECK
 
-def _pulse(delay_ps, high_ps):
+def pulse(delay_ps, high_ps):
     return (f"pulse(0 {{vdd}} {delay_ps}p {EDGE_PS}p {EDGE_PS}p {high_ps}p {PERIOD_PS}p)")
 
 
@@ -105,9 +105,9 @@ def deck(table, vcmx_v, ports, title="clindb codes bench of vga_fine"):
         f"ib vdd ibias {IBIAS_A:g}",
         "",
         "* CLOCKS",
-        f"vphi1 phi1 0 {_pulse(0, HIGH_PS)}",
-        f"vphi1e phi1e 0 {_pulse(0, HIGH_PS - EARLY_PS)}",
-        f"vphi2 phi2 0 {_pulse(PHI2_DELAY_PS, HIGH_PS)}",
+        f"vphi1 phi1 0 {pulse(0, HIGH_PS)}",
+        f"vphi1e phi1e 0 {pulse(0, HIGH_PS - EARLY_PS)}",
+        f"vphi2 phi2 0 {pulse(PHI2_DELAY_PS, HIGH_PS)}",
         "",
         "* INPUT",
         "* +Vin in even cycles and -Vin in odd ones, swapped in phi2",
@@ -266,16 +266,6 @@ def main(argv=None):
 # SCHEMATIC RUN
 
 TIMEOUT_S = 600.0
-_TROUBLE = re.compile(r"error|aborted|singular|too small|cannot|not found", re.IGNORECASE)
-
-
-def schematic_deck(bench_text, netlists, kit_dir, corner="tt", vdd_v=3.3, temperature_c=27.0):
-    """The bench with the kit's models, the corner and the cells, as signoff would give them."""
-    title, _, body = bench_text.partition("\n")
-    library = Path(kit_dir) / "libs.tech" / "combined" / "sky130.lib.spice"
-    lines = [title, f".lib {library} {corner}", f".param vdd={vdd_v:g}", f".temp {temperature_c:g}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlists]
-    return "\n".join(lines) + "\n" + body
 
 
 def run_schematic(bench_text, netlists, folder, kit_dir, corner="tt", vdd_v=3.3, temperature_c=27.0,
@@ -285,12 +275,8 @@ def run_schematic(bench_text, netlists, folder, kit_dir, corner="tt", vdd_v=3.3,
 
     folder = Path(folder)
     (folder / SAMPLES).unlink(missing_ok=True)
-    spiceinit = {".spiceinit": "set ngbehavior=hsa\nset ng_nomodcheck\n"}
-    text = schematic_deck(bench_text, netlists, kit_dir, corner, vdd_v, temperature_c)
-    log = spice.run_batch(text, "codes.sp", folder, CodesError, ngspice, timeout, "codes.log", spiceinit).read_text()
-    for number, line in enumerate(log.splitlines(), 1):
-        if _TROUBLE.search(line):
-            raise CodesError(f"ngspice reports on line {number} of the codes log: {line.strip()}")
+    log = spice.run_bench(bench_text, "codes", netlists, folder, kit_dir, CodesError, corner, vdd_v, temperature_c,
+                          ngspice, timeout)
     printed = {}
     for name in ("out_cm_v", "summing_cm_v"):
         match = re.search(rf"^{name}\s*=\s*({_NUMBER})\s*$", log, re.MULTILINE)

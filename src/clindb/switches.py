@@ -229,9 +229,8 @@ def read_spot(text):
 
 def _run(deck_text, deck_name, folder, ngspice, timeout):
     # The kit's models are written for HSPICE compatibility mode, which
-    # ngspice takes only from a .spiceinit in the folder it runs in.
-    spiceinit = {".spiceinit": "set ngbehavior=hsa\nset ng_nomodcheck\n"}
-    log = spice.run_batch(deck_text, deck_name, folder, SwitchError, ngspice, timeout, LOG, spiceinit)
+    log = spice.run_batch(deck_text, deck_name, folder, SwitchError, ngspice, timeout, LOG,
+                          {".spiceinit": spice.SPICEINIT})
     return log.read_text()
 
 

@@ -1,0 +1,240 @@
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from clindb import budgets, netlist, noise, ota, piecewise, settle, sizing, spice
+from clindb import spec as specs
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
+TABLES = ROOT / "build" / "lut"
+TEMPERATURE_K = 300.15             # tt, 27 C
+GATE_F_PER_UM = 2e-15              # 5 V gate at L = 0.5 um with both overlaps
+CORNERS = {"tt": ("tt", 3.3, 27.0), "ss": ("ss", 2.97, 85.0)}
+
+
+class BenchError(ValueError):
+    pass
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.design_for(specs.load(sizing.RELEASE_SPEC))
+
+
+@pytest.fixture(scope="module")
+def ota_figures(design):
+    figures, _ = ota.design(TABLES, sizing.budget_figures(design))
+    return figures
+
+
+def post(name, folder):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}.py"), str(folder)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory, design):
+    """The committed settle and noise benches at tt on the schematic, run side by side."""
+    def run(name, bench, corner):
+        folder = tmp_path_factory.mktemp(name)
+        spice.run_bench(bench, name.split("_")[0], NETLISTS, folder, design.spec.kit_dir, BenchError,
+                        *CORNERS[corner])
+        return folder
+
+    settle_bench, noise_bench = ((ROOT / "benches" / f"{name}.sp").read_text() for name in ("settle", "noise"))
+    jobs = {"settle": (settle_bench, "tt"), "noise": (noise_bench, "tt"), "settle_ss": (settle_bench, "ss"),
+            "settle_ss_half": (half_step(settle_bench), "ss")}
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(run, name, *job) for name, job in jobs.items()}
+        folders = {name: future.result() for name, future in futures.items()}
+    return {name: post(name.split("_")[0], folder) for name, folder in folders.items()}
+
+
+def half_step(bench):
+    """The settle bench with half its largest time step."""
+    steps = f" 0 {settle.MAX_STEP_PS}p"
+    assert bench.count(steps) == 1
+    return bench.replace(steps, f" 0 {settle.MAX_STEP_PS // 2}p")
+
+
+def top_capacitors(design, corner):
+    unit = design.mim.corners[corner].capacitance(design.spec.unit_um, design.spec.unit_um)
+    last = piecewise.rows(design.plan, design.split)[-1]
+    return float(last[5]) * unit, float(last[4]) * unit
+
+
+def hold_load(design, ca, cx, beta):
+    """phi2 load on one output at code 171 with the nominal unit and the budget's parasitics."""
+    budget = sizing.budget_figures(design)["load"]
+    cmfb = budget["cmfb_pf"] * 1e-12 * ca / (budget["ca_pf"] * 1e-12)
+    return budgets.hold_load(ca, cx, beta, budget["output_pf"] * 1e-12, cmfb, budget["parasitic_pf"] * 1e-12)
+
+
+# SETTLING
+
+def settling_by_hand(design, tt, swing):
+    """Error at the end of the hold at code 171, in LSB, from the OTA's gain, gm, tail and the hold load.
+
+    The static part integrates 1/A over the output step. The differential
+    gain is taken as the mean gain of the two halves, 1/A is interpolated
+    linearly from the quiescent point to the full-scale point, where one
+    output sits at each end of the swing.
+    """
+    ca, cx = top_capacitors(design, "nom")
+    beta = budgets.feedback_factor(ca, cx, sizing.SUMMING_ALLOWANCE_F)
+    quiescent = 10 ** (tt["gain_db"] / 20)
+    full_scale = (10 ** (swing["tt_1.15"]["gain_db"] / 20) + 10 ** (swing["tt_2.15"]["gain_db"] / 20)) / 2
+    static = settle.FULL_SCALE_V * (1 / quiescent + 1 / full_scale) / 2 / beta
+
+    # Slewing ends once the input of the pair falls below I_tail/gm.
+    load = hold_load(design, ca, cx, beta)
+    gm, tail = tt["gm_input_ms"] * 1e-3, tt["tail_ua"] * 1e-6
+    linear = tail / (gm * beta)
+    slewing = (settle.FULL_SCALE_V - linear) / (tail / load)
+    tau = load / (beta * gm)
+    dynamic = linear * math.exp(-(budgets.hold_time(design.spec.rate_hz) - slewing) / tau)
+    return (static + dynamic) / settle.LSB_V, static / settle.LSB_V, dynamic / settle.LSB_V
+
+
+@pytest.mark.slow
+def test_settling_error_against_a_hand_calculation(runs, design, ota_figures):
+    total, static, dynamic = settling_by_hand(design, ota_figures["corners"]["tt"], ota_figures["swing"])
+    measured = -runs["settle"]["error_code171_lsb"]
+    print(f"settling at code 171: bench {measured:.4f} LSB, hand {total:.4f} LSB "
+          f"(static {static:.4f}, dynamic {dynamic:.2e})")
+
+    assert 0.7 <= measured / total <= 1.4
+    assert dynamic < 0.01 * static
+
+
+@pytest.mark.slow
+def test_settling_error_holds_at_half_the_step(runs):
+    full, half = runs["settle_ss"], runs["settle_ss_half"]
+    print(f"settling at ss: {full['error_lsb']:.4f} LSB as signed off, {half['error_lsb']:.4f} LSB at half the step")
+
+    assert full["error_code"] == half["error_code"]
+    assert full["error_lsb"] == pytest.approx(half["error_lsb"], rel=0.02)
+
+
+@pytest.mark.slow
+def test_settled_output_lies_short_of_the_ideal_copy(runs):
+    for code in (0, 171):
+        assert -0.5 < runs["settle"][f"error_code{code}_lsb"] < 0
+
+
+# POWER
+
+def complement_gate_width(text):
+    """PMOS gate width on the complements of the three phases, which the own inverters drive from vdd."""
+    complements = {netlist.complement(phase) for phase in netlist.PHASES}
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 8 and words[5] == netlist.PFET and words[2] in complements:
+            total += float(words[6].removeprefix("w="))
+    return total
+
+
+def power_by_hand(design, tt):
+    """Static power of the OTA's tail and bias network, and the complements switched at 8 MS/s."""
+    gates = complement_gate_width((ROOT / "netlist" / "vga_fine.spice").read_text())
+    supply = design.spec.supply_v
+    return tt["power_mw"] * 1e-3 + gates * GATE_F_PER_UM * supply ** 2 * design.spec.rate_hz
+
+
+@pytest.mark.slow
+def test_power_against_the_bias_currents(runs, design, ota_figures):
+    expected = power_by_hand(design, ota_figures["corners"]["tt"]) * 1e3
+    measured = runs["settle"]["power_mw"]
+    print(f"power at tt: bench {measured:.3f} mW, hand {expected:.3f} mW")
+
+    assert measured == pytest.approx(expected, rel=0.15)
+
+
+# NOISE
+
+def hold_noise_by_hand(design, tt):
+    """Thermal noise of the input pair and the loads through the hold loop, gamma = 1."""
+    ca, cx = top_capacitors(design, "nom")
+    beta = budgets.feedback_factor(ca, cx, sizing.SUMMING_ALLOWANCE_F)
+    load = hold_load(design, ca, cx, beta)
+    devices = tt["devices"]
+    excess = 1 + devices["loadp"]["gm"] / devices["inp"]["gm"]
+    return math.sqrt(2 * budgets.BOLTZMANN * TEMPERATURE_K * excess / (beta * load))
+
+
+@pytest.mark.slow
+def test_hold_noise_against_a_hand_calculation(runs, design, ota_figures):
+    expected = hold_noise_by_hand(design, ota_figures["corners"]["tt"]) * 1e3
+    measured = runs["noise"]["hold_mv_rms"]
+    print(f"hold-phase noise at tt: bench {measured * 1e3:.1f} uV, pair and loads by hand {expected * 1e3:.1f} uV")
+
+    # The cascodes, the closed switches and the flicker noise come on top.
+    assert 1.0 <= measured / expected < 2.0
+
+
+@pytest.mark.slow
+def test_sampled_noise_against_kt_over_c(runs, design):
+    ca, cx = top_capacitors(design, "low")
+    expected = noise.sampled_output_rms(ca, cx, sizing.SUMMING_ALLOWANCE_F, TEMPERATURE_K) * 1e3
+    measured = runs["noise"]["sampled_mv_rms"]
+    print(f"sampled noise at tt: bench {measured * 1e3:.1f} uV, kT/C {expected * 1e3:.1f} uV")
+
+    assert measured == pytest.approx(expected, rel=0.05)
+    ca, cx = top_capacitors(design, "nom")
+    assert runs["noise"]["sampled_gain"] == pytest.approx((ca + cx) / (ca - cx), rel=0.03)
+
+    # 100 draws put 7 % on their spread at one sigma.
+    assert 0.7 <= runs["noise"]["sampled_spread_mv_rms"] / expected <= 1.3
+
+
+@pytest.mark.slow
+def test_noise_total_is_the_sum_of_its_parts(runs):
+    figures = runs["noise"]
+    assert figures["out_mv_rms"] == pytest.approx(math.hypot(figures["hold_mv_rms"], figures["sampled_mv_rms"]))
+    assert abs(figures["out_p_offset_mv"]) < 50 and abs(figures["out_n_offset_mv"]) < 50
+
+
+# TRNOISE SIZE
+
+def resistor_noise(folder, resistance, capacitance):
+    deck = "\n".join([
+        "kT/C of an ideal resistor",
+        ".temp 27",
+        "vin in 0 dc 0 ac 1",
+        f"r1 in out {resistance:g}",
+        f"c1 out 0 {capacitance:g}",
+        ".control",
+        "set num_threads=1",
+        f"noise v(out) vin dec 50 1 {1000 / (resistance * capacitance):g}",
+        "print onoise_total",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = spice.run_batch(deck, "rc.sp", folder, BenchError).read_text()
+    values = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("onoise_total")]
+    assert len(values) == 1, log
+    return values[0]
+
+
+def test_trnoise_size_against_kt_over_c_and_a_resistor(tmp_path, design):
+    ca, cx = top_capacitors(design, "low")
+    coefficient = noise.input_coefficient(ca, cx, sizing.SUMMING_ALLOWANCE_F)
+    size = coefficient * math.sqrt(TEMPERATURE_K)
+
+    # Each input reaches the summing node through Ca + Cx, so the size is kT/C
+    # of the capacitance that gives the summing node its sampled charge.
+    equivalent = (ca + cx) ** 2 / (ca + cx + sizing.SUMMING_ALLOWANCE_F)
+    assert size == pytest.approx(math.sqrt(budgets.BOLTZMANN * TEMPERATURE_K / equivalent), rel=1e-9)
+
+    # The on-resistance of the sampling switch, at its largest R C of the plan.
+    tau = sizing.budget_figures(design)["settling"]["tau_ns"] * 1e-9
+    resistance = tau / 5 / (ca + cx)
+    assert resistor_noise(tmp_path, resistance, equivalent) == pytest.approx(size, rel=0.01)

@@ -2,7 +2,7 @@
 
 clindb sizes, generates and verifies the linear-in-dB switched-capacitor VGA on SKY130. A binary-weighted Cx sits against a reference Ca, and the stage gain (Ca + Cx)/(Ca − Cx) approximates e^(2x) with x = Cx/Ca. From a gain span, a step in dB, a differential swing and a sample rate, the tool works out the Cx array with its series-connected fractional units, the piecewise split of Ca found by a search, the kT/C, matching and chain-parasitic bounds and the OTA's gain and settling budgets. It checks its gain equation against one ngspice run of every code, and writes the SPICE netlist and the GDS of the block.
 
-Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision has the sizing tool (doc/sizing.rst), builds the capacitor array `vga_caps` from its result (doc/vga_caps.rst), sizes the telescopic OTA `vga_ota` from gm/ID tables, holding its gain row on the schematic (doc/vga_ota.rst), and netlists the whole stage `vga_fine` with its switches, clock inverters and SC CMFB, holding the gain span, monotonic, DNL and INL rows on the schematic through the codes bench (doc/vga_fine.rst). The layouts of the OTA and the stage, and the noise and settle benches, are still open, and `signoff/pending` lists them.
+Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision has the sizing tool (doc/sizing.rst), builds the capacitor array `vga_caps` from its result (doc/vga_caps.rst), sizes the telescopic OTA `vga_ota` from gm/ID tables, holding its gain row on the schematic (doc/vga_ota.rst), and netlists the whole stage `vga_fine` with its switches, clock inverters and SC CMFB, holding the gain span, monotonic, DNL and INL rows on the schematic through the codes bench and the settling, noise and power rows through the settle and noise benches (doc/vga_fine.rst, doc/benches.rst). The layouts of the OTA and the stage are still open, and `signoff/pending` lists them.
 
 `clindb size` reads a TOML file (`--spec`, default `specs/vga_fine.toml`) or the flags `--span`, `--step`, `--swing` and `--rate`, with a 3.3 V supply unless `--supply` is given. It writes report.md, report.json and codes.csv to build/size, or ends with one line on stderr and writes nothing.
 
@@ -39,7 +39,7 @@ Every flow target sets up a missing `.venv` first, so `make layout` alone also w
 |---|---|
 | `size` | build/size/report.md, report.json and codes.csv from `specs/vga_fine.toml` |
 | `lut` | the gm/ID tables of the 5 V devices in build/lut (about a minute on 8 cores; `netlist` and `test` build them when missing) |
-| `netlist` | build/netlist/vga_caps.spice, vga_ota.spice and vga_fine.spice, the OTA report in build/ota, and build/benches/loop.sp and codes.sp (the committed copies in netlist/ and benches/ must equal them) |
+| `netlist` | build/netlist/vga_caps.spice, vga_ota.spice and vga_fine.spice, the OTA report in build/ota, and build/benches/loop.sp, codes.sp, settle.sp and noise.sp (the committed copies in netlist/ and benches/ must equal them) |
 | `layout` | build/gds/vga_caps.gds, with the array size printed |
 | `check` | the ring check on the built GDS (dummy ring and guard rings) |
 | `switches` | build/switches/report.md, every switch sized at its on-resistance peak |
@@ -53,8 +53,8 @@ CI runs `.ci/run`, which installs what it needs, runs the test suite, builds eve
 
 | folder | contents |
 |---|---|
-| src/clindb | the package (spec, caps, piecewise, linearity, chains, budgets, equation, sizing, report, spice, lut, ota, switches, netlist, codes, layout, ringcheck, cli) |
-| benches | testbenches that `signoff` runs, generated with their cell where they carry its bias, and the codes bench's post-processing (codes.py, run by the machine's python3 with NumPy) |
+| src/clindb | the package (spec, caps, piecewise, linearity, chains, budgets, equation, sizing, report, spice, lut, ota, switches, netlist, codes, settle, noise, layout, ringcheck, cli) |
+| benches | testbenches that `signoff` runs, generated with their cell where they carry its bias, and the post-processing of the codes, settle and noise benches (codes.py, settle.py and noise.py, run by the machine's python3 with NumPy) |
 | specs | input files of the sizing tool |
 | netlist | generated netlists, committed with their generator |
 | signoff | sign-off configuration, the locked limits and the pending list |
