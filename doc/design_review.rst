@@ -122,9 +122,11 @@ means that the part the row guards does not exist yet and its case stands in
        the settling at the top codes (doc/vga_fine.rst). The codes bench runs
        63 times in CI, 23 for the rows and 20 for each 4.5 Cu fault. The
        whole ``.ci/run`` of bffb2e3 took 41.8 min on 6 cores and 52.9 min on
-       2 cores (doc/ci_times.md).
+       2 cores, and with the settle and noise benches c4aa8f0 took 64.3 and
+       88.8 min (doc/ci_times.md). The codes bench then moved to the KLU
+       solver, which takes about a quarter off each run.
      - doc/ci_times.md, measured under ``taskset -c 2-7`` and
-       ``taskset -c 0,1`` at this landing.
+       ``taskset -c 0,1``. ``clindb:ci:two_core_time`` in ``signoff/pending``.
    * - R7
      - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so
        trnoise sized against .noise of a switch is wrong by up to 3.7 in power.
@@ -141,7 +143,8 @@ means that the part the row guards does not exist yet and its case stands in
        short loads. The tables give 48.6 to 53.8 dB with both cascodes at
        0.5 um, against 75.9 dB or more as drawn.
      - The fault ``short_cascode`` in ``signoff/vga_fine.toml``, caught at
-       52.9 to 55.2 dB over 20 samples, and
+       52.9 to 55.2 dB over 20 samples with the 400 uA tail and 52.5 to
+       54.6 dB with the 600 uA tail, and
        ``test_short_cascodes_fail_the_row_in_ngspice``.
    * - R9
      - Complementary switch resistance peaks away from mid-supply and grows at
@@ -167,7 +170,7 @@ means that the part the row guards does not exist yet and its case stands in
        the two full-scale outputs. Built in benches/settle.sp and
        benches/settle.py.
      - ``test_settling_error_against_a_hand_calculation``, where the bench's
-       0.18 LSB at tt follows the static 1/(beta A) error integrated over the
+       0.20 LSB at tt follows the static 1/(beta A) error integrated over the
        step by hand, and ``test_settled_output_lies_short_of_the_ideal_copy``.
    * - S2
      - In static phi2 the noise bench gives the OTA no DC feedback, so 1 mV of
@@ -362,7 +365,7 @@ means that the part the row guards does not exist yet and its case stands in
        the settle bench was run only at ss after the change.
      - serious
      - Partly. The static error follows the gain over the whole step, not at
-       its end (0.18 LSB at tt in the bench against 0.18 LSB by hand). The
+       its end (0.20 LSB at tt in the bench against 0.18 LSB by hand). The
        settle bench runs at tt, ss, ff and 20 samples in ``signoff run``.
      - The settle bench in ``signoff run`` (doc/vga_fine.rst),
        ``clindb:study:crossings``.

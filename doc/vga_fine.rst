@@ -5,9 +5,9 @@ vga_fine
 gain cell around the capacitor array ``vga_caps`` and the OTA ``vga_ota``, with
 complementary switches, own inverters for every complement and a
 switched-capacitor CMFB. ``clindb stage`` writes the netlist
-(netlist/vga_fine.spice) from the array plan and the switch plan, and the codes
-bench (benches/codes.sp) from the code table. ``signoff run`` holds both
-committed files to the ones just built. The stage has no layout yet, so its
+(netlist/vga_fine.spice) from the array plan and the switch plan, and the codes,
+settle and noise benches (benches/codes.sp, settle.sp and noise.sp) from the code
+table. ``signoff run`` holds the committed files to the ones just built. The stage has no layout yet, so its
 rows are held on the schematic.
 
 Operation
@@ -120,25 +120,27 @@ run at tt took 85.5 s on one core in ``make bench`` (bench/bench_codes.py, on
 commit bffb2e3), within its 3 minute budget.
 
 The figures below come from ``signoff run signoff/vga_fine.toml`` in the CI run
-of commit bffb2e3 under ``taskset -c 2-7`` (build/signoff/vga_fine/spec/codes).
-ss is 2.97 V at 85 C with cap high, ff is 3.63 V at -40 C with cap low, and the
-20 samples are the mismatch samples at tt. 1 LSB is the span over 171.
+of commit c4aa8f0 under ``taskset -c 2-7`` (build/signoff/vga_fine/spec/codes),
+with the 600 uA tail of the OTA. ss is 2.97 V at 85 C with cap high, ff is
+3.63 V at -40 C with cap low, and the 20 samples are the mismatch samples at tt.
+1 LSB is the span over 171.
 
 =============  =========  ==============  ===============  ===============  ==========  ==========
 run            span (dB)  least step      largest |DNL|    largest |INL|    output CM   summing CM
                5.9 - 6.1  (dB) >= 0       (LSB) <= 1       (LSB) <= 2       (V)         (V)
 =============  =========  ==============  ===============  ===============  ==========  ==========
-tt             5.962      0.0095 (155)    0.727 (155)      1.530 (84)       1.674       1.382
-ss             5.964      0.0092 (155)    0.736 (155)      1.555 (84)       1.667       1.374
-ff             5.963      0.0095 (155)    0.728 (155)      1.519 (86)       1.665       1.375
-20 samples     5.961 to   0.0082 to       0.716 to         1.516 to
-               5.964      0.0099          0.764            1.553
+tt             5.962      0.0093 (155)    0.732 (155)      1.521 (86)       1.676       1.383
+ss             5.962      0.0096 (155)    0.724 (155)      1.525 (86)       1.671       1.378
+ff             5.962      0.0092 (155)    0.735 (155)      1.551 (86)       1.668       1.377
+20 samples     5.961 to   0.0082 to       0.720 to         1.507 to
+               5.964      0.0098          0.765            1.549
 =============  =========  ==============  ===============  ===============  ==========  ==========
 
 The gain span, monotonic, DNL and INL rows are met on the schematic at every
 corner and sample. The rows themselves stay in ``signoff/pending`` until the
-stage is drawn and extracted. The INL stretch row (1.5 LSB) is missed by 0.02 to
-0.06 LSB.
+stage is drawn and extracted. The INL stretch row (1.5 LSB) is missed by 0.01 to
+0.06 LSB. The figures of the 400 uA tail (CI run of bffb2e3) were within
+0.01 LSB of these in DNL and 0.03 LSB in INL.
 
 The smallest step lies at the boundary from code 155 to 156, where Ca2 is
 switched in. It is 0.27 LSB on the schematic against 0.42 LSB with ideal
@@ -166,13 +168,99 @@ Simulation accuracy
 -------------------
 
 The bench runs gear integration with reltol = 3e-3, trtol = 40 and a largest
-step of 5 ns, about 85 time points a cycle. At code 171 the output slews for
+step of 5 ns, about 85 time points a cycle, with ngspice's KLU solver. KLU took a
+run at tt from 109 s to 83 s on a loaded machine and gave the same figures
+within 1e-8 at tt, ss, ff and two samples. The settle and noise decks stall
+after their operating point with KLU, so they keep the default solver. At code 171 the output slews for
 about 20 ns after phi2 rises and then settles linearly, within 0.1 mV of its
 final value by 47 ns. Steps of 10 or 20 ns ring through that settling and leave
 the output up to 10 mV off at the end of phi2. An earlier deck with 20 ns
 steps reported an INL of 2.90 LSB at tt and 2.66 LSB at ss, where runs with
 reltol = 1e-3 and 2 ns steps gave 1.52 to 1.53 LSB. With 5 ns steps code 171 lies within 3e-4 dB of the tight run.
 The comparison test above is what caught the error, so it stays in the suite.
+
+Settle bench
+------------
+
+benches/settle.sp runs the stage beside its ideal copy at codes 0 and 171 with
+a full-scale step of each sign, and benches/settle.py prints the error at the
+end of the hold against the copy in LSB of 2 V/1024 (doc/benches.rst). The
+figures below come from the same CI run of c4aa8f0. In that run signoff wrote
+the extracted ``vga_caps`` into the bench's cells ahead of the schematic one,
+because the ideal copy instantiates ``vga_caps`` itself, and ngspice keeps the
+first definition, so both copies ran on the extracted array while the rest of
+the stage was the schematic. This stands in ``signoff/pending`` as a ``tool:``
+item, and ``test_hold_benches`` runs the bench on the schematic array.
+
+=============  ============  ============  ============  ============  ==========  ==========
+run            error at 0    error at 171  settling      ideal copy    power       output CM
+               (LSB)         (LSB)         (LSB) <= 0.5  at 171 (LSB)  (mW)        (V)
+=============  ============  ============  ============  ============  ==========  ==========
+tt             -0.125        -0.208        0.208         -0.62         2.52        1.672
+ss             -0.186        -0.306        0.306         -0.48         2.31        1.670
+ff             -0.105        -0.197        0.197         -0.68         2.71        1.669
+20 samples     -0.137 to     -0.326 to     0.115 to      -0.74 to      2.33 to     1.663 to
+               -0.115        -0.033        0.326         -0.48         2.73        1.678
+=============  ============  ============  ============  ============  ==========  ==========
+
+- The settling row is met at every corner and sample. The output always falls
+  short of the copy, so the error is the OTA's. The summing nodes sit at 1.368
+  to 1.382 V in phi2.
+- The ideal copy lands 0.5 to 0.7 LSB below full scale at code 171 with the
+  extracted array, because the inputs are sized from the tool's ideal gain and
+  the array's parasitics lower the gain. On the schematic array it lands about
+  0.3 LSB above.
+- The power stretch row (6.6 mW) is met with 2.31 to 2.73 mW.
+
+On the schematic array ``test_hold_benches`` gives 0.198 LSB at tt and 0.302 LSB
+at ss with the plain ss models, and 0.302 LSB at ss with half the time step.
+By hand, the static error from the gain of the OTA's tables, averaged over the
+step between the quiescent point (76.5 dB) and the full-scale point (the mean
+of 70.4 and 77.8 dB) and divided by beta = 0.473, is 0.179 LSB at tt, and the
+dynamic error from gm, the hold load and the 59.5 ns hold is below 0.001 LSB.
+The measured tail of the error is slower than that (doc/vga_ota.rst, Tail
+current), and the bench reads 1.10 times the hand figure at tt. The power by hand is the
+OTA's 2.32 mW at tt from the tables plus 1098 um of PMOS gate on the
+complements switched at 8 MS/s with 2 fF/um, 2.514 mW against 2.521 mW. The
+test holds the settling error within 0.7 to 1.4 times the hand figure and the
+power within 15 %.
+
+Noise bench
+-----------
+
+benches/noise.sp runs .noise in the static phi2 state at code 171 with the loop
+closed at DC, and then the sampled kT/C from trnoise sources at the inputs
+(doc/benches.rst). The figures below come from the same CI run of c4aa8f0,
+where the noise bench ran on the schematic array. The specification judges the
+row on the 20 samples, and the stretch row ``noise_corners`` of
+signoff/vga_fine.toml prints it at tt, ss and ff.
+
+=============  ============  ============  ============  ==========  ==============
+run            hold (mV)     sampled (mV)  total (mV)    sampled     output offset
+                                           <= 0.56       gain        (mV)
+=============  ============  ============  ============  ==========  ==============
+tt             0.109         0.093         0.143         1.947       0.50
+ss             0.126         0.100         0.161         1.923       0.45
+ff             0.089         0.083         0.121         1.970       0.55
+20 samples     0.108 to      0.093 to      0.1427 to     1.948 to    -0.89 to 1.79
+               0.110         0.094         0.1439        1.962
+=============  ============  ============  ============  ==========  ==============
+
+- The noise row is met with a margin of 3.5 at ss. Every output sat within
+  1.8 mV of ``vcm`` in the static phi2 state.
+- The sampled part is the gain of the outputs on the sampled inputs times the
+  size. The spread of the 100 draws themselves was 0.082 to 0.107 mV.
+- The hold-phase part under-reads the closed switches, which the kit gives
+  negative thermal noise (design review R7). At tt the switches give about
+  40 uV of the 109 uV in .noise.
+
+By hand the input pair and the loads give sqrt(2 kT (1 + gm_load/gm_in)/(beta
+C_L)) = 72 uV of hold-phase noise at tt with gamma = 1, against the bench's
+109 uV. The cascodes, the closed switches and the flicker noise from 1 kHz make
+up the rest, and ``test_hold_noise_against_a_hand_calculation`` holds the ratio
+between 1 and 2. The sampled part by hand is sqrt(2 kT (Ca + Cx + Cp))/(Ca - Cx)
+= 94.8 uV with the unit at cap low at 27 C, against 93.2 uV in the test's run,
+and the test holds the two within 5 %.
 
 Faults
 ------

@@ -42,8 +42,7 @@ def post(name, folder):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory, design):
     """The committed settle and noise benches at tt on the schematic, run side by side."""
-    def run(name, bench, corner):
-        folder = tmp_path_factory.mktemp(name)
+    def run(name, bench, corner, folder):
         spice.run_bench(bench, name.split("_")[0], NETLISTS, folder, design.spec.kit_dir, BenchError,
                         *CORNERS[corner])
         return folder
@@ -51,8 +50,10 @@ def runs(tmp_path_factory, design):
     settle_bench, noise_bench = ((ROOT / "benches" / f"{name}.sp").read_text() for name in ("settle", "noise"))
     jobs = {"settle": (settle_bench, "tt"), "noise": (noise_bench, "tt"), "settle_ss": (settle_bench, "ss"),
             "settle_ss_half": (half_step(settle_bench), "ss")}
+    # The folders are made here, because mktemp is not safe across threads.
+    folders = {name: tmp_path_factory.mktemp(name) for name in jobs}
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(run, name, *job) for name, job in jobs.items()}
+        futures = {name: pool.submit(run, name, *job, folders[name]) for name, job in jobs.items()}
         folders = {name: future.result() for name, future in futures.items()}
     return {name: post(name.split("_")[0], folder) for name, folder in folders.items()}
 

@@ -3,26 +3,16 @@ from collections import defaultdict
 from fractions import Fraction
 from pathlib import Path
 
-from clindb import netlist
+from clindb import netlist, spice
 from clindb.caps import HALVES
 from clindb.sizing import release_array
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def parse(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw.strip())
-    return lines
-
-
 def devices(text):
     found = []
-    for line in parse(text):
+    for line in spice.cards(text):
         if line.lower().startswith("xc"):
             name, top, bottom, model, *params = line.split()
             found.append((name, top, bottom, model, params))
@@ -52,7 +42,7 @@ def weight(devices, start, end):
 
 def test_ports_and_unit_count():
     text = netlist.vga_caps(release_array())
-    header = parse(text)[0].split()
+    header = spice.cards(text)[0].split()
     assert header[:2] == [".subckt", "vga_caps"]
     assert header[2:] == release_array().ports()
     assert len(devices(text)) == 210

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clindb import netlist, sizing, switches
+from clindb import netlist, sizing, spice, switches
 from clindb import spec as specs
 from clindb.caps import HALVES
 from clindb.netlist import NetlistError
@@ -50,18 +50,8 @@ class Size:
 
 # PARSING
 
-def cards(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw.strip())
-    return lines
-
-
 def subckt(text, name="vga_fine"):
-    lines = cards(text)
+    lines = spice.cards(text)
     start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
     end = lines.index(f".ends {name}")
     return lines[start].split()[2:], lines[start + 1:end]
@@ -142,7 +132,7 @@ def body(text):
 def test_ports_follow_the_architecture(array, text):
     ports, body = subckt(text)
     assert ports == netlist.fine_ports(array) == ARCHITECTURE_PORTS
-    assert sum(line.startswith(".subckt") for line in cards(text)) == 1
+    assert sum(line.startswith(".subckt") for line in spice.cards(text)) == 1
     assert "xota xn xp outp outn vcmfb vbcm ibias vdd vss vga_ota" in body
     caps_line = next(line.split() for line in body if line.startswith("xcaps "))
     assert caps_line[1:-1] == array.ports() and caps_line[-1] == "vga_caps"
@@ -179,7 +169,7 @@ def test_only_kit_devices(text, body):
     assert "m=" not in text.lower()
 
     # ideal elements
-    ideal = [line for line in cards(text) if line[0].lower() in "rclvieghfbs" and not line.startswith(".")]
+    ideal = [line for line in spice.cards(text) if line[0].lower() in "rclvieghfbs" and not line.startswith(".")]
     assert ideal == []
 
 

@@ -37,8 +37,9 @@ MAX_STEP_PS = 5000
 # With 5 ns steps code 171 lies within 3e-4 dB of a run at reltol = 1e-3 and
 # 2 ns steps at tt.
 # rshunt gives the floating plates and chain nodes a DC path of 1 Tohm for the
-# operating point.
-OPTIONS = "method=gear reltol=3e-3 trtol=40 rshunt=1e12"
+# operating point. The KLU solver takes a quarter off a run and gives the same
+# figures within 1e-8.
+OPTIONS = "method=gear reltol=3e-3 trtol=40 rshunt=1e12 klu"
 
 SAMPLES = "codes_samples.txt"
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

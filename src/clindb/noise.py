@@ -29,6 +29,7 @@ GRID_PS = 250
 INPUT_TOLERANCE = 0.3              # sampled input rms against its size, 4 sigma of 100 samples
 RESIDUAL_LIMIT = 0.1               # output rms that the sampled inputs leave unexplained
 MAX_STEP_PS = codes.MAX_STEP_PS
+# KLU is left out here, because with it these decks stall after the operating point.
 OPTIONS = "method=gear reltol=3e-3 trtol=40 rshunt=1e12"
 
 SAMPLES = "noise_samples.txt"

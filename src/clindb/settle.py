@@ -25,6 +25,7 @@ IDEAL_GM_S = 1e-3
 # steps read the error at code 171 5 % low against a run at reltol = 1e-4 and
 # 0.5 ns steps, and 1 ns steps agree within 0.5 %.
 MAX_STEP_PS = 1000
+# KLU is left out here, because with it these decks stall after the operating point.
 OPTIONS = "method=gear reltol=3e-3 trtol=40 rshunt=1e12"
 
 SAMPLES = "settle_samples.txt"

@@ -86,3 +86,16 @@ def run_bench(bench_text, name, netlists, folder, kit_dir, error, corner="tt", v
         if _TROUBLE.search(line):
             raise error(f"ngspice reports on line {number} of the {name} log: {line.strip()}")
     return log
+
+
+def cards(text):
+    """Lines of a SPICE netlist with their continuations joined, without comments and blank lines."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise ValueError("the netlist begins with a continuation line")
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw.strip())
+    return lines

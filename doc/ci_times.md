@@ -61,3 +61,19 @@ Commit bffb2e3 adds `vga_fine` on the schematic, the codes bench, which signoff 
 Commit 7623852 changes only docs, pending rows and a code comment after bffb2e3. Its `bash .ci/run` on a fresh clone, with an empty HOME, CI=true and a copy of shared/ beside the clone, ran alone on all 8 cores and took 2322 s (38.7 min): 78 s for the venv and the tables, 285 s for the test suite, 31 s for the build, 333 s for the spec rows and 1594 s for the faults. It was not run on 2 cores.
 
 One codes run of the schematic at tt takes 85.5 s on one core (`make bench`). signoff runs the runs of each fault one after another, so the fault step lasts about 20 codes runs whatever the number of cores, and it is the longest step on 6 cores as on 2. The 2-core total is 7 minutes under the 60-minute budget. The codes deck's time points were cut before this landing (doc/vga_fine.rst, Simulation accuracy), and a further cut that keeps the rows' accuracy has not been found. A longer step was tried and misjudges the settling at the top codes by up to 0.09 dB.
+
+## Settle and noise landing
+
+Commit c4aa8f0 adds the settle and noise benches, which signoff runs at tt, ss and ff and on 20 samples, the test file that runs both at tt (and the settle bench twice at ss), and the 600 uA tail of the OTA. Both runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone. They ran at the same time on the 8-core machine, one under `taskset -c 2-7` and the other under `taskset -c 0,1`, so the first is a 6-core figure and the two shared the memory bus.
+
+| step | c4aa8f0, 6 cores | c4aa8f0, 2 cores |
+|---|---|---|
+| venv, pip installs and lookup tables | 53 s | 94 s |
+| test suite (817 tests, 3 xfail) | 419 s | 509 s |
+| sizing report, netlists, OTA report, stage, layout, ring check and switches | 31 s | 37 s |
+| DRC, LVS, extraction and rebuilt | 19 s | about 20 s |
+| spec rows (loop, codes, settle and noise benches, 23 runs each, and 3 corner runs of noise) | 1127 s | 2775 s |
+| 7 faults (the two 4.5 Cu faults rerun 20 codes runs each) | 2228 s | 1911 s |
+| total | 3859 s (64.3 min) | 5327 s (88.8 min) |
+
+The 6-core run is over the 60-minute budget and the 2-core run is far over it. A codes run grew from 85.5 s to about 105 s with the wider OTA, because its devices are split into more parallel instances, and the fault step lasts 20 of them one after another. The next commit runs the codes bench with ngspice's KLU solver, which took a codes run at tt from 109 s to 83 s on the same loaded machine with the same figures within 1e-8 at tt, ss, ff and two samples. The settle and noise decks stall after their operating point with KLU, so they keep the default solver. That commit was timed once more, alone on 8 cores, and its figure is in its CI output, not in this file. It was not timed on 2 cores, so the 2-core total stands in `signoff/pending` with the figure of c4aa8f0.
