@@ -9,7 +9,10 @@ right reason.
 
 Every deck sets ``set num_threads=1``, uses fixed seeds and runs at least 40
 clock cycles before its first measured cycle, so that the CMFB and the floating
-chain nodes have settled (design review R4).
+chain nodes have settled (design review R4). Each transient deck takes its
+samples by index on the grid of ``linearize`` and prints the time of every
+sample beside it, and its script refuses a sample that lies more than half a
+grid step from the instant it stands for.
 
 codes
 -----
@@ -27,7 +30,8 @@ rising edge of phi1, so neither adds breakpoints. The deck writes the
 differential input at the fall of phi1e and the differential output 0.5 ns
 before phi2 starts to fall into codes_samples.txt, headed by the last code.
 benches/codes.py reads that file after each run, refuses a missing or extra
-cycle, an input of the wrong sign or size and any value that is not a number,
+cycle, an input of the wrong sign or size, a sample more than 250 ps from its
+instant and any value that is not a number,
 drops the warm-up cycles and prints the figures. The operating point starts
 from ``rshunt = 1e12``, which gives every floating plate a DC path of 1 TOhm,
 and the maximum step is 5 ns, because longer steps misjudge the settling at the
@@ -67,21 +71,25 @@ turns what it writes into ``noise_samples.txt`` into the figures.
   variance k_B T (Ca + Cx + Cp). trnoise draws a new point every half period
   and interpolates between points, so the clock is placed with a point a
   quarter of an edge into every fall of phi1e. A point exactly on the edge
-  stops ngspice with a time step too small. The sampled part is the standard
-  deviation of the 100 differential outputs at the end of phi2.
+  stops ngspice with a time step too small. The sampled part is the gain of the
+  100 differential outputs at the end of phi2 on the sampled inputs, times the
+  size, because trnoise draws differ from run to run.
 
 The figure is ``out_mv_rms`` = sqrt(hold^2 + sampled^2). The script also prints
 the two parts, the gain of the outputs on the sampled inputs, the input rms and
 the offset of each output from ``vcm``. It fails on a value that is not a
 number (a nan is a failed run), on a sampled input rms more than 30 % from its
-size, which would show the points and the sampling instants apart, and on a
-missing or garbled line.
+size, which would show the points and the sampling instants apart, on a sample
+more than 125 ps (half its grid) from its instant, and on a missing or garbled
+line.
 
 The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so the
 hold-phase part under-reads the closed switches (design review R7), by an
 amount that differs between corners. The trnoise size is held to the analytic
 kT/C and to .noise of an ideal resistor of the sampling switch's largest
-on-resistance into the same capacitance (``test_trnoise_size_against_kt_over_c_and_a_resistor``).
+on-resistance into the same capacitance (``test_trnoise_size_against_kt_over_c_and_a_resistor``),
+and to a static .noise of the stage's own phi1 sampling network at code 171
+(``test_trnoise_size_against_the_sampling_network``, doc/vga_fine.rst).
 The fallback of the plan for a block that reads nan, which joins the extracted
 ``vga_ota`` and ``vga_caps`` with resistors for the closed switches, is not
 built, because no corner or sample reads nan.
@@ -89,35 +97,73 @@ built, because no corner or sample reads nan.
 settle
 ------
 
-benches/settle.sp holds the stage and an ideal copy of it, ``vga_fine_ideal``,
-which ``clindb stage`` writes from the same generator with the same array cell,
-switches and inverters and the amplifier ``ideal_amp`` in place of
-``vga_ota``. ``ideal_amp`` is a transconductance into R parallel C (DC gain
-1e6, one pole, 100 MHz gain-bandwidth) with VCVS outputs at vcm plus and minus
-half of it, and ``vbcm`` tied to ``vcm``. Both copies take the same clocks,
-inputs and code lines, and each has its own supply source.
+benches/settle.sp runs the stage at codes 0 and 171 with a full-scale step of
+each sign. The error is taken from the stage alone. From the opening of phi1e
+to the end of phi2 no charge enters or leaves a summing node, so the output at
+the end of the hold misses its final value by the charge that is still left on
+the node's own capacitance. In differential terms
+
+    error = (C_node dVx - C_gd dVd) / (Ca - Cx)
+
+where dVx is the change of ``v(xdut.xp) - v(xdut.xn)`` and dVd the change of
+the drains of the pair devices under ``xp`` and ``xn`` (``xdut.xota.dn`` and
+``xdut.xota.dp``), both from the start of the fall of phi1e to 0.5 ns before
+phi2 starts to fall. Each is the half difference of the +Vin and -Vin cycles,
+so offsets and the signal-independent part of the charge injection drop out.
+
+- C_node holds every plate on the node (the bits and Ca parts that a code
+  leaves out sit on ``vcm`` and still count), the whole gate capacitance of one
+  pair device at tt from ``clindb ota`` (0.605 pF) and the summing-node
+  allowance of the sizing (0.3 pF). C_gd is the pair device's gate-drain
+  capacitance at tt (0.179 pF), whose charge moves as the drains follow the
+  outputs. ``clindb stage`` writes beta = (Ca - Cx)/C_node and C_gd/(Ca - Cx)
+  of each code into the deck (0.620 and 0.0527 at code 0, 0.420 and 0.0778 at
+  code 171).
+- The summing nodes are read at the start of the fall of phi1e, while they still
+  sit on ``vcmx``. Right after the switch opens they swing by about 2 mV for a
+  nanosecond, and a reading there moved the figure at code 0 by 0.14 LSB
+  between reltol = 3e-3 and 1e-4. The end-of-hold readings agree within 0.3 %
+  between the two.
+- ``error_lsb`` is the largest magnitude over both codes, and the first code on
+  a tie, in LSB of 2 V/1024.
+
+The stage sits beside an ideal copy, ``vga_fine_ideal``, which ``clindb stage``
+writes from the same generator with the same array cell, switches and inverters
+and the amplifier ``ideal_amp`` in place of ``vga_ota``. ``ideal_amp`` is a
+transconductance into R parallel C (DC gain 1e6, one pole, 100 MHz
+gain-bandwidth) with VCVS outputs at vcm plus and minus half of it, and
+``vbcm`` tied to ``vcm``. Both take the same clocks, inputs and code lines, and
+each has its own supply source. The copy is a cross-check and gates nothing
+but its own settling.
+
+- The copy must have settled. The run fails when its differential output moves
+  by more than 0.05 LSB over the last 20 ns of the hold in either measured cycle
+  (``ideal_drift_code0_lsb``, ``ideal_drift_code171_lsb``). A slow amplifier or
+  a slow switch in the copy is refused this way
+  (``test_slow_ideal_copy_is_refused``).
+- The script also prints the stage less its copy (``copy_error_code0_lsb``,
+  ``copy_error_code171_lsb``), which was the figure of the first version of this
+  bench and holds the mismatch of two arrays on a sample, and the copy's own
+  output against 1 V (``ideal_code0_lsb``, ``ideal_code171_lsb``).
+
+The stimulus and the rest of the post-processing:
 
 - 40 warm-up cycles at code 0, then four cycles at code 0 and four at code 171.
   The last two of each code are measured, +Vin and then -Vin. The input is full
   scale for the code, 1 V/G differential, so every hold is a step from 0 to
   +-1 V differential.
-- The output of each copy is read 0.5 ns before phi2 starts to fall. The error
-  of a code is ((Vout(+) - Vref(+)) - (Vout(-) - Vref(-)))/2 on the differential
-  outputs, in LSB of 2 V/1024, which removes the offset of both copies and keeps
-  the OTA's static 1/(beta A) error. A reference from the same deck at a lower
-  rate would carry that error too and subtract it, and at code 171 an OTA of
-  66 dB alone leaves 0.55 LSB (second review, case 1).
-- ``error_lsb`` is the largest magnitude over both codes, and the first code on
-  a tie. The script also prints the signed error of each code and the ideal
-  copy's own output against 1 V (``ideal_code171_lsb``), which holds the static
-  error of the switches and capacitors that the difference removes.
 - ``power_mw`` is the mean supply voltage times the mean current of the stage's
   ``vdd`` source over the eight measured cycles. It includes the 10 uA into
   ``ibias`` and the own inverters, and not the power of the clock sources.
 - The script refuses a missing or extra cycle, a code block that does not hold
-  one code, inputs of the wrong sign or of unequal size, an ideal copy more than
-  2 % from full scale (the step was not full scale) and a supply current that is
-  not a positive number.
+  one code, inputs of the wrong sign or of unequal size, a stage or copy more
+  than 2 % from full scale (the step was not full scale), a feedback factor or
+  drain share that is out of range or differs between the two cycles of a code,
+  any value or figure that is not a number and a supply current that is not a
+  positive number.
+- The deck prints the time of the input, the end-of-hold and the early copy
+  reading of every cycle, and the script refuses one that lies more than half
+  the 0.5 ns grid from its instant.
 - The deck uses reltol = 3e-3, trtol = 40 and 1 ns steps, because the step sets
   the error left at the end of the hold. At ss, 2 ns steps read the error at
   code 171 5 % low against a run at reltol = 1e-4 and 0.5 ns steps, and 1 ns

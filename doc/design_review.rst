@@ -17,7 +17,11 @@ review of the changed plan of the settle and noise benches, and the T rows the
 review of the change of the OTA's tail from 400 to 600 uA. Each of those
 reviewers had only the requirements and the changed plan, ran its own ngspice
 decks with its own bias of the OTA or a behavioural amplifier, and kept none of
-them in the project. "Not built yet"
+them in the project. B1 to B7 are the findings of "Design review of the vga_fine
+plan", section Review of the landed benches, whose reviewer read the benches,
+their post-processing and tests beside the sign-off report of 8fa6fb5. B8 was
+found by the gate that B3 asked for, in the first ``signoff run`` of the
+changed settle bench. "Not built yet"
 means that the part the row guards does not exist yet and its case stands in
 ``signoff/pending``.
 
@@ -279,13 +283,104 @@ means that the part the row guards does not exist yet and its case stands in
        leave (sampling or feedback R C) drops out of the difference. With
        4/12 um switches near 1 kOhm a reviewer's deck left 5.8 LSB at ss.
      - serious
-     - Partly. The rule of the plan keeps the same switches, so that the
-       difference holds the OTA alone. The script also prints the ideal copy's
-       own output against full scale (``ideal_code171_lsb``), which holds what
-       the switches and capacitors leave, and the codes bench holds the gain of
-       every code. The drawn phase switches are 23/69 to 38/114 um.
-     - ``ideal_code0_lsb`` and ``ideal_code171_lsb`` of the settle bench in
-       ``signoff run`` (doc/vga_fine.rst), and the codes rows.
+     - Closed by B3. A switch that is still settling at the end of the hold
+       leaves the ideal copy moving, and the run fails when the copy moves by
+       more than 0.05 LSB over the last 20 ns. The same 4/12 um feedback
+       switches planted in the copy move it by 0.54 LSB at tt and 2.4 LSB at
+       ss. The drawn phase switches are 23/69 to 38/114 um.
+     - ``test_slow_ideal_copy_is_refused[settle_slow_switch]`` (tt), the copy's
+       drift in every run of ``signoff run``, and the codes rows.
+   * - B1
+     - A binding row with ``samples = 20`` is judged on the 20 samples at tt
+       only. ota_gain read 78.46 dB at worst while the loop bench gave
+       77.52 dB at ss, so ss and ff bound no binding row.
+     - serious
+     - Fixed in the lock, which holds a ``_pvt`` row of each of the seven
+       binding figures at tt, ss and ff. The stretch rows ``noise_corners``
+       and ``settling_corners`` left signoff/vga_fine.toml. Every ``_pvt`` row
+       is met on the schematic and stands in ``signoff/pending`` until the
+       stage is drawn.
+     - The ``_pvt`` rows in every ``signoff run`` (doc/vga_fine.rst).
+   * - B2
+     - The settle figure was the stage less an ideal copy with its own array
+       and switches and their own mismatch draw. Over the 20 samples the figure
+       at code 171 spread from -0.33 to -0.03 LSB around a nominal -0.21 LSB.
+     - serious
+     - Fixed. The error comes from the stage alone, by charge conservation on
+       the floating summing node: (C_node dVx - C_gd dVd)/(Ca - Cx), with
+       dVx the summing-node change and dVd the change of the pair's drains
+       from the fall of phi1e to the end of the hold (doc/benches.rst). Over
+       the 20 samples it spans -0.221 to -0.197 LSB at code 171, where the old
+       figure spans -0.327 to -0.034 LSB in the same run.
+     - ``test_summing_node_figure_against_the_copy_at_the_top_code`` (tt, no
+       mismatch, within 10 % and 0.01 LSB of the old figure),
+       ``test_summing_residual_over_beta``, ``test_drain_term_is_subtracted``.
+       At code 0 on the schematic the two differ by 0.04 LSB
+       (``clindb:case:settle_code0_against_copy``).
+   * - B3
+     - Errors that the stage and its copy share cancel, and the only gate on
+       the copy was a 2 % window, about 10 LSB. A copy that has not settled
+       passes.
+     - moderate
+     - Fixed. The run fails when the copy's output moves by more than
+       0.05 LSB over the last 20 ns of the hold in either measured cycle.
+     - ``test_slow_ideal_copy_is_refused`` (a planted 30 MHz amplifier and
+       planted 4/12 um feedback switches in the copy, both at tt),
+       ``test_ideal_copy_drift`` (0.05 LSB either side), B8.
+   * - B4
+     - The sampled-noise test compared the regression gain times the trnoise
+       size with the formula that sized the trnoise, so only the gain was
+       checked.
+     - moderate
+     - Fixed. A static .noise of the phi1 sampling network at code 171 (the
+       committed array with the kit's MIM, each closed switch as a resistor of
+       its on-resistance) gives the charge on each summing node when phi1e
+       opens, 0.1420 fC against 0.1420 fC of kT/C, and the trnoise size must
+       lie within 10 % of it referred to the input (33.75 uV against 31.08 uV,
+       the size being taken at cap low).
+     - ``test_trnoise_size_against_the_sampling_network``, with
+       ``test_charge_method_gives_kt_over_c_of_an_rc`` as the method's own
+       check within 1 %.
+   * - B5
+     - The hold-noise hand check accepted a ratio of 1 to 2 in rms, so a
+       bench that reads half the noise power passed.
+     - moderate
+     - Fixed. ngspice's device summary of the bench's own .noise gives the
+       channel noise of the input pair, 61.3 uV at tt, which is held within
+       0.85 to 1.15 of sqrt(2 kT gamma/(beta C_L)) with gamma = 1 (59.8 uV).
+       Half or double the power reads 0.73 or 1.45 and fails.
+     - ``test_hold_noise_against_a_hand_calculation`` and
+       ``test_pair_check_limits`` in tests/test_noise_budget.py.
+   * - B6
+     - Every script took its samples by index on the linearized grid and never
+       checked their times, so a shifted grid went unseen.
+     - moderate
+     - Fixed. The codes, settle and noise decks print the time of every
+       sample, and each script refuses one more than half a grid step from
+       its instant.
+     - ``test_times_off_the_instants_are_named`` and
+       ``test_half_a_step_either_side_of_the_last_cycle`` (codes and noise),
+       ``test_shifted_grid_fails`` and
+       ``test_single_time_off_by_half_a_grid_step`` (settle).
+   * - B7
+     - The pending row of the settling figure started with 'tool:', but
+       supplying each cell once, extracted where a layout exists, is the
+       command's documented behaviour.
+     - minor
+     - Fixed. The row gives the missing layout of ``vga_fine`` as its reason.
+       Both copies in the settle bench run on the extracted ``vga_caps``.
+     - ``signoff/pending``.
+   * - B8
+     - At ss on the extracted array the ideal copy moved by 0.103 LSB over the
+       last 20 ns of the hold at code 0, and the stage's output showed the
+       same 5.5 ns tail. The plates that a code leaves out sat on ``vcm``
+       through 1/3 um park switches, and the summing-node step in phi2 kicks
+       them through their capacitors.
+     - moderate
+     - Fixed. Every park switch has the size of its bit's selector. The same
+       deck with the wider parks moves the copy by less than 1e-6 LSB.
+     - ``test_parks_match_their_selectors``, the copy's drift in every run of
+       ``signoff run``.
    * - V2
      - gear, reltol = 3e-3, trtol = 40 and 2 ns steps read a settling-limited
        error about 17 % low.
@@ -321,10 +416,12 @@ means that the part the row guards does not exist yet and its case stands in
      - .noise under-reads a fully-on switch by 11 to 37 %, by a different
        amount at each corner.
      - moderate
-     - Open. The hold-phase figure states it (design review R7). The closed
-       switches give about 40 uV of the 107 uV of hold noise at tt, so even
-       twice their figure leaves the total far under 0.56 mV.
-     - ``test_hold_noise_against_a_hand_calculation`` at tt.
+     - Open. The hold-phase figure states it (design review R7). In ngspice's
+       device summary at tt the switches and inverters give 2579 uV^2 of the
+       11808 uV^2 of hold noise (51 of 109 uV), so even twice their power
+       leaves the total far under 0.56 mV.
+     - The device summary printed by ``test_hold_noise_against_a_hand_calculation``
+       (tests/test_noise_budget.py) at tt.
    * - V7
      - The switch on-resistance peaks at slow and cold, and the benches run
        only at the specification's corners.

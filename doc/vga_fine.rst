@@ -19,7 +19,7 @@ phi1e switches and the outputs are shorted together. phi1e falls 1 ns before
 phi1, so the charge is taken against ``vcmx``. In phi2 the Ca plates move to the
 output of their own half and the Cx plates to the output of the opposite half,
 which gives G = (Ca + Cx)/(Ca - Cx). A plate that is not selected stays on
-``vcm`` through a small park switch in both phases.
+``vcm`` through a park switch in both phases.
 
 ``xp`` drives the ``inn`` input of the OTA and ``xn`` drives ``inp``, because
 ``inp`` pulls ``outn`` down through its cascode. The Ca plates of a half share
@@ -77,13 +77,16 @@ sel_ca1            static   2      1.5      4.5      Ca1
 sel_ca2            static   2      3        9        Ca2
 sum_cm             phi1e    2      48.5     145.5    summing node
 out_short          phi1     1      9        27       1 pF on one output
-park               static   20     1        3        an unselected plate
+park               static   20     as sel   as sel   the plate of its selector
 cs (four a half)   phi1/2   8      2        6        Cs, 2 units
 =================  =======  =====  =======  =======  ===========================
 
-The park and Cs switches are fixed small pairs, because a park switch only
-holds a plate that moves no charge and a Cs switch moves two units. Each
-complement comes from an own inverter. A clock inverter is sized at a fanout of
+Each park switch has the size of its selector. An unselected plate moves no
+charge, but the summing-node step at the start of phi2 kicks it through its
+capacitor, and with 1/3 um parks that tail was still 0.1 LSB over the last
+20 ns of the hold at ss (design review B8). The Cs switches are fixed small
+pairs, because they move two units. Each complement comes from an own
+inverter. A clock inverter is sized at a fanout of
 4 by gate width onto the PMOS gates of its phase, which gives 26.5/79.5 um for
 phi1, 18.5/55.5 um for phi1e and 24.5/73.5 um for phi2. The inverters of the
 bits and selects are 1/3 um.
@@ -119,28 +122,31 @@ difference of its two outputs, so the offset drops out (doc/benches.rst). One
 run at tt took 85.5 s on one core in ``make bench`` (bench/bench_codes.py, on
 commit bffb2e3), within its 3 minute budget.
 
-The figures below come from ``signoff run signoff/vga_fine.toml`` in the CI run
-of commit c4aa8f0 under ``taskset -c 2-7`` (build/signoff/vga_fine/spec/codes),
-with the 600 uA tail of the OTA. ss is 2.97 V at 85 C with cap high, ff is
+The figures below come from ``signoff run signoff/vga_fine.toml --only
+spec,lock,rebuilt`` on the working tree of this change, with the park switches
+at the size of their selectors and the 600 uA tail of the OTA
+(build/signoff/vga_fine/spec/codes). ss is 2.97 V at 85 C with cap high, ff is
 3.63 V at -40 C with cap low, and the 20 samples are the mismatch samples at tt.
-1 LSB is the span over 171.
+1 LSB is the span over 171. The spec rows judge the samples, and the ``_pvt``
+rows judge tt, ss and ff.
 
 =============  =========  ==============  ===============  ===============  ==========  ==========
 run            span (dB)  least step      largest |DNL|    largest |INL|    output CM   summing CM
                5.9 - 6.1  (dB) >= 0       (LSB) <= 1       (LSB) <= 2       (V)         (V)
 =============  =========  ==============  ===============  ===============  ==========  ==========
-tt             5.962      0.0093 (155)    0.732 (155)      1.521 (86)       1.676       1.383
-ss             5.962      0.0096 (155)    0.724 (155)      1.525 (86)       1.671       1.378
-ff             5.962      0.0092 (155)    0.735 (155)      1.551 (86)       1.668       1.377
-20 samples     5.961 to   0.0082 to       0.720 to         1.507 to
-               5.964      0.0098          0.765            1.549
+tt             5.962      0.0093 (155)    0.733 (155)      1.540 (84)       1.676       1.383
+ss             5.962      0.0094 (155)    0.731 (155)      1.518 (84)       1.670       1.377
+ff             5.963      0.0093 (155)    0.732 (155)      1.538 (86)       1.668       1.377
+20 samples     5.961 to   0.0081 to       0.720 to         1.522 to         1.667 to    1.374 to
+               5.964      0.0098          0.767            1.569            1.682       1.389
 =============  =========  ==============  ===============  ===============  ==========  ==========
 
 The gain span, monotonic, DNL and INL rows are met on the schematic at every
 corner and sample. The rows themselves stay in ``signoff/pending`` until the
-stage is drawn and extracted. The INL stretch row (1.5 LSB) is missed by 0.01 to
-0.06 LSB. The figures of the 400 uA tail (CI run of bffb2e3) were within
-0.01 LSB of these in DNL and 0.03 LSB in INL.
+stage is drawn and extracted. The INL stretch row (1.5 LSB) is missed by 0.02 to
+0.07 LSB. With the 1/3 um park switches (CI run of c4aa8f0) the INL was 1.507
+to 1.549 LSB over the samples and 1.521 LSB at tt, and the DNL within 0.01 LSB
+of these.
 
 The smallest step lies at the boundary from code 155 to 156, where Ca2 is
 switched in. It is 0.27 LSB on the schematic against 0.42 LSB with ideal
@@ -182,85 +188,131 @@ The comparison test above is what caught the error, so it stays in the suite.
 Settle bench
 ------------
 
-benches/settle.sp runs the stage beside its ideal copy at codes 0 and 171 with
-a full-scale step of each sign, and benches/settle.py prints the error at the
-end of the hold against the copy in LSB of 2 V/1024 (doc/benches.rst). The
-figures below come from the same CI run of c4aa8f0. In that run signoff wrote
-the extracted ``vga_caps`` into the bench's cells ahead of the schematic one,
-because the ideal copy instantiates ``vga_caps`` itself, and ngspice keeps the
-first definition, so both copies ran on the extracted array while the rest of
-the stage was the schematic. This stands in ``signoff/pending`` as a ``tool:``
-item, and ``test_hold_benches`` runs the bench on the schematic array.
+benches/settle.sp runs the stage at codes 0 and 171 with a full-scale step of
+each sign, and benches/settle.py takes the error at the end of the hold from the
+stage's own summing nodes and pair drains by charge conservation, in LSB of
+2 V/1024 (doc/benches.rst). The ideal copy beside it is a cross-check that must
+have settled. The figures below come from the same ``signoff run`` as the codes
+bench. signoff supplies the extracted ``vga_caps`` to both the stage and its
+copy, as ``signoff help spec`` documents, while the rest of the stage is the
+schematic.
 
 =============  ============  ============  ============  ============  ==========  ==========
-run            error at 0    error at 171  settling      ideal copy    power       output CM
-               (LSB)         (LSB)         (LSB) <= 0.5  at 171 (LSB)  (mW)        (V)
+run            error at 0    error at 171  settling      stage less    power       output CM
+               (LSB)         (LSB)         (LSB) <= 0.5  copy at 171   (mW)        (V)
 =============  ============  ============  ============  ============  ==========  ==========
-tt             -0.125        -0.208        0.208         -0.62         2.52        1.672
-ss             -0.186        -0.306        0.306         -0.48         2.31        1.670
-ff             -0.105        -0.197        0.197         -0.68         2.71        1.669
-20 samples     -0.137 to     -0.326 to     0.115 to      -0.74 to      2.33 to     1.663 to
-               -0.115        -0.033        0.326         -0.48         2.73        1.678
+tt             -0.137        -0.207        0.207         -0.209        2.52        1.671
+ss             -0.192        -0.322        0.322         -0.308        2.30        1.670
+ff             -0.106        -0.158        0.158         -0.196        2.71        1.669
+20 samples     -0.146 to     -0.221 to     0.197 to      -0.327 to     2.33 to     1.662 to
+               -0.130        -0.197        0.221         -0.034        2.73        1.676
 =============  ============  ============  ============  ============  ==========  ==========
 
-- The settling row is met at every corner and sample. The output always falls
-  short of the copy, so the error is the OTA's. The summing nodes sit at 1.368
-  to 1.382 V in phi2.
-- The ideal copy lands 0.5 to 0.7 LSB below full scale at code 171 with the
-  extracted array, because the inputs are sized from the tool's ideal gain and
-  the array's parasitics lower the gain. On the schematic array it lands about
-  0.3 LSB above.
-- The power stretch row (6.6 mW) is met with 2.31 to 2.73 mW.
+- The settling and ``settling_pvt`` rows are met on the schematic at every
+  corner and sample, with ss the worst at 0.322 LSB. The output always falls
+  short of its final value, so the error is the OTA's.
+- Over the 20 samples the figure spans 0.024 LSB. The stage less its copy,
+  which was the figure before this change, spans 0.29 LSB at code 171 in the
+  same run, because the copy's array has its own mismatch draw (design review
+  B2).
+- The ideal copy moved by at most 0.015 LSB over the last 20 ns of the hold
+  (ff, code 171), against 0.05 LSB. With the 1/3 um park switches it moved by
+  0.103 LSB at ss at code 0, and the run was refused (design review B8).
+- The power stretch row (6.6 mW) is met with 2.30 to 2.73 mW.
 
-On the schematic array ``test_hold_benches`` gives 0.198 LSB at tt and 0.302 LSB
-at ss with the plain ss models, and 0.302 LSB at ss with half the time step.
+Without mismatch the two arrays are equal, so the stage less its copy holds the
+settling error alone, and we compare the two figures on the schematic array
+(``test_hold_benches``) and on the extracted array (the run above).
+
+==================  ==============  ==============  ==============  ==============
+run                 summing nodes   stage less      summing nodes   stage less
+                    at 0 (LSB)      copy at 0       at 171 (LSB)    copy at 171
+==================  ==============  ==============  ==============  ==============
+tt, schematic       -0.137          -0.098          -0.204          -0.199
+ss, schematic       -0.192          -0.213          -0.285          -0.301
+ff, schematic       -0.106          -0.081          -0.158          -0.201
+tt, extracted       -0.137          -0.128          -0.207          -0.209
+ss, extracted       -0.192          -0.186          -0.322          -0.308
+ff, extracted       -0.106          -0.112          -0.158          -0.196
+==================  ==============  ==============  ==============  ==============
+
+- ``test_summing_node_figure_against_the_copy_at_the_top_code`` holds the two
+  within 10 % and 0.01 LSB at code 171 at tt.
+- At code 0 on the schematic the two differ by 0.02 to 0.04 LSB, in both
+  directions over the corners, while on the extracted array they agree within
+  0.01 LSB. At ff at code 171 the summing-node figure reads 21 % less error
+  than the copy on both arrays. Both cases are
+  kept as listed misses (``clindb:case:settle_code0_against_copy``,
+  ``clindb:case:settle_ff_against_copy``). The feedback factor and the
+  gate-drain share are taken at tt, and at ff the pair's gate-drain capacitance
+  is 19 % larger in the tables (0.213 against 0.179 pF) and the MIM unit is
+  smaller. ss, which bounds the row, reads 5 % more error than the copy.
+- The drain term is needed. Without it the figure at code 171 at tt on the
+  schematic would read -0.144 LSB, 27 % under the copy. The drain term gives
+  -0.060 LSB there and the summing-node term -0.144 LSB.
+
 By hand, the static error from the gain of the OTA's tables, averaged over the
 step between the quiescent point (76.5 dB) and the full-scale point (the mean
 of 70.4 and 77.8 dB) and divided by beta = 0.473, is 0.179 LSB at tt, and the
 dynamic error from gm, the hold load and the 59.5 ns hold is below 0.001 LSB.
-The measured tail of the error is slower than that (doc/vga_ota.rst, Tail
-current), and the bench reads 1.10 times the hand figure at tt. The power by hand is the
+``test_hold_benches`` gives 0.204 LSB at tt on the schematic, 1.14 times the hand
+figure, and holds the ratio within 0.7 to 1.4. At ss the figure is 0.2853 LSB
+with the committed step and 0.2853 LSB with half of it. The power by hand is the
 OTA's 2.32 mW at tt from the tables plus 1098 um of PMOS gate on the
-complements switched at 8 MS/s with 2 fF/um, 2.514 mW against 2.521 mW. The
-test holds the settling error within 0.7 to 1.4 times the hand figure and the
-power within 15 %.
+complements switched at 8 MS/s with 2 fF/um, 2.514 mW against 2.519 mW in the
+bench. The test holds the power within 15 %.
 
 Noise bench
 -----------
 
 benches/noise.sp runs .noise in the static phi2 state at code 171 with the loop
 closed at DC, and then the sampled kT/C from trnoise sources at the inputs
-(doc/benches.rst). The figures below come from the same CI run of c4aa8f0,
-where the noise bench ran on the schematic array. The specification judges the
-row on the 20 samples, and the stretch row ``noise_corners`` of
-signoff/vga_fine.toml prints it at tt, ss and ff.
+(doc/benches.rst). The figures below come from the same ``signoff run``, where
+the noise bench ran on the extracted array. The ``noise`` row judges the 20
+samples and ``noise_pvt`` judges tt, ss and ff.
 
 =============  ============  ============  ============  ==========  ==============
 run            hold (mV)     sampled (mV)  total (mV)    sampled     output offset
                                            <= 0.56       gain        (mV)
 =============  ============  ============  ============  ==========  ==============
-tt             0.109         0.093         0.143         1.947       0.50
-ss             0.126         0.100         0.161         1.923       0.45
-ff             0.089         0.083         0.121         1.970       0.55
-20 samples     0.108 to      0.093 to      0.1427 to     1.948 to    -0.89 to 1.79
-               0.110         0.094         0.1439        1.962
+tt             0.109         0.093         0.143         1.957       0.50
+ss             0.126         0.100         0.161         1.927       0.45
+ff             0.089         0.083         0.121         1.969       0.55
+20 samples     0.108 to      0.093 to      0.1425 to     1.946 to    -0.89 to 1.79
+               0.109         0.094         0.1438        1.961
 =============  ============  ============  ============  ==========  ==============
 
-- The noise row is met with a margin of 3.5 at ss. Every output sat within
+- The noise rows are met with a margin of 3.5 at ss. Every output sat within
   1.8 mV of ``vcm`` in the static phi2 state.
 - The sampled part is the gain of the outputs on the sampled inputs times the
-  size. The spread of the 100 draws themselves was 0.082 to 0.107 mV.
+  size. The spread of the 100 draws themselves was 0.080 to 0.105 mV.
 - The hold-phase part under-reads the closed switches, which the kit gives
-  negative thermal noise (design review R7). At tt the switches give about
-  40 uV of the 109 uV in .noise.
+  negative thermal noise (design review R7).
 
-By hand the input pair and the loads give sqrt(2 kT (1 + gm_load/gm_in)/(beta
-C_L)) = 72 uV of hold-phase noise at tt with gamma = 1, against the bench's
-109 uV. The cascodes, the closed switches and the flicker noise from 1 kHz make
-up the rest, and ``test_hold_noise_against_a_hand_calculation`` holds the ratio
-between 1 and 2. The sampled part by hand is sqrt(2 kT (Ca + Cx + Cp))/(Ca - Cx)
-= 94.8 uV with the unit at cap low at 27 C, against 93.2 uV in the test's run,
-and the test holds the two within 5 %.
+Three checks in the test suite tie the figures to hand calculations and to
+simulations of their own, all at tt on the schematic.
+
+- Hold noise. ngspice's device summary of the bench's own .noise splits the
+  11808 uV^2 of hold noise into the input pair's channel noise (3765 uV^2), the
+  cascodes (3647), the switches and inverters (2579), the pair's flicker noise
+  (989), the loads (812) and the rest of the OTA (13). The pair's part is
+  61.3 uV against sqrt(2 kT gamma/(beta C_L)) = 59.8 uV with gamma = 1, and
+  ``test_hold_noise_against_a_hand_calculation`` holds the ratio within 0.85 to
+  1.15, so a bench that reads half or double the power fails (design review
+  B5). The loads read 0.69 of their own hand figure, because the cascode
+  sources shunt them, so only the pair is held.
+- Sampled noise against kT/C. The sampled part by hand is sqrt(2 kT (Ca + Cx +
+  Cp))/(Ca - Cx) = 94.8 uV with the unit at cap low, against 93.3 uV in the
+  test's run, and ``test_sampled_noise_against_kt_over_c`` holds the two within
+  5 %.
+- Trnoise size against the sampling network. A static .noise of the phi1
+  network at code 171 (the committed array with the kit's MIM, every closed
+  switch a resistor of its on-resistance and Cp on each summing node) gives a
+  charge of 0.14200 fC rms on each summing node, against 0.14204 fC of
+  sqrt(kT (Ca + Cx + Cp)). Referred to the input through Ca + Cx that is
+  31.08 uV, and ``test_trnoise_size_against_the_sampling_network`` holds the
+  trnoise size of 33.75 uV within 10 % of it. The size is 8.6 % larger, nearly
+  all of it because the deck sizes at cap low (design review B4).
 
 Faults
 ------

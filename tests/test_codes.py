@@ -46,11 +46,17 @@ def cycles(gains_db, warmup_output=lambda cycle: 0.1 * cycle):
     return rows
 
 
-def samples_text(rows, last):
-    """Samples in the deck's own format, with every value at full precision."""
+def samples_text(rows, last, late_ps=lambda cycle: (0, 0)):
+    """Samples in the deck's own format, with every value at full precision.
+
+    late_ps gives how far each cycle's input and output times fall after
+    their instants.
+    """
     lines = [f"codes = {last:.12e}"]
     for cycle, input_v, output_v in rows:
-        lines += [f"cycle = {float(cycle):.12e}", f"input = {input_v!r}", f"output = {output_v!r}"]
+        read, held = (time + late for time, late in zip(codes.sample_times(cycle), late_ps(cycle)))
+        lines += [f"cycle = {float(cycle):.12e}", f"input = {input_v!r}", f"input_time = {read * 1e-12:.12e}",
+                  f"output = {output_v!r}", f"output_time = {held * 1e-12:.12e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -156,8 +162,8 @@ def edited(change):
 
 
 def line_of(name, cycle):
-    """Index of a cycle's cycle, input or output line in short_lines()."""
-    return 1 + 3 * cycle + ("cycle", "input", "output").index(name)
+    """Index of one record of a cycle in short_lines()."""
+    return 1 + len(codes.FIELDS) * cycle + codes.FIELDS.index(name)
 
 
 def set_line(name, cycle, value):
@@ -168,14 +174,26 @@ def set_line(name, cycle, value):
 
 def swap_cycles(first, second):
     def change(lines):
-        one, two = (slice(1 + 3 * cycle, 4 + 3 * cycle) for cycle in (first, second))
+        one, two = (slice(line_of("cycle", cycle), line_of("cycle", cycle + 1)) for cycle in (first, second))
         lines[one], lines[two] = lines[two], lines[one]
     return change
 
 
+def swap_lines(first, second):
+    def change(lines):
+        lines[first], lines[second] = lines[second], lines[first]
+    return change
+
+
+def shifted(late_ps):
+    return samples_text(cycles(SHORT), 2, late_ps)
+
+
 def extra_cycle(lines):
     cycle = codes.cycle_count(2)
-    lines += [f"cycle = {cycle}", f"input = {VIN}", "output = 0.5"]
+    read, held = codes.sample_times(cycle)
+    lines += [f"cycle = {cycle}", f"input = {VIN}", f"input_time = {read * 1e-12:.12e}", "output = 0.5",
+              f"output_time = {held * 1e-12:.12e}"]
 
 
 BAD = {
@@ -193,7 +211,7 @@ BAD = {
     "breaks_order": edited(lambda lines: lines.pop(line_of("output", 20))),
     "out_of_order": edited(swap_cycles(42, 43)),
     "warmup_out_of_order": edited(swap_cycles(3, 4)),
-    "truncated": "\n".join(short_lines()[:-6]) + "\n",
+    "truncated": "\n".join(short_lines()[:-2 * len(codes.FIELDS)]) + "\n",
     "cycle_missing": edited(lambda lines: lines.__delitem__(slice(line_of("cycle", 30), line_of("cycle", 31)))),
     "input_sign": edited(set_line("input", 42, -VIN)),
     "input_size": edited(set_line("input", 43, -0.4)),
@@ -205,6 +223,17 @@ BAD = {
                                        for cycle in (42, 43)]),
     "span_zero": samples_text(cycles([0.0, 0.05, 0.0]), 2),
     "extra_cycle": edited(extra_cycle),
+    "grid_late": shifted(lambda cycle: (codes.GRID_PS, codes.GRID_PS)),
+    "grid_early": shifted(lambda cycle: (-codes.GRID_PS, -codes.GRID_PS)),
+    "output_grid_late": shifted(lambda cycle: (0, codes.GRID_PS)),
+    "warmup_time_late": shifted(lambda cycle: (0, 251) if cycle == 5 else (0, 0)),
+    "input_time_missing": edited(lambda lines: lines.pop(line_of("input_time", 42))),
+    "output_time_missing": edited(lambda lines: lines.pop(line_of("output_time", 43))),
+    "input_time_unit": edited(set_line("input_time", 42, "5.309e-06s")),
+    "output_time_text": edited(set_line("output_time", 12, "later")),
+    "output_time_nan": edited(set_line("output_time", 44, "nan")),
+    "output_time_first": edited(swap_lines(line_of("output", 42), line_of("output_time", 42))),
+    "input_times_swapped": edited(swap_lines(line_of("input_time", 42), line_of("input_time", 43))),
 }
 
 
@@ -231,9 +260,10 @@ def test_bad_samples_fail_in_one_line(capsys, tmp_path, name):
     ("no_header", "does not begin with the number of codes"),
     ("header_fraction", "number of codes 2.5 is not a whole number from 2 to 255"),
     ("unparsed", "unparsed line 6 of the samples: 'Error: no such vector vod'"),
-    ("cycle_fraction", "cycle number 41.5 on line 127 is not whole"),
+    ("cycle_fraction", f"cycle number 41.5 on line {line_of('output_time', 41) + 1} is not whole"),
     ("ends_in_cycle", "the samples end inside a cycle"),
-    ("breaks_order", "line 64 of the samples breaks the cycle, input, output order"),
+    ("breaks_order", f"line {line_of('output', 20) + 1} of the samples breaks the cycle, input, input_time, "
+                     "output, output_time order"),
 ])
 def test_parse_names_the_fault(name, message):
     with pytest.raises(CodesError, match=re.escape(message)):
@@ -252,6 +282,52 @@ def test_gains_name_the_fault(name, message):
     last, samples = codes.parse(BAD[name])
     with pytest.raises(CodesError, match=re.escape(message)):
         codes.gains(samples, last)
+
+
+# SAMPLE TIMES
+
+@pytest.mark.parametrize("name, message", [
+    ("grid_late", "cycle 0 took the input at 59.5000 ns, 59.0000 ns intended, more than half the 500 ps grid apart"),
+    ("grid_early", "cycle 0 took the input at 58.5000 ns, 59.0000 ns intended"),
+    ("output_grid_late", "cycle 0 took the output at 123.0000 ns, 122.5000 ns intended"),
+    ("warmup_time_late", "cycle 5 took the output at 747.7510 ns, 747.5000 ns intended"),
+    ("input_times_swapped", "cycle 42 took the input at 5434.0000 ns, 5309.0000 ns intended"),
+])
+def test_times_off_the_instants_are_named(name, message):
+    last, samples = codes.parse(BAD[name])
+    with pytest.raises(CodesError, match=re.escape(message)):
+        codes.gains(samples, last)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("input_time_missing", f"line {line_of('input_time', 42) + 1} of the samples breaks the cycle, input, "
+                           "input_time, output, output_time order"),
+    ("output_time_missing", f"line {line_of('cycle', 44)} of the samples breaks"),
+    ("input_time_unit", f"unparsed line {line_of('input_time', 42) + 1} of the samples: 'input_time = 5.309e-06s'"),
+    ("output_time_nan", f"unparsed line {line_of('output_time', 44) + 1} of the samples: 'output_time = nan'"),
+    ("output_time_first", f"line {line_of('output', 42) + 1} of the samples breaks"),
+])
+def test_broken_time_records_are_named(name, message):
+    with pytest.raises(CodesError, match=re.escape(message)):
+        codes.parse(BAD[name])
+
+
+@pytest.mark.parametrize("field", [0, 1], ids=["input", "output"])
+@pytest.mark.parametrize("late_ps, passes", [(249.5, True), (250.5, False), (-249.5, True), (-250.5, False)])
+def test_half_a_step_either_side_of_the_last_cycle(field, late_ps, passes):
+    # the last cycle has the latest times, so the fewest digits below the picosecond
+    gains = straight()
+    final = codes.cycle_count(LAST) - 1
+
+    def late(cycle):
+        return tuple(late_ps if cycle == final and index == field else 0 for index in range(2))
+
+    last, samples = codes.parse(samples_text(cycles(gains), LAST, late))
+    if passes:
+        assert codes.gains(samples, last) == pytest.approx(gains, abs=1e-12)
+    else:
+        with pytest.raises(CodesError, match=f"cycle {final} took the {('input', 'output')[field]} at"):
+            codes.gains(samples, last)
 
 
 def test_missing_samples_fail(capsys, tmp_path):
@@ -485,7 +561,28 @@ def test_deck_cards(deck, ports):
     assert not re.search(r"^\.param.*\bvdd\s*=", deck, re.MULTILINE)
     assert f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} vga_fine" in lines
     assert f"print codes > {codes.SAMPLES}" in lines
-    assert f"  print cycle input output >> {codes.SAMPLES}" in lines
+    assert f"  print cycle input input_time output output_time >> {codes.SAMPLES}" in lines
+
+    # the times are print records only, so the run takes no more points
+    assert [line for line in lines if line.startswith(("save", "tran", "linearize"))] == [
+        "save v(outp) v(outn) v(inp) v(inn) v(xdut.xp) v(xdut.xn)",
+        f"tran {codes.GRID_PS}p {codes.cycle_count(LAST) * codes.PERIOD_PS}p 0 {codes.MAX_STEP_PS}p",
+        "linearize vod vid outcm sumcm"]
+
+
+def test_deck_reads_each_time_where_it_reads_the_value(deck):
+    lines = deck.splitlines()
+    start = lines.index(f"while cycle < {codes.cycle_count(LAST)}")
+    loop = lines[start + 1:lines.index("end", start)]
+    assert loop[:2] == [f"  let read = (cycle*{codes.PERIOD_PS} + {codes.INPUT_PS})/{codes.GRID_PS}",
+                        f"  let held = (cycle*{codes.PERIOD_PS} + {codes.SAMPLE_PS})/{codes.GRID_PS}"]
+    assert loop[2:6] == ["  let input = vid[read]", "  let input_time = time[read]",
+                         "  let output = vod[held]", "  let output_time = time[held]"]
+    last = lines.index(f"let last = ({codes.cycle_count(LAST) - 1}*{codes.PERIOD_PS} + {codes.SAMPLE_PS})/"
+                       f"{codes.GRID_PS}")
+    assert lines[last + 1:last + 5] == ["let out_cm_v = outcm[last]", "let summing_cm_v = sumcm[last]",
+                                        "let common_mode_time = time[last]",
+                                        "print out_cm_v summing_cm_v common_mode_time"]
 
 
 def test_committed_deck_is_fresh(table, ports):
@@ -531,3 +628,45 @@ def test_post_script_reads_the_signoff_folder(tmp_path):
                             cwd=tmp_path, timeout=60)
     assert (result.returncode, result.stdout) == (1, "")
     assert len(result.stderr.splitlines()) == 1
+
+
+# SCHEMATIC RUN
+
+def fake_ngspice(folder, samples, log_lines):
+    """Stand-in for ngspice that writes the given samples and log."""
+    prepared = folder / "prepared.txt"
+    prepared.write_text(samples)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" f"cp {prepared} {codes.SAMPLES}\n"
+                      + "".join(f"echo '{line}'\n" for line in log_lines))
+    script.chmod(0o755)
+    return str(script)
+
+
+def run_fake(tmp_path, common_mode_time):
+    log = ["out_cm_v = 1.650000000000e+00", "summing_cm_v = 1.350000000000e+00"]
+    if common_mode_time is not None:
+        log.append(f"common_mode_time = {common_mode_time}")
+    program = fake_ngspice(tmp_path, samples_text(cycles(straight()), LAST), log)
+    return codes.run_schematic("clindb codes bench\n.end\n", [], tmp_path / "run", "/opt/pdk/sky130A",
+                               ngspice=program)
+
+
+@pytest.mark.parametrize("late_ps, passes", [(0, True), (249.5, True), (250.5, False), (-250.5, False),
+                                             (codes.GRID_PS, False)])
+def test_common_mode_time_against_its_instant(tmp_path, late_ps, passes):
+    instant = codes.sample_times(codes.cycle_count(LAST) - 1)[1]
+    found = f"{(instant + late_ps) * 1e-12:.12e}"
+    if passes:
+        gains, printed = run_fake(tmp_path, found)
+        assert gains == pytest.approx(straight(), abs=1e-12)
+        assert printed == {"out_cm_v": 1.65, "summing_cm_v": 1.35}
+    else:
+        with pytest.raises(CodesError, match=f"cycle {codes.cycle_count(LAST) - 1} took the common modes at"):
+            run_fake(tmp_path, found)
+
+
+@pytest.mark.parametrize("found", [None, "nan", "4.79975e-05s", "later"])
+def test_common_mode_time_missing_or_garbled_fails(tmp_path, found):
+    with pytest.raises(CodesError, match="the codes log prints no common_mode_time"):
+        run_fake(tmp_path, found)

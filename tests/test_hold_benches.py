@@ -1,4 +1,6 @@
 import math
+import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +16,9 @@ NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota
 TABLES = ROOT / "build" / "lut"
 TEMPERATURE_K = 300.15             # tt, 27 C
 GATE_F_PER_UM = 2e-15              # 5 V gate at L = 0.5 um with both overlaps
-CORNERS = {"tt": ("tt", 3.3, 27.0), "ss": ("ss", 2.97, 85.0)}
+CORNERS = {"tt": ("tt", 3.3, 27.0), "ss": ("ss", 2.97, 85.0), "ff": ("ff", 3.63, -40.0)}
+PLANTED = {"settle_slow_copy": ROOT / "tests" / "cases" / "settle_slow_copy.patch",
+           "settle_slow_switch": ROOT / "tests" / "cases" / "settle_slow_switch.patch"}
 
 
 class BenchError(ValueError):
@@ -40,8 +44,8 @@ def post(name, folder):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory, design):
-    """The committed settle and noise benches at tt on the schematic, run side by side."""
+def folders(tmp_path_factory, design):
+    """The committed settle and noise benches on the schematic, and the planted slow copies, run side by side."""
     def run(name, bench, corner, folder):
         spice.run_bench(bench, name.split("_")[0], NETLISTS, folder, design.spec.kit_dir, BenchError,
                         *CORNERS[corner])
@@ -49,13 +53,28 @@ def runs(tmp_path_factory, design):
 
     settle_bench, noise_bench = ((ROOT / "benches" / f"{name}.sp").read_text() for name in ("settle", "noise"))
     jobs = {"settle": (settle_bench, "tt"), "noise": (noise_bench, "tt"), "settle_ss": (settle_bench, "ss"),
-            "settle_ss_half": (half_step(settle_bench), "ss")}
+            "settle_ss_half": (half_step(settle_bench), "ss"), "settle_ff": (settle_bench, "ff")}
+    jobs |= {name: (patched(patch, tmp_path_factory.mktemp("patch")), "tt") for name, patch in PLANTED.items()}
     # The folders are made here, because mktemp is not safe across threads.
-    folders = {name: tmp_path_factory.mktemp(name) for name in jobs}
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(run, name, *job, folders[name]) for name, job in jobs.items()}
-        folders = {name: future.result() for name, future in futures.items()}
-    return {name: post(name.split("_")[0], folder) for name, folder in folders.items()}
+    made = {name: tmp_path_factory.mktemp(name) for name in jobs}
+    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+        futures = {name: pool.submit(run, name, *job, made[name]) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+@pytest.fixture(scope="module")
+def runs(folders):
+    return {name: post(name.split("_")[0], folder) for name, folder in folders.items() if name not in PLANTED}
+
+
+def patched(patch, folder):
+    """The committed settle bench with a deliberate test bug applied to a copy of it."""
+    (folder / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "settle.sp", folder / "benches" / "settle.sp")
+    result = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return (folder / "benches" / "settle.sp").read_text()
 
 
 def half_step(bench):
@@ -128,6 +147,61 @@ def test_settling_error_holds_at_half_the_step(runs):
 def test_settled_output_lies_short_of_the_ideal_copy(runs):
     for code in (0, 171):
         assert -0.5 < runs["settle"][f"error_code{code}_lsb"] < 0
+        assert -0.5 < runs["settle"][f"copy_error_code{code}_lsb"] < 0
+
+
+def agrees_with_the_copy(figures, code):
+    """The summing-node figure against the stage less its ideal copy, within 10 % and 0.01 LSB."""
+    stage, copy = figures[f"error_code{code}_lsb"], figures[f"copy_error_code{code}_lsb"]
+    print(f"settling at code {code}: summing nodes {stage:.4f} LSB, stage less its ideal copy {copy:.4f} LSB")
+    return abs(stage - copy) <= 0.1 * abs(copy) + 0.01
+
+
+def test_agreement_with_the_copy_either_side_of_its_window():
+    assert agrees_with_the_copy({"error_code171_lsb": -0.2299, "copy_error_code171_lsb": -0.2}, 171)
+    assert agrees_with_the_copy({"error_code171_lsb": -0.1701, "copy_error_code171_lsb": -0.2}, 171)
+    assert not agrees_with_the_copy({"error_code171_lsb": -0.2301, "copy_error_code171_lsb": -0.2}, 171)
+    assert not agrees_with_the_copy({"error_code171_lsb": -0.1699, "copy_error_code171_lsb": -0.2}, 171)
+    assert not agrees_with_the_copy({"error_code171_lsb": 0.2, "copy_error_code171_lsb": -0.2}, 171)
+
+
+# Without mismatch the two arrays are equal, so the difference of the stage and
+# its copy holds the settling error alone, and the two figures must agree.
+@pytest.mark.slow
+def test_summing_node_figure_against_the_copy_at_the_top_code(runs):
+    assert agrees_with_the_copy(runs["settle"], 171)
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="clindb:case:settle_code0_against_copy: at code 0 at tt the summing-node "
+                                       "figure reads about 0.04 LSB more error than the stage less its copy")
+def test_summing_node_figure_against_the_copy_at_code_0(runs):
+    assert agrees_with_the_copy(runs["settle"], 0)
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="clindb:case:settle_ff_against_copy: at ff the summing-node figure reads "
+                                       "about 21 % less error at code 171 than the stage less its copy")
+def test_summing_node_figure_against_the_copy_at_ff(runs):
+    assert agrees_with_the_copy(runs["settle_ff"], 171)
+
+
+@pytest.mark.slow
+def test_ideal_copy_has_settled(runs):
+    for name in ("settle", "settle_ss", "settle_ff"):
+        for code in (0, 171):
+            assert runs[name][f"ideal_drift_code{code}_lsb"] <= settle.IDEAL_DRIFT_LSB
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("planted", sorted(PLANTED))
+def test_slow_ideal_copy_is_refused(folders, planted):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "settle.py"), str(folders[planted])],
+                            capture_output=True, text=True, timeout=60)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert "so it has not settled" in result.stderr
+    assert result.stdout == ""
 
 
 # POWER
@@ -160,26 +234,6 @@ def test_power_against_the_bias_currents(runs, design, ota_figures):
 
 
 # NOISE
-
-def hold_noise_by_hand(design, tt):
-    """Thermal noise of the input pair and the loads through the hold loop, gamma = 1."""
-    ca, cx = top_capacitors(design, "nom")
-    beta = budgets.feedback_factor(ca, cx, sizing.SUMMING_ALLOWANCE_F)
-    load = hold_load(design, ca, cx, beta)
-    devices = tt["devices"]
-    excess = 1 + devices["loadp"]["gm"] / devices["inp"]["gm"]
-    return math.sqrt(2 * budgets.BOLTZMANN * TEMPERATURE_K * excess / (beta * load))
-
-
-@pytest.mark.slow
-def test_hold_noise_against_a_hand_calculation(runs, design, ota_figures):
-    expected = hold_noise_by_hand(design, ota_figures["corners"]["tt"]) * 1e3
-    measured = runs["noise"]["hold_mv_rms"]
-    print(f"hold-phase noise at tt: bench {measured * 1e3:.1f} uV, pair and loads by hand {expected * 1e3:.1f} uV")
-
-    # The cascodes, the closed switches and the flicker noise come on top.
-    assert 1.0 <= measured / expected < 2.0
-
 
 @pytest.mark.slow
 def test_sampled_noise_against_kt_over_c(runs, design):

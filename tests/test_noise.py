@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clindb import codes, noise
+from clindb import codes, netlist, noise, piecewise, sizing
+from clindb import spec as specs
 from clindb.noise import NoiseError
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "noise.py"
+COMMITTED = ROOT / "benches" / "noise.sp"
 K_B = 1.380649e-23                 # J/K
 WARMUP = codes.WARMUP_CYCLES
 CYCLES = WARMUP + noise.MEASURED_CYCLES
@@ -53,10 +55,13 @@ def samples(sampled_v=SAMPLED_V, gain=GAIN, offset_v=OFFSET_V, input_ratio=INPUT
     return header, rows
 
 
-def samples_text(header, rows):
+def samples_text(header, rows, late_ps=lambda cycle: (0, 0)):
+    """The deck's records, with each cycle's times late_ps after their instants."""
     lines = [f"{name} = {header[name]!r}" for name in HEADER]
     for cycle, input_v, output_v in rows:
-        lines += [f"cycle = {float(cycle):.12e}", f"input = {input_v!r}", f"output = {output_v!r}"]
+        read, held = (time + late for time, late in zip(noise.sample_times(cycle), late_ps(cycle)))
+        lines += [f"cycle = {float(cycle):.12e}", f"input = {input_v!r}", f"input_time = {read * 1e-12:.12e}",
+                  f"output = {output_v!r}", f"output_time = {held * 1e-12:.12e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -203,7 +208,7 @@ GOOD = samples_text(GOOD_HEADER, GOOD_ROWS)
 
 
 def line_of(field, cycle):
-    return len(HEADER) + 3 * cycle + ("cycle", "input", "output").index(field)
+    return len(HEADER) + len(codes.FIELDS) * cycle + codes.FIELDS.index(field)
 
 
 def edited(*changes):
@@ -211,6 +216,10 @@ def edited(*changes):
     for change in changes:
         change(lines)
     return "\n".join(lines) + "\n"
+
+
+def shifted(late_ps):
+    return samples_text(GOOD_HEADER, GOOD_ROWS, late_ps)
 
 
 def set_line(index, text):
@@ -257,10 +266,11 @@ BAD = {
     "cycle_fraction": edited(set_field("cycle", 57, 57.5)),
     "cycle_nan": edited(set_field("cycle", 88, "nan")),
     "cycle_missing": edited(delete(line_of("cycle", 73), line_of("cycle", 74))),
-    "cycle_extra": edited(lambda lines: lines.extend([f"cycle = {CYCLES}", "input = 1.3e-4", "output = 3.1e-3"])),
+    "cycle_extra": edited(lambda lines: lines.extend(samples_text(GOOD_HEADER, [(CYCLES, 1.3e-4, 3.1e-3)])
+                                                     .splitlines()[len(HEADER):])),
     "cycles_from_one": edited(renumbered(1)),
     "cycles_swapped": edited(*(swap(line_of("cycle", 60) + field, line_of("cycle", 61) + field)
-                               for field in range(3))),
+                               for field in range(len(codes.FIELDS)))),
     "warmup_only": edited(delete(line_of("cycle", WARMUP), None)),
     "hold_nan": edited(set_header("hold", "nan")),
     "hold_inf": edited(set_header("hold", "inf")),
@@ -278,6 +288,17 @@ BAD = {
     "out_p_far": edited(set_header("out_p", VCM_V + 0.3127)),
     "inputs_off_points": edited(set_header("input_rms", 2 * GOOD_HEADER["input_rms"])),
     "not_utf8": b"out_p = 1.66\nout_n = 1.64\n\xff\xfe\x00vcm\n",
+    "grid_late": shifted(lambda cycle: (noise.GRID_PS, noise.GRID_PS)),
+    "grid_early": shifted(lambda cycle: (-noise.GRID_PS, -noise.GRID_PS)),
+    "output_grid_late": shifted(lambda cycle: (0, noise.GRID_PS)),
+    "warmup_time_late": shifted(lambda cycle: (126, 0) if cycle == 9 else (0, 0)),
+    "input_time_missing": edited(delete(line_of("input_time", 64), line_of("input_time", 64) + 1)),
+    "output_time_missing": edited(delete(line_of("output_time", 65), line_of("output_time", 65) + 1)),
+    "input_time_unit": edited(set_field("input_time", 64, "8.059e-06s")),
+    "output_time_nan": edited(set_field("output_time", 66, "nan")),
+    "input_time_inf": edited(set_field("input_time", 67, "inf")),
+    "output_time_first": edited(swap(line_of("output", 68), line_of("output_time", 68))),
+    "input_times_swapped": edited(swap(line_of("input_time", 69), line_of("input_time", 70))),
 }
 
 
@@ -313,7 +334,8 @@ def test_missing_samples_fail(capsys, tmp_path):
     ("empty", "the noise samples are empty"),
     ("garbled", "unparsed line 6 of the noise samples: 'Error: no such vector onoise_total'"),
     ("hold_missing", "begin with out_p, out_n, vcm, input_rms, cycle, expected out_p"),
-    ("fields_swapped", f"line {line_of('cycle', 12) + 1} of the noise samples breaks the cycle, input, output order"),
+    ("fields_swapped", f"line {line_of('cycle', 12) + 1} of the noise samples breaks the cycle, input, input_time, "
+                       "output, output_time order"),
     ("ends_in_cycle", "end inside a cycle"),
     ("cycle_missing", "sample 73 is numbered cycle 74"),
     ("hold_nan", "hold is nan, so the run failed"),
@@ -324,6 +346,48 @@ def test_missing_samples_fail(capsys, tmp_path):
 def test_faults_are_named(name, message):
     with pytest.raises(NoiseError, match=re.escape(message)):
         noise.figures(*noise.parse(BAD[name]))
+
+
+# SAMPLE TIMES
+
+def instant_ns(cycle, field):
+    return noise.sample_times(cycle)[field] * 1e-3
+
+
+@pytest.mark.parametrize("name, message", [
+    ("grid_late", f"cycle 0 took the input at {instant_ns(0, 0) + 0.25:.4f} ns, {instant_ns(0, 0):.4f} ns intended, "
+                  "more than half the 250 ps grid apart"),
+    ("grid_early", f"cycle 0 took the input at {instant_ns(0, 0) - 0.25:.4f} ns, {instant_ns(0, 0):.4f} ns"),
+    ("output_grid_late", f"cycle 0 took the output at {instant_ns(0, 1) + 0.25:.4f} ns, {instant_ns(0, 1):.4f} ns"),
+    ("warmup_time_late", f"cycle 9 took the input at {instant_ns(9, 0) + 0.126:.4f} ns, {instant_ns(9, 0):.4f} ns"),
+    ("output_time_nan", f"cycle 66 took the output at nan ns, {instant_ns(66, 1):.4f} ns intended"),
+    ("input_time_inf", f"cycle 67 took the input at inf ns, {instant_ns(67, 0):.4f} ns intended"),
+    ("input_times_swapped", f"cycle 69 took the input at {instant_ns(70, 0):.4f} ns, {instant_ns(69, 0):.4f} ns"),
+    ("input_time_missing", f"line {line_of('cycle', 64) + 1} of the noise samples breaks the cycle, input, "
+                           "input_time, output, output_time order"),
+    ("output_time_missing", f"line {line_of('cycle', 65) + 1} of the noise samples breaks"),
+    ("output_time_first", f"line {line_of('cycle', 68) + 1} of the noise samples breaks"),
+    ("input_time_unit", f"unparsed line {line_of('input_time', 64) + 1} of the noise samples: "
+                        "'input_time = 8.059e-06s'"),
+])
+def test_time_faults_are_named(name, message):
+    with pytest.raises(NoiseError, match=re.escape(message)):
+        noise.figures(*noise.parse(BAD[name]))
+
+
+@pytest.mark.parametrize("field", [0, 1], ids=["input", "output"])
+@pytest.mark.parametrize("late_ps, passes", [(124.5, True), (125.5, False), (-124.5, True), (-125.5, False)])
+def test_half_a_step_either_side_of_the_last_cycle(field, late_ps, passes):
+    # the last cycle has the latest times, so the fewest digits below the picosecond
+    def late(cycle):
+        return tuple(late_ps if cycle == CYCLES - 1 and index == field else 0 for index in range(2))
+
+    text = samples_text(GOOD_HEADER, GOOD_ROWS, late)
+    if passes:
+        assert noise.figures(*noise.parse(text)) == noise.figures(*noise.parse(GOOD))
+    else:
+        with pytest.raises(NoiseError, match=f"cycle {CYCLES - 1} took the {('input', 'output')[field]} at"):
+            noise.figures(*noise.parse(text))
 
 
 # POST-PROCESSING SCRIPT
@@ -337,7 +401,7 @@ def test_script_fails_on_bad_samples(tmp_path):
     # one case of each kind, since main is run on all of them above
     folders = {name: write_samples(tmp_path / name, BAD[name])
                for name in ("empty", "garbled", "not_utf8", "fields_swapped", "cycle_fraction", "cycle_missing",
-                 "cycle_extra", "hold_nan", "output_nan", "hold_zero")}
+                 "cycle_extra", "hold_nan", "output_nan", "hold_zero", "grid_late", "output_time_nan")}
     folders["missing"] = tmp_path / "missing"
 
     # all at once, to keep the run short
@@ -460,9 +524,26 @@ def test_deck_writes_the_header_in_the_order_parse_expects(deck):
     lines = deck.splitlines()
     order = [lines.index(f"print out_p out_n vcm input_rms > {noise.SAMPLES}"),
              lines.index(f"print hold >> {noise.SAMPLES}"),
-             lines.index(f"  print cycle input output >> {noise.SAMPLES}")]
+             lines.index(f"  print cycle input input_time output output_time >> {noise.SAMPLES}")]
     assert order == sorted(order)
     assert sum(line.endswith(f" > {noise.SAMPLES}") for line in lines) == 1
+
+
+def test_deck_reads_each_time_where_it_reads_the_value(deck):
+    lines = deck.splitlines()
+    start = lines.index(f"while cycle < {CYCLES}")
+    loop = lines[start + 1:lines.index("end", start)]
+    assert [line.split(" = ")[0] for line in loop[:2]] == ["  let read", "  let held"]
+    assert loop[2:6] == ["  let input = vid[read]", "  let input_time = time[read]",
+                         "  let output = vod[held]", "  let output_time = time[held]"]
+    assert loop_times(deck, "read") == [noise.sample_times(cycle)[0] for cycle in range(CYCLES)]
+    assert loop_times(deck, "held") == [noise.sample_times(cycle)[1] for cycle in range(CYCLES)]
+
+    # the times are print records only, so the run takes no more points
+    stop = noise.sample_times(CYCLES - 1)[1] + codes.EDGE_PS
+    assert [line for line in lines if line.startswith(("save", "tran", "linearize"))] == [
+        "save v(outp) v(outn) v(inp) v(inn)", f"tran {noise.GRID_PS}p {stop}p 0 {noise.MAX_STEP_PS}p",
+        "linearize vod vid"]
 
 
 def test_deck_sets_the_code(deck):
@@ -481,3 +562,14 @@ def test_deck_refuses_a_bad_trnoise_size(coefficient):
 def test_deck_refuses_a_bit_count_that_does_not_match_the_ports(word):
     with pytest.raises(NoiseError, match="bits"):
         noise.deck((ROW[0], word, 1, 1), 1.35, PORTS, 2.849e-6, ["n3"])
+
+
+def test_committed_deck_is_fresh():
+    design = sizing.design_for(specs.load(sizing.RELEASE_SPEC))
+    last = piecewise.rows(design.plan, design.split)[-1]
+    unit = design.mim.corners["low"].capacitance(design.spec.unit_um, design.spec.unit_um)
+    coefficient = noise.input_coefficient(float(last[5]) * unit, float(last[4]) * unit, sizing.SUMMING_ALLOWANCE_F)
+    committed = COMMITTED.read_text()
+    vcmx = float(re.search(r"^\.param vcm=\S+ vcmx=(\S+)$", committed, re.MULTILINE).group(1))
+    ports = netlist.fine_ports(design.array)
+    assert committed == noise.deck(last[:4], vcmx, ports, coefficient, design.array.inner_nets())

@@ -295,6 +295,10 @@ def test_selectors_and_parks(body, array, half):
         assert present(found, (shared, plate), control) == 1, plate
         assert present(found, (plate, "vcm"), f"{control}_b") == 1, plate
 
+        # the park switch has its selector's size
+        selector, park = found[f"sel_{plate}"], found[f"park_{plate}"]
+        assert [total_width(side) for side in park] == [total_width(side) for side in selector], plate
+
 
 def feasible_scale(widths, weights, minimum):
     """Range of Wn per Cu that rounds up to every width in 0.5 um steps."""

@@ -6,7 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import caps, equation, linearity, piecewise, report, sizing
+from . import budgets, caps, equation, linearity, piecewise, report, sizing
 from . import spec as specs
 
 DEFAULT_OUT = Path("build") / "size"
@@ -261,21 +261,36 @@ def stage_figures(ota_figures):
     return {"vcmx_v": vcmx, "corners": rows}
 
 
-def stage_benches(design, plan, vcmx):
+def stage_benches(design, plan, ota_figures):
     """The codes, settle and noise decks of vga_fine."""
     from . import codes, netlist, noise, settle
 
     array, ports = design.array, netlist.fine_ports(design.array)
     table = piecewise.rows(design.plan, design.split)
     first, last = table[0], table[-1]
+    vcmx = ota_figures["vcmx"]["chosen_v"]
 
     def gain(row):
         cx, ca = float(row[4]), float(row[5])
         return (ca + cx) / (ca - cx)
 
+    # Every plate on a summing node counts in the hold feedback factor,
+    # because the bits and Ca parts that a code leaves out sit on vcm. The
+    # pair's gate adds its whole capacitance at tt, and its gate-drain part
+    # moves charge as the drains follow the outputs.
+    nominal = design.mim.corners["nom"].capacitance(design.spec.unit_um, design.spec.unit_um)
+    pair = ota_figures["corners"]["tt"]["devices"]["inp"]
+    node = (float(sum(design.plan.weights().values()) + sum(design.split.parts().values())) * nominal
+            + pair["cgg"] + sizing.SUMMING_ALLOWANCE_F)
+
+    def feedback(row):
+        cx, ca = float(row[4]) * nominal, float(row[5]) * nominal
+        beta = budgets.feedback_factor(ca, cx, node - ca - cx)
+        return beta, pair["cgd"] / (ca - cx)
+
     ideal = netlist.vga_fine(array, plan, design.spec.unit_um, cell=settle.REFERENCE_CELL,
                              amplifier=settle.AMPLIFIER_CELL)
-    settle_rows = [(row[0], row[1], row[2], row[3], gain(row)) for row in (first, last)]
+    settle_rows = [(row[0], row[1], row[2], row[3], gain(row), *feedback(row)) for row in (first, last)]
 
     # The unit at cap low gives the largest kT/C.
     unit = design.mim.corners["low"].capacitance(design.spec.unit_um, design.spec.unit_um)
@@ -300,7 +315,7 @@ def stage_command(args):
             reference = switches.characterise(folder, spec.kit_dir)
         plan = switches.switch_plan(design, reference)
         text = netlist.vga_fine(design.array, plan, spec.unit_um)
-        benches = stage_benches(design, plan, ota_figures["vcmx"]["chosen_v"])
+        benches = stage_benches(design, plan, ota_figures)
     except sizing.SizingError as error:
         return fail(error, error.status)
     except (specs.SpecError, caps.KitError, CommandError, piecewise.SearchError, lut.LutError, ota.OtaError,

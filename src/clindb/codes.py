@@ -43,7 +43,8 @@ OPTIONS = "method=gear reltol=3e-3 trtol=40 rshunt=1e12 klu"
 
 SAMPLES = "codes_samples.txt"
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_LINE = re.compile(rf"^(cycle|input|output)\s*=\s*({_NUMBER})$")
+FIELDS = ("cycle", "input", "input_time", "output", "output_time")
+_LINE = re.compile(rf"^({'|'.join(FIELDS)})\s*=\s*({_NUMBER})$")
 _HEADER = re.compile(rf"^codes\s*=\s*({_NUMBER})$")
 
 
@@ -55,6 +56,13 @@ def sample_times(cycle):
     """Input and output sampling instants of one cycle, in ps."""
     start = cycle * PERIOD_PS
     return start + INPUT_PS, start + SAMPLE_PS
+
+
+def check_time(cycle, what, found_s, intended_ps, grid_ps, error):
+    """Refuse a sample taken more than half a grid step from its instant."""
+    if not abs(found_s * 1e12 - intended_ps) <= grid_ps / 2:
+        raise error(f"cycle {cycle} took the {what} at {found_s * 1e9:.4f} ns, {intended_ps * 1e-3:.4f} ns "
+                    f"intended, more than half the {grid_ps} ps grid apart")
 
 
 def cycle_count(codes):
@@ -147,14 +155,17 @@ def deck(table, vcmx_v, ports, title="clindb codes bench of vga_fine"):
         f"  let read = (cycle*{PERIOD_PS} + {INPUT_PS})/{GRID_PS}",
         f"  let held = (cycle*{PERIOD_PS} + {SAMPLE_PS})/{GRID_PS}",
         "  let input = vid[read]",
+        "  let input_time = time[read]",
         "  let output = vod[held]",
-        f"  print cycle input output >> {SAMPLES}",
+        "  let output_time = time[held]",
+        f"  print {' '.join(FIELDS)} >> {SAMPLES}",
         "  let cycle = cycle + 1",
         "end",
         f"let last = ({cycles - 1}*{PERIOD_PS} + {SAMPLE_PS})/{GRID_PS}",
         "let out_cm_v = outcm[last]",
         "let summing_cm_v = sumcm[last]",
-        "print out_cm_v summing_cm_v",
+        "let common_mode_time = time[last]",
+        "print out_cm_v summing_cm_v common_mode_time",
         ".endc",
         ".end",
     ]
@@ -168,6 +179,8 @@ class Sample:
     cycle: int
     input_v: float                 # differential, at the fall of phi1e
     output_v: float                # differential, at the end of phi2
+    input_time_s: float
+    output_time_s: float
 
 
 def parse(text):
@@ -188,13 +201,14 @@ def parse(text):
         if match is None:
             raise CodesError(f"unparsed line {number} of the samples: {line!r}")
         name, value = match.group(1), float(match.group(2))
-        if name in pending or (name != "cycle" and "cycle" not in pending):
-            raise CodesError(f"line {number} of the samples breaks the cycle, input, output order")
+        if name != FIELDS[len(pending)]:
+            raise CodesError(f"line {number} of the samples breaks the {', '.join(FIELDS)} order")
         pending[name] = value
-        if len(pending) == 3:
+        if len(pending) == len(FIELDS):
             if pending["cycle"] != round(pending["cycle"]):
                 raise CodesError(f"cycle number {pending['cycle']} on line {number} is not whole")
-            samples.append(Sample(int(round(pending["cycle"])), pending["input"], pending["output"]))
+            samples.append(Sample(int(round(pending["cycle"])), pending["input"], pending["output"],
+                                  pending["input_time"], pending["output_time"]))
             pending = {}
     if pending:
         raise CodesError("the samples end inside a cycle")
@@ -208,6 +222,11 @@ def gains(samples, codes, vin_v=VIN_DIFF_V, tolerance_v=1e-3):
     if found != list(range(expected)):
         raise CodesError(f"the samples hold {len(samples)} cycles, expected cycles 0 to {expected - 1} "
                          f"({WARMUP_CYCLES} of warm-up and {CYCLES_PER_CODE} per code)")
+    for sample in samples:
+        read, held = sample_times(sample.cycle)
+        check_time(sample.cycle, "input", sample.input_time_s, read, GRID_PS, CodesError)
+        check_time(sample.cycle, "output", sample.output_time_s, held, GRID_PS, CodesError)
+
     result = []
     for code in range(codes + 1):
         plus, minus = samples[WARMUP_CYCLES + CYCLES_PER_CODE * code:][:CYCLES_PER_CODE]
@@ -279,7 +298,7 @@ def run_schematic(bench_text, netlists, folder, kit_dir, corner="tt", vdd_v=3.3,
     log = spice.run_bench(bench_text, "codes", netlists, folder, kit_dir, CodesError, corner, vdd_v, temperature_c,
                           ngspice, timeout)
     printed = {}
-    for name in ("out_cm_v", "summing_cm_v"):
+    for name in ("out_cm_v", "summing_cm_v", "common_mode_time"):
         match = re.search(rf"^{name}\s*=\s*({_NUMBER})\s*$", log, re.MULTILINE)
         if match is None:
             raise CodesError(f"the codes log prints no {name}")
@@ -288,4 +307,7 @@ def run_schematic(bench_text, netlists, folder, kit_dir, corner="tt", vdd_v=3.3,
     if not path.is_file():
         raise CodesError(f"{path} not found, so the deck wrote no samples")
     codes, samples = parse(path.read_text())
-    return gains(samples, codes), printed
+    result = gains(samples, codes)
+    last = cycle_count(codes) - 1
+    check_time(last, "common modes", printed.pop("common_mode_time"), sample_times(last)[1], GRID_PS, CodesError)
+    return result, printed

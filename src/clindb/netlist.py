@@ -55,9 +55,7 @@ OPPOSITE = {"p": "n", "n": "p"}
 PHASES = ("phi1", "phi1e", "phi2")
 PART_SELECT = {"ca1": "sel1", "ca2": "sel2"}
 
-# An unselected plate only has to sit on vcm, and the Cs switches move
-# 2 units, so these pairs are small and fixed.
-PARK_WN_UM = 1.0
+# The Cs switches move 2 units, so this pair is small and fixed.
 CMFB_WN_UM = 2.0
 STATIC_INVERTER_WN_UM = 1.0
 CLOCK_FANOUT = 4                   # driven PMOS gate width against the inverter's own gate width
@@ -116,7 +114,6 @@ def stage_switches(array, plan):
     if missing:
         raise NetlistError(f"the switch plan has no size for {', '.join(missing)}")
 
-    park = (PARK_WN_UM, PARK_WN_UM * PMOS_RATIO)
     cmfb = (CMFB_WN_UM, CMFB_WN_UM * PMOS_RATIO)
     switches = []
     for half in HALVES:
@@ -129,13 +126,17 @@ def stage_switches(array, plan):
             StageSwitch(f"cx_fb_{half}", cx, f"out{other}", "phi2", *sizes["cx_fb"]),
             StageSwitch(f"sum_cm_{half}", summing, "vcmx", "phi1e", *sizes["sum_cm"]),
         ]
+        # A parked plate is kicked through its capacitor when the summing node
+        # steps in phi2, so its park switch has the selector's size and
+        # settles it in the same time.
         for name in bits:
-            switches += [StageSwitch(f"sel_{name}{half}", cx, f"{name}{half}", name, *sizes[f"sel_{name}"]),
-                         StageSwitch(f"park_{name}{half}", f"{name}{half}", "vcm", f"{name}_b", *park)]
+            size = sizes[f"sel_{name}"]
+            switches += [StageSwitch(f"sel_{name}{half}", cx, f"{name}{half}", name, *size),
+                         StageSwitch(f"park_{name}{half}", f"{name}{half}", "vcm", f"{name}_b", *size)]
         for name in parts:
-            select = PART_SELECT[name]
-            switches += [StageSwitch(f"sel_{name}{half}", ca, f"{name}{half}", select, *sizes[f"sel_{name}"]),
-                         StageSwitch(f"park_{name}{half}", f"{name}{half}", "vcm", f"{select}_b", *park)]
+            select, size = PART_SELECT[name], sizes[f"sel_{name}"]
+            switches += [StageSwitch(f"sel_{name}{half}", ca, f"{name}{half}", select, *size),
+                         StageSwitch(f"park_{name}{half}", f"{name}{half}", "vcm", f"{select}_b", *size)]
         switches += [
             StageSwitch(f"cs_vcm_{half}", f"csout{half}", "vcm", "phi1", *cmfb),
             StageSwitch(f"cs_bcm_{half}", f"csfb{half}", "vbcm", "phi1", *cmfb),

@@ -159,8 +159,10 @@ def deck(row, vcmx_v, ports, coefficient, inner_nets, title="clindb noise bench 
         f"  let read = (cycle*{codes.PERIOD_PS} + {sample_times(0)[0]})/{GRID_PS}",
         f"  let held = (cycle*{codes.PERIOD_PS} + {sample_times(0)[1]})/{GRID_PS}",
         "  let input = vid[read]",
+        "  let input_time = time[read]",
         "  let output = vod[held]",
-        f"  print cycle input output >> {SAMPLES}",
+        "  let output_time = time[held]",
+        f"  print {' '.join(codes.FIELDS)} >> {SAMPLES}",
         "  let cycle = cycle + 1",
         "end",
         ".endc",
@@ -172,20 +174,21 @@ def deck(row, vcmx_v, ports, coefficient, inner_nets, title="clindb noise bench 
 # POST-PROCESSING
 
 def parse(text):
-    """Operating point, hold-phase noise and the (cycle, input, output) of every cycle."""
+    """Operating point, hold-phase noise and the (cycle, input, input_time, output, output_time) of every cycle."""
     records = spice.read_records(text, NoiseError, "noise samples")
     names = tuple(name for _, name, _ in records[:len(_HEADER)])
     if names != _HEADER:
         raise NoiseError(f"the noise samples begin with {', '.join(names)}, expected {', '.join(_HEADER)}")
     header = {name: value for _, name, value in records[:len(_HEADER)]}
     rest = records[len(_HEADER):]
-    if len(rest) % 3:
-        raise NoiseError("the noise samples end inside a cycle")
+    width = len(codes.FIELDS)
     cycles = []
-    for first in range(0, len(rest), 3):
-        group = rest[first:first + 3]
-        if tuple(name for _, name, _ in group) != ("cycle", "input", "output"):
-            raise NoiseError(f"line {group[0][0]} of the noise samples breaks the cycle, input, output order")
+    for first in range(0, len(rest), width):
+        group = rest[first:first + width]
+        if tuple(name for _, name, _ in group) != codes.FIELDS[:len(group)]:
+            raise NoiseError(f"line {group[0][0]} of the noise samples breaks the {', '.join(codes.FIELDS)} order")
+        if len(group) < width:
+            raise NoiseError("the noise samples end inside a cycle")
         cycles.append(tuple(value for _, _, value in group))
     return header, cycles
 
@@ -205,14 +208,17 @@ def figures(header, cycles):
         raise NoiseError(f"the sampled-noise size is {header['input_rms']!r} V, not above 0")
 
     expected = codes.WARMUP_CYCLES + MEASURED_CYCLES
-    for index, (cycle, input_v, output_v) in enumerate(cycles):
+    for index, (cycle, input_v, input_s, output_v, output_s) in enumerate(cycles):
         if not all(math.isfinite(value) for value in (cycle, input_v, output_v)):
             raise NoiseError(f"cycle {index} of the samples holds a value that is not finite")
         if cycle != index:
             raise NoiseError(f"sample {index} is numbered cycle {cycle:g}")
+        read, held = sample_times(index)
+        codes.check_time(index, "input", input_s, read, GRID_PS, NoiseError)
+        codes.check_time(index, "output", output_s, held, GRID_PS, NoiseError)
     if len(cycles) != expected:
         raise NoiseError(f"the samples hold {len(cycles)} cycles, expected cycles 0 to {expected - 1}")
-    measured = np.array([(input_v, output_v) for _, input_v, output_v in cycles[codes.WARMUP_CYCLES:]])
+    measured = np.array([(input_v, output_v) for _, input_v, _, output_v, _ in cycles[codes.WARMUP_CYCLES:]])
     inputs, outputs = measured[:, 0], measured[:, 1]
     input_rms = float(np.std(inputs, ddof=1))
     if abs(input_rms / header["input_rms"] - 1) > INPUT_TOLERANCE:

@@ -13,8 +13,18 @@ CYCLES_PER_CODE = SETTLING_CYCLES + MEASURED_CYCLES
 FULL_SCALE_V = 1.0                 # differential output of a full-scale hold, half of 2 Vpp
 SWING_VPP_DIFF = 2.0
 LSB_V = SWING_VPP_DIFF / 2 ** ACCURACY_BITS
-REFERENCE_TOLERANCE = 0.02         # the ideal copy must land within 2 % of full scale
+FULL_SCALE_TOLERANCE = 0.02        # the stage and its ideal copy must land within 2 % of full scale
 INPUT_MATCH = 1e-3                 # +Vin and -Vin of a code, against their difference
+
+# SAMPLE INSTANTS, IN PS FROM THE START OF A CYCLE
+# The summing nodes are read at the start of the fall of phi1e, while they still
+# sit on vcmx. Right after the switch opens they swing by millivolts for about a
+# nanosecond, and a reading there moves by 0.1 LSB with the solver's tolerances.
+INPUT_PS = codes.INPUT_PS          # input, summing nodes and pair drains
+HELD_PS = codes.SAMPLE_PS          # the same at the end of phi2, with the outputs
+DRIFT_PS = 20000                   # the ideal copy is read again this long before the end of phi2
+IDEAL_DRIFT_LSB = 0.05             # largest move of the ideal copy over the last DRIFT_PS of phi2
+DRAINS = ("xdut.xota.dn", "xdut.xota.dp")          # drains of the pair devices under xp and xn
 
 # IDEAL AMPLIFIER
 IDEAL_GAIN = 1e6
@@ -31,7 +41,9 @@ OPTIONS = "method=gear reltol=3e-3 trtol=40 rshunt=1e12"
 SAMPLES = "settle_samples.txt"
 REFERENCE_CELL = "vga_fine_ideal"
 AMPLIFIER_CELL = "ideal_amp"
-_FIELDS = ("cycle", "code", "input", "output", "reference")
+_FIELDS = ("cycle", "code", "beta", "miller", "input_time", "input", "charge", "drain_charge", "held_time",
+           "summing", "drain", "output", "reference", "early_time", "early")
+_TIMES = {"input_time": INPUT_PS, "held_time": HELD_PS, "early_time": HELD_PS - DRIFT_PS}
 
 
 class SettleError(ValueError):
@@ -92,14 +104,20 @@ def _input(node, sign, amplitudes):
 def deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of vga_fine"):
     """Transient deck of the stage and its ideal copy at each code of rows, full scale of each sign.
 
-    rows are (code, bits, sel1, sel2, gain) with bits in the order of the
-    ports b0, b1, ... and the gain as a ratio.
+    rows are (code, bits, sel1, sel2, gain, beta, miller) with bits in the
+    order of the ports b0, b1, ..., the gain as a ratio, beta the hold
+    feedback factor of the code and miller the gate-drain capacitance of one
+    pair device over Ca - Cx.
     """
     if len(rows) < 2 or rows[0][0] != 0:
         raise SettleError(f"the settle bench needs code 0 and at least one more code, got {[r[0] for r in rows]}")
     for row in rows:
         if not row[4] >= 1.0:
             raise SettleError(f"code {row[0]} has a gain of {row[4]:g}, below 1")
+        if not 0 < row[5] <= 1:
+            raise SettleError(f"code {row[0]} has a feedback factor of {row[5]:g}, outside (0, 1]")
+        if not 0 <= row[6] < 1:
+            raise SettleError(f"code {row[0]} has a gate-drain share of {row[6]:g}, outside [0, 1)")
     bits = [name for name in ports if re.fullmatch(r"b\d+", name)]
     for row in rows:
         if len(row[1]) != len(bits):
@@ -110,10 +128,10 @@ def deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of v
     selects = [name for name in ports if name in ("sel1", "sel2")]
 
     amplitudes = [FULL_SCALE_V / rows[0][4]] * first
-    block_codes = []
+    block_rows = []
     for row in rows:
         amplitudes += [FULL_SCALE_V / row[4]] * CYCLES_PER_CODE
-        block_codes += [row[0]] * CYCLES_PER_CODE
+        block_rows += [row] * CYCLES_PER_CODE
 
     lines = [
         f"{title}, codes {' and '.join(str(row[0]) for row in rows)} at {1e12 / codes.PERIOD_PS / 1e6:g} MS/s",
@@ -169,7 +187,8 @@ def deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of v
         ".control",
         "set num_threads=1",
         "set numdgt=12",
-        "save v(outp) v(outn) v(outpi) v(outni) v(inp) v(inn) v(xdut.xp) v(xdut.xn) v(vdd) i(vdd)",
+        f"save v(outp) v(outn) v(outpi) v(outni) v(inp) v(inn) v(xdut.xp) v(xdut.xn) v({DRAINS[0]}) v({DRAINS[1]}) "
+        "v(vdd) i(vdd)",
         f"tran {codes.GRID_PS}p {stop_ps}p 0 {MAX_STEP_PS}p",
         f"meas tran supply_avg avg i(vdd) from={first * codes.PERIOD_PS}p to={stop_ps}p",
         f"meas tran vdd_avg avg v(vdd) from={first * codes.PERIOD_PS}p to={stop_ps}p",
@@ -179,20 +198,33 @@ def deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of v
         "let vod = v(outp) - v(outn)",
         "let vor = v(outpi) - v(outni)",
         "let vid = v(inp) - v(inn)",
+        "let vsd = v(xdut.xp) - v(xdut.xn)",
+        f"let vdr = v({DRAINS[0]}) - v({DRAINS[1]})",
         "let outcm = (v(outp) + v(outn))/2",
         "let sumcm = (v(xdut.xp) + v(xdut.xn))/2",
-        "linearize vod vor vid outcm sumcm",
+        "linearize vod vor vid vsd vdr outcm sumcm",
     ]
-    for offset, code in enumerate(block_codes):
+    for offset, row in enumerate(block_rows):
         cycle = first + offset
-        read, held = codes.sample_times(cycle)
+        start = cycle * codes.PERIOD_PS
+        read, held, early = ((start + instant) // codes.GRID_PS for instant in _TIMES.values())
         lines += [
             f"let cycle = {cycle}",
-            f"let code = {code}",
-            f"let input = vid[{read // codes.GRID_PS}]",
-            f"let output = vod[{held // codes.GRID_PS}]",
-            f"let reference = vor[{held // codes.GRID_PS}]",
-            f"print cycle code input output reference >> {SAMPLES}",
+            f"let code = {row[0]}",
+            f"let beta = {row[5]:.9g}",
+            f"let miller = {row[6]:.9g}",
+            f"let input_time = time[{read}]",
+            f"let input = vid[{read}]",
+            f"let charge = vsd[{read}]",
+            f"let drain_charge = vdr[{read}]",
+            f"let held_time = time[{held}]",
+            f"let summing = vsd[{held}]",
+            f"let drain = vdr[{held}]",
+            f"let output = vod[{held}]",
+            f"let reference = vor[{held}]",
+            f"let early_time = time[{early}]",
+            f"let early = vor[{early}]",
+            f"print {' '.join(_FIELDS)} >> {SAMPLES}",
         ]
     last = codes.sample_times(cycles - 1)[1] // codes.GRID_PS
     lines += [
@@ -211,9 +243,17 @@ def deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of v
 class Cycle:
     cycle: int
     code: int
+    beta: float                    # hold feedback factor of the code
+    miller: float                  # gate-drain capacitance of a pair device over Ca - Cx
     input_v: float                 # differential, at the fall of phi1e
+    charge_v: float                # differential summing nodes at the same instant
+    drain_charge_v: float          # differential pair drains at the same instant
+    summing_v: float               # differential summing nodes at the end of phi2
+    drain_v: float                 # differential pair drains at the end of phi2
     output_v: float                # differential, at the end of phi2
     reference_v: float             # the ideal copy at the same instant
+    early_v: float                 # the ideal copy DRIFT_PS earlier
+    times: tuple = ()              # (name, seconds) of every sample, as the deck read them
 
 
 def parse(text):
@@ -238,15 +278,31 @@ def parse(text):
         for name in ("cycle", "code"):
             if not math.isfinite(values[name]) or values[name] != round(values[name]):
                 raise SettleError(f"{name} {values[name]!r} on line {group[0][0]} is not whole")
-        cycles.append(Cycle(int(values["cycle"]), int(values["code"]), values["input"], values["output"],
-                            values["reference"]))
+        cycles.append(Cycle(int(values["cycle"]), int(values["code"]), values["beta"], values["miller"],
+                            values["input"], values["charge"], values["drain_charge"], values["summing"],
+                            values["drain"], values["output"], values["reference"], values["early"],
+                            tuple((name, values[name]) for name in _TIMES)))
     return cycles, supply_a, supply_v
 
 
-def code_errors(cycles):
-    """Error of every code against its ideal copy, and the ideal copy's own error against full scale, in LSB.
+def check_times(cycle):
+    """Every sample of a cycle must lie within half a grid step of the instant it stands for."""
+    if tuple(name for name, _ in cycle.times) != tuple(_TIMES):
+        raise SettleError(f"cycle {cycle.cycle} carries no time for each of its samples")
+    for name, found in cycle.times:
+        codes.check_time(cycle.cycle, name.removesuffix("_time") + " sample", found,
+                         cycle.cycle * codes.PERIOD_PS + _TIMES[name], codes.GRID_PS, SettleError)
 
-    Both come from the last +Vin and -Vin cycles of the code, in the order of the codes.
+
+def code_errors(cycles):
+    """Settling error of every code from the stage alone, with the ideal copy's figures, in LSB.
+
+    Charge is conserved on a floating summing node from the opening of phi1e
+    to the end of phi2, so the output at the end of the hold misses its final
+    value by the change of the differential summing-node voltage over the
+    hold feedback factor, less the charge that the pair's gate-drain
+    capacitance takes as the drains move. Every figure comes from the last
+    +Vin and -Vin cycles of the code, in the order of the codes.
     """
     expected = list(range(codes.WARMUP_CYCLES, codes.WARMUP_CYCLES + len(cycles)))
     if [cycle.cycle for cycle in cycles] != expected or len(cycles) % CYCLES_PER_CODE:
@@ -263,21 +319,42 @@ def code_errors(cycles):
             raise SettleError(f"cycles {block[0].cycle} to {block[-1].cycle} do not hold one code")
         if code in errors:
             raise SettleError(f"code {code} is measured twice")
-        plus, minus = block[-MEASURED_CYCLES:]
         for cycle in block:
-            values = (cycle.input_v, cycle.output_v, cycle.reference_v)
+            values = (cycle.beta, cycle.miller, cycle.input_v, cycle.charge_v, cycle.drain_charge_v,
+                      cycle.summing_v, cycle.drain_v, cycle.output_v, cycle.reference_v, cycle.early_v)
             if not all(math.isfinite(value) for value in values):
                 raise SettleError(f"cycle {cycle.cycle} (code {code}) holds a value that is not finite")
+            check_times(cycle)
+        plus, minus = block[-MEASURED_CYCLES:]
         if not (plus.input_v > 0 > minus.input_v):
             raise SettleError(f"cycles {plus.cycle} and {minus.cycle} (code {code}) do not take +Vin and then -Vin")
         if abs(plus.input_v + minus.input_v) > INPUT_MATCH * abs(plus.input_v - minus.input_v):
             raise SettleError(f"the inputs of cycles {plus.cycle} and {minus.cycle} (code {code}) differ in size")
-        reference = (plus.reference_v - minus.reference_v) / 2
-        if abs(reference - FULL_SCALE_V) > REFERENCE_TOLERANCE * FULL_SCALE_V:
-            raise SettleError(f"the ideal copy holds {reference:.4f} V at code {code}, not a full-scale "
-                              f"{FULL_SCALE_V:g} V, so the step is not full scale")
+        if not (0 < plus.beta <= 1 and plus.beta == minus.beta):
+            raise SettleError(f"cycles {plus.cycle} and {minus.cycle} (code {code}) give the feedback factors "
+                              f"{plus.beta!r} and {minus.beta!r}, not one value in (0, 1]")
+        if not (0 <= plus.miller < 1 and plus.miller == minus.miller):
+            raise SettleError(f"cycles {plus.cycle} and {minus.cycle} (code {code}) give the gate-drain shares "
+                              f"{plus.miller!r} and {minus.miller!r}, not one value in [0, 1)")
+
         output = (plus.output_v - minus.output_v) / 2
-        errors[code] = ((output - reference) / LSB_V, (reference - FULL_SCALE_V) / LSB_V)
+        reference = (plus.reference_v - minus.reference_v) / 2
+        for name, value in (("stage", output), ("ideal copy", reference)):
+            if abs(value - FULL_SCALE_V) > FULL_SCALE_TOLERANCE * FULL_SCALE_V:
+                raise SettleError(f"the {name} holds {value:.4f} V at code {code}, not a full-scale "
+                                  f"{FULL_SCALE_V:g} V, so the step is not full scale")
+        drift = max(abs(cycle.reference_v - cycle.early_v) for cycle in (plus, minus)) / LSB_V
+        if not drift <= IDEAL_DRIFT_LSB:
+            raise SettleError(f"the ideal copy moves by {drift:.3f} LSB in the last {DRIFT_PS / 1000:g} ns of the "
+                              f"hold at code {code}, more than {IDEAL_DRIFT_LSB:g} LSB, so it has not settled")
+
+        summing = ((plus.summing_v - plus.charge_v) - (minus.summing_v - minus.charge_v)) / 2
+        drain = ((plus.drain_v - plus.drain_charge_v) - (minus.drain_v - minus.drain_charge_v)) / 2
+        error = summing / plus.beta - plus.miller * drain
+        if not math.isfinite(error):
+            raise SettleError(f"the settling error of code {code} is {error!r}, not a number")
+        errors[code] = {"error": error / LSB_V, "copy": (output - reference) / LSB_V,
+                        "ideal": (reference - FULL_SCALE_V) / LSB_V, "drift": drift}
     return errors
 
 
@@ -288,12 +365,14 @@ def figures(cycles, supply_a, supply_v):
     if not (math.isfinite(supply_v) and supply_v > 0):
         raise SettleError(f"the mean supply voltage is {supply_v!r} V, not a positive number")
     order = list(errors)
-    worst = max(order, key=lambda code: (abs(errors[code][0]), -order.index(code)))
-    out = {"error_lsb": abs(errors[worst][0]), "error_code": worst,
+    worst = max(order, key=lambda code: (abs(errors[code]["error"]), -order.index(code)))
+    out = {"error_lsb": abs(errors[worst]["error"]), "error_code": worst,
            "power_mw": supply_a * supply_v * 1e3, "supply_ma": supply_a * 1e3}
-    for code, (error, ideal) in errors.items():
-        out[f"error_code{code}_lsb"] = error
-        out[f"ideal_code{code}_lsb"] = ideal
+    for code, row in errors.items():
+        out[f"error_code{code}_lsb"] = row["error"]
+        out[f"copy_error_code{code}_lsb"] = row["copy"]
+        out[f"ideal_code{code}_lsb"] = row["ideal"]
+        out[f"ideal_drift_code{code}_lsb"] = row["drift"]
     return out
 
 
