@@ -67,6 +67,7 @@ bench:
 	$(CLINDB) bench.bench_ota
 	$(CLINDB) bench.bench_lut
 	$(CLINDB) bench.bench_codes
+	$(CLINDB) bench.bench_hold
 
 clean:
 	rm -rf build

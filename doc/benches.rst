@@ -27,8 +27,9 @@ The deck (benches/codes.sp, written by ``clindb stage`` from the code table)
 holds code 0 for the 40 warm-up cycles and then steps through codes 0 to 171.
 The input changes sign on the rising edge of phi2 and a new code is set on the
 rising edge of phi1, so neither adds breakpoints. The deck writes the
-differential input at the fall of phi1e and the differential output 0.5 ns
-before phi2 starts to fall into codes_samples.txt, headed by the last code.
+differential input at the fall of phi1e and the differential output at the
+start of the fall of phi2, while phi2 is still fully high, into
+codes_samples.txt, headed by the last code.
 benches/codes.py reads that file after each run, refuses a missing or extra
 cycle, an input of the wrong sign or size, a sample more than 250 ps from its
 instant and any value that is not a number,
@@ -107,9 +108,13 @@ the node's own capacitance. In differential terms
 
 where dVx is the change of ``v(xdut.xp) - v(xdut.xn)`` and dVd the change of
 the drains of the pair devices under ``xp`` and ``xn`` (``xdut.xota.dn`` and
-``xdut.xota.dp``), both from the start of the fall of phi1e to 0.5 ns before
-phi2 starts to fall. Each is the half difference of the +Vin and -Vin cycles,
-so offsets and the signal-independent part of the charge injection drop out.
+``xdut.xota.dp``), both from the start of the fall of phi1e to the start of the
+fall of phi2. Each is the half difference of the +Vin and -Vin cycles, so
+offsets and the signal-independent part of the charge injection drop out. The
+figure is the settling error against the charge that the summing nodes hold
+once phi1e has opened. A signal-dependent charge that the phase edges leave on
+the nodes as phi1e opens is a gain error of the stage, which the figure does not
+hold and the gain of every code in the codes bench does.
 
 - C_node holds every plate on the node (the bits and Ca parts that a code
   leaves out sit on ``vcm`` and still count), the whole gate capacitance of one

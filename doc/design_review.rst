@@ -21,7 +21,13 @@ them in the project. B1 to B7 are the findings of "Design review of the vga_fine
 plan", section Review of the landed benches, whose reviewer read the benches,
 their post-processing and tests beside the sign-off report of 8fa6fb5. B8 was
 found by the gate that B3 asked for, in the first ``signoff run`` of the
-changed settle bench. "Not built yet"
+changed settle bench. The P rows are the review of the settle figure as built
+and of the park switches. Its reviewer had only the requirements, the plan's
+Verification and Switches sections and the changed plan, read the generated
+netlists and the settle bench, and ran its own ngspice decks on the schematic,
+which are not kept in the project. It took as the true error of a code the
+output less the gain of the drawn units times the input, which is exact on the
+schematic array because that array has no parasitic capacitance. "Not built yet"
 means that the part the row guards does not exist yet and its case stands in
 ``signoff/pending``.
 
@@ -290,97 +296,6 @@ means that the part the row guards does not exist yet and its case stands in
        ss. The drawn phase switches are 23/69 to 38/114 um.
      - ``test_slow_ideal_copy_is_refused[settle_slow_switch]`` (tt), the copy's
        drift in every run of ``signoff run``, and the codes rows.
-   * - B1
-     - A binding row with ``samples = 20`` is judged on the 20 samples at tt
-       only. ota_gain read 78.46 dB at worst while the loop bench gave
-       77.52 dB at ss, so ss and ff bound no binding row.
-     - serious
-     - Fixed in the lock, which holds a ``_pvt`` row of each of the seven
-       binding figures at tt, ss and ff. The stretch rows ``noise_corners``
-       and ``settling_corners`` left signoff/vga_fine.toml. Every ``_pvt`` row
-       is met on the schematic and stands in ``signoff/pending`` until the
-       stage is drawn.
-     - The ``_pvt`` rows in every ``signoff run`` (doc/vga_fine.rst).
-   * - B2
-     - The settle figure was the stage less an ideal copy with its own array
-       and switches and their own mismatch draw. Over the 20 samples the figure
-       at code 171 spread from -0.33 to -0.03 LSB around a nominal -0.21 LSB.
-     - serious
-     - Fixed. The error comes from the stage alone, by charge conservation on
-       the floating summing node: (C_node dVx - C_gd dVd)/(Ca - Cx), with
-       dVx the summing-node change and dVd the change of the pair's drains
-       from the fall of phi1e to the end of the hold (doc/benches.rst). Over
-       the 20 samples it spans -0.221 to -0.197 LSB at code 171, where the old
-       figure spans -0.327 to -0.034 LSB in the same run.
-     - ``test_summing_node_figure_against_the_copy_at_the_top_code`` (tt, no
-       mismatch, within 10 % and 0.01 LSB of the old figure),
-       ``test_summing_residual_over_beta``, ``test_drain_term_is_subtracted``.
-       At code 0 on the schematic the two differ by 0.04 LSB
-       (``clindb:case:settle_code0_against_copy``).
-   * - B3
-     - Errors that the stage and its copy share cancel, and the only gate on
-       the copy was a 2 % window, about 10 LSB. A copy that has not settled
-       passes.
-     - moderate
-     - Fixed. The run fails when the copy's output moves by more than
-       0.05 LSB over the last 20 ns of the hold in either measured cycle.
-     - ``test_slow_ideal_copy_is_refused`` (a planted 30 MHz amplifier and
-       planted 4/12 um feedback switches in the copy, both at tt),
-       ``test_ideal_copy_drift`` (0.05 LSB either side), B8.
-   * - B4
-     - The sampled-noise test compared the regression gain times the trnoise
-       size with the formula that sized the trnoise, so only the gain was
-       checked.
-     - moderate
-     - Fixed. A static .noise of the phi1 sampling network at code 171 (the
-       committed array with the kit's MIM, each closed switch as a resistor of
-       its on-resistance) gives the charge on each summing node when phi1e
-       opens, 0.1420 fC against 0.1420 fC of kT/C, and the trnoise size must
-       lie within 10 % of it referred to the input (33.75 uV against 31.08 uV,
-       the size being taken at cap low).
-     - ``test_trnoise_size_against_the_sampling_network``, with
-       ``test_charge_method_gives_kt_over_c_of_an_rc`` as the method's own
-       check within 1 %.
-   * - B5
-     - The hold-noise hand check accepted a ratio of 1 to 2 in rms, so a
-       bench that reads half the noise power passed.
-     - moderate
-     - Fixed. ngspice's device summary of the bench's own .noise gives the
-       channel noise of the input pair, 61.3 uV at tt, which is held within
-       0.85 to 1.15 of sqrt(2 kT gamma/(beta C_L)) with gamma = 1 (59.8 uV).
-       Half or double the power reads 0.73 or 1.45 and fails.
-     - ``test_hold_noise_against_a_hand_calculation`` and
-       ``test_pair_check_limits`` in tests/test_noise_budget.py.
-   * - B6
-     - Every script took its samples by index on the linearized grid and never
-       checked their times, so a shifted grid went unseen.
-     - moderate
-     - Fixed. The codes, settle and noise decks print the time of every
-       sample, and each script refuses one more than half a grid step from
-       its instant.
-     - ``test_times_off_the_instants_are_named`` and
-       ``test_half_a_step_either_side_of_the_last_cycle`` (codes and noise),
-       ``test_shifted_grid_fails`` and
-       ``test_single_time_off_by_half_a_grid_step`` (settle).
-   * - B7
-     - The pending row of the settling figure started with 'tool:', but
-       supplying each cell once, extracted where a layout exists, is the
-       command's documented behaviour.
-     - minor
-     - Fixed. The row gives the missing layout of ``vga_fine`` as its reason.
-       Both copies in the settle bench run on the extracted ``vga_caps``.
-     - ``signoff/pending``.
-   * - B8
-     - At ss on the extracted array the ideal copy moved by 0.103 LSB over the
-       last 20 ns of the hold at code 0, and the stage's output showed the
-       same 5.5 ns tail. The plates that a code leaves out sat on ``vcm``
-       through 1/3 um park switches, and the summing-node step in phi2 kicks
-       them through their capacitors.
-     - moderate
-     - Fixed. Every park switch has the size of its bit's selector. The same
-       deck with the wider parks moves the copy by less than 1e-6 LSB.
-     - ``test_parks_match_their_selectors``, the copy's drift in every run of
-       ``signoff run``.
    * - V2
      - gear, reltol = 3e-3, trtol = 40 and 2 ns steps read a settling-limited
        error about 17 % low.
@@ -505,6 +420,157 @@ means that the part the row guards does not exist yet and its case stands in
      - The larger input pair lowers beta by 2 to 3 %.
      - none
      - None.
+     - None.
+   * - B1
+     - A binding row with ``samples = 20`` is judged on the 20 samples at tt
+       only. ota_gain read 78.46 dB at worst while the loop bench gave
+       77.52 dB at ss, so ss and ff bound no binding row.
+     - serious
+     - Fixed in the lock, which holds a ``_pvt`` row of each of the seven
+       binding figures at tt, ss and ff. The stretch rows ``noise_corners``
+       and ``settling_corners`` left signoff/vga_fine.toml. Every ``_pvt`` row
+       is met on the schematic and stands in ``signoff/pending`` until the
+       stage is drawn.
+     - The ``_pvt`` rows in every ``signoff run`` (doc/vga_fine.rst).
+   * - B2
+     - The settle figure was the stage less an ideal copy with its own array
+       and switches and their own mismatch draw. Over the 20 samples the figure
+       at code 171 spread from -0.33 to -0.03 LSB around a nominal -0.21 LSB.
+     - serious
+     - Fixed. The error comes from the stage alone, by charge conservation on
+       the floating summing node: (C_node dVx - C_gd dVd)/(Ca - Cx), with
+       dVx the summing-node change and dVd the change of the pair's drains
+       from the fall of phi1e to the end of the hold (doc/benches.rst). Over
+       the 20 samples it spans -0.221 to -0.197 LSB at code 171, where the old
+       figure spans -0.327 to -0.034 LSB in the same run.
+     - ``test_summing_node_figure_against_the_copy_at_the_top_code`` (tt, no
+       mismatch, within 10 % and 0.01 LSB of the old figure),
+       ``test_summing_residual_over_beta``, ``test_drain_term_is_subtracted``.
+       At code 0 on the schematic the two differ by 0.04 LSB
+       (``clindb:case:settle_code0_against_copy``).
+   * - B3
+     - Errors that the stage and its copy share cancel, and the only gate on
+       the copy was a 2 % window, about 10 LSB. A copy that has not settled
+       passes.
+     - moderate
+     - Fixed. The run fails when the copy's output moves by more than
+       0.05 LSB over the last 20 ns of the hold in either measured cycle.
+     - ``test_slow_ideal_copy_is_refused`` (a planted 30 MHz amplifier and
+       planted 4/12 um feedback switches in the copy, both at tt),
+       ``test_ideal_copy_drift`` (0.05 LSB either side), B8.
+   * - B4
+     - The sampled-noise test compared the regression gain times the trnoise
+       size with the formula that sized the trnoise, so only the gain was
+       checked.
+     - moderate
+     - Fixed. A static .noise of the phi1 sampling network at code 171 (the
+       committed array with the kit's MIM, each closed switch as a resistor of
+       its on-resistance) gives the charge on each summing node when phi1e
+       opens, 0.1420 fC against 0.1420 fC of kT/C, and the trnoise size must
+       lie within 10 % of it referred to the input (33.75 uV against 31.08 uV,
+       the size being taken at cap low).
+     - ``test_trnoise_size_against_the_sampling_network``, with
+       ``test_charge_method_gives_kt_over_c_of_an_rc`` as the method's own
+       check within 1 %.
+   * - B5
+     - The hold-noise hand check accepted a ratio of 1 to 2 in rms, so a
+       bench that reads half the noise power passed.
+     - moderate
+     - Fixed. ngspice's device summary of the bench's own .noise gives the
+       channel noise of the input pair, 61.3 uV at tt, which is held within
+       0.85 to 1.15 of sqrt(2 kT gamma/(beta C_L)) with gamma = 1 (59.8 uV).
+       Half or double the power reads 0.73 or 1.45 and fails.
+     - ``test_hold_noise_against_a_hand_calculation`` and
+       ``test_pair_check_limits`` in tests/test_noise_budget.py.
+   * - B6
+     - Every script took its samples by index on the linearized grid and never
+       checked their times, so a shifted grid went unseen.
+     - moderate
+     - Fixed. The codes, settle and noise decks print the time of every
+       sample, and each script refuses one more than half a grid step from
+       its instant.
+     - ``test_times_off_the_instants_are_named`` and
+       ``test_half_a_step_either_side_of_the_last_cycle`` (codes and noise),
+       ``test_shifted_grid_fails`` and
+       ``test_single_time_off_by_half_a_grid_step`` (settle).
+   * - B7
+     - The pending row of the settling figure started with 'tool:', but
+       supplying each cell once, extracted where a layout exists, is the
+       command's documented behaviour.
+     - minor
+     - Fixed. The row gives the missing layout of ``vga_fine`` as its reason.
+       Both copies in the settle bench run on the extracted ``vga_caps``.
+     - ``signoff/pending``.
+   * - B8
+     - At ss on the extracted array the ideal copy moved by 0.103 LSB over the
+       last 20 ns of the hold at code 0, and the stage's output showed the
+       same 5.5 ns tail. The plates that a code leaves out sat on ``vcm``
+       through 1/3 um park switches, and the summing-node step in phi2 kicks
+       them through their capacitors.
+     - moderate
+     - Fixed. Every park switch has the size of its bit's selector. The same
+       deck with the wider parks moves the copy by less than 1e-6 LSB.
+     - ``test_parks_match_their_selectors``, the copy's drift in every run of
+       ``signoff run``.
+   * - P1
+     - The figure is not the whole error at the end of the hold. A term that is
+       odd in Vin survives the half difference and follows the summing-node
+       charge around the phi1e and phi1 edges. At code 0 the figure reads 0.03
+       to 0.06 LSB less error than the output against its drawn gain (-0.105
+       against -0.162 LSB at ff, -40 C, 3.63 V), and elsewhere up to 0.08 LSB
+       more. A stage whose true error is just over 0.5 LSB could pass.
+     - moderate
+     - Partly. The figure is the settling error against the charge that the
+       nodes hold once phi1e has opened, and the charge that the edges leave
+       is a gain error, which the codes bench holds. The row takes the worst
+       code, and there the figure must not read less than the output error
+       less 0.02 LSB at tt, ss and ff. At code 0 alone it does, and that case
+       is listed.
+     - ``test_settling_figure_bounds_the_output_error`` (tt, ss, ff),
+       ``test_summing_node_figure_against_the_output_error_at_code_0``
+       (``clindb:case:settle_code0_injection``).
+   * - P2
+     - The ideal copy has a static error of its own, -0.083 to +0.126 LSB
+       against its drawn gain, which its drift gate cannot see because it
+       moves by less than 0.006 LSB over the last 20 ns. The gaps to the copy
+       at code 0 and at ff mostly measure the copy.
+     - moderate
+     - Taken. The copy stays for its drift gate and for the comparison that
+       the change asked for, and the figure is also held to the output
+       against its drawn gain (P1). The two listed gaps to the copy say so.
+     - ``clindb:case:settle_code0_against_copy``,
+       ``clindb:case:settle_ff_against_copy``, P1's tests.
+   * - P3
+     - With trtol = 40 and 1 ns steps the output-side readings move by about
+       0.01 LSB against trtol = 7 and 50 ps steps, while the summing-node
+       figure stays within 0.001 LSB.
+     - minor
+     - None. The comparisons with the output allow 0.02 LSB.
+     - P1's tests.
+   * - P4
+     - b0 is drawn as 7 units in series, Cu/7 on the schematic, while the
+       bench's beta, drain share and input level take Cx(171) = 21.375 Cu.
+     - none
+     - Wrong for this design. The chain model picks 7 units so that b0 is
+       closest to Cu/8 once the extracted inner-node parasitic is on it
+       (doc/vga_fine.rst, Codes bench), and the equation check runs on ideal
+       capacitors by design. The input level is 0.09 % off full scale on the
+       schematic, which the 2 % window allows.
+     - ``test_schematic_figures_against_the_drawn_curve``.
+   * - P5
+     - The park switches at the size of their selectors show no fault. The
+       parked plates are back at ``vcm`` within 1 uV at the end of the hold,
+       and the tt values of the pair's cgg and gate-drain capacitance are
+       within 0.004 LSB of the end-of-hold bias at ss.
+     - none
+     - None.
+     - ``test_ideal_copy_has_settled`` (tt, ss, ff on the schematic).
+   * - P6
+     - The plan said that the end sample is taken 0.5 ns before phi2 starts to
+       fall, where the deck reads it at the start of that fall.
+     - none
+     - Fixed in doc/benches.rst for the codes and settle benches. phi2 is
+       still fully high there.
      - None.
 
 The layout review also raised four points without a failing case: the

@@ -119,8 +119,10 @@ benches/codes.sp runs the stage at 8 MS/s with 1 pF on each output, 40 warm-up
 cycles at code 0 and then two cycles for every code (+0.45 V and then -0.45 V
 differential), and benches/codes.py takes the gain of each code from the
 difference of its two outputs, so the offset drops out (doc/benches.rst). One
-run at tt took 85.5 s on one core in ``make bench`` (bench/bench_codes.py, on
-commit bffb2e3), within its 3 minute budget.
+run at tt took 49.4 s on one core in ``make bench`` (bench/bench_codes.py, on
+the tree of commit c261e97 with the KLU solver), within its 3 minute budget,
+and one settle run and one noise run took 26.2 s and 24.5 s
+(bench/bench_hold.py). These ran beside a 2-core CI run on the other cores.
 
 The figures below come from ``signoff run signoff/vga_fine.toml --only
 spec,lock,rebuilt`` on the working tree of this change, with the park switches
@@ -220,36 +222,49 @@ ff             -0.106        -0.158        0.158         -0.196        2.71     
   0.103 LSB at ss at code 0, and the run was refused (design review B8).
 - The power stretch row (6.6 mW) is met with 2.30 to 2.73 mW.
 
-Without mismatch the two arrays are equal, so the stage less its copy holds the
-settling error alone, and we compare the two figures on the schematic array
-(``test_hold_benches``) and on the extracted array (the run above).
+We compare the figure with two references. Without mismatch the two arrays are
+equal, so the stage less its copy holds the settling error and the copy's own
+error. On the schematic array, which has no parasitic capacitance, the gain of
+a code follows from its drawn units, and the output less that gain times the
+input is the whole error at the end of the hold (design review P1). The
+schematic rows come from the runs of ``test_hold_benches`` and the extracted
+rows from the ``signoff run`` above.
 
-==================  ==============  ==============  ==============  ==============
-run                 summing nodes   stage less      summing nodes   stage less
-                    at 0 (LSB)      copy at 0       at 171 (LSB)    copy at 171
-==================  ==============  ==============  ==============  ==============
-tt, schematic       -0.137          -0.098          -0.204          -0.199
-ss, schematic       -0.192          -0.213          -0.285          -0.301
-ff, schematic       -0.106          -0.081          -0.158          -0.201
-tt, extracted       -0.137          -0.128          -0.207          -0.209
-ss, extracted       -0.192          -0.186          -0.322          -0.308
-ff, extracted       -0.106          -0.112          -0.158          -0.196
-==================  ==============  ==============  ==============  ==============
+==================  ============  ============  ============  ============  ============  ============
+run                 figure at 0   copy at 0     output at 0   figure at     copy at 171   output at
+                    (LSB)         (LSB)         (LSB)         171 (LSB)     (LSB)         171 (LSB)
+==================  ============  ============  ============  ============  ============  ============
+tt, schematic       -0.137        -0.098        -0.175        -0.204        -0.199        -0.201
+ss, schematic       -0.192        -0.213        -0.121        -0.285        -0.301        -0.226
+ff, schematic       -0.106        -0.081        -0.164        -0.158        -0.201        -0.075
+tt, extracted       -0.137        -0.128                      -0.207        -0.209
+ss, extracted       -0.192        -0.186                      -0.322        -0.308
+ff, extracted       -0.106        -0.112                      -0.158        -0.196
+==================  ============  ============  ============  ============  ============  ============
 
-- ``test_summing_node_figure_against_the_copy_at_the_top_code`` holds the two
-  within 10 % and 0.01 LSB at code 171 at tt.
-- At code 0 on the schematic the two differ by 0.02 to 0.04 LSB, in both
-  directions over the corners, while on the extracted array they agree within
-  0.01 LSB. At ff at code 171 the summing-node figure reads 21 % less error
-  than the copy on both arrays. Both cases are
-  kept as listed misses (``clindb:case:settle_code0_against_copy``,
-  ``clindb:case:settle_ff_against_copy``). The feedback factor and the
-  gate-drain share are taken at tt, and at ff the pair's gate-drain capacitance
-  is 19 % larger in the tables (0.213 against 0.179 pF) and the MIM unit is
-  smaller. ss, which bounds the row, reads 5 % more error than the copy.
+- At tt at code 171 the three agree within 0.005 LSB, and
+  ``test_summing_node_figure_against_the_copy_at_the_top_code`` holds the
+  figure within 10 % and 0.01 LSB of the copy there.
+- The row takes the worst code, and there the figure reads at least the output
+  error less 0.006 LSB at tt, ss and ff (0.158 against 0.164 LSB at ff, where
+  code 0 is the worst). ``test_settling_figure_bounds_the_output_error`` allows
+  0.02 LSB, because the output readings move by about 0.01 LSB with the time
+  step (design review P3).
+- At code 0 the figure reads 0.04 to 0.06 LSB less error than the output at tt
+  and ff and 0.07 LSB more at ss. That part follows a signal-dependent charge
+  at the phase edges, which the figure does not hold (doc/benches.rst), and it
+  stands as ``clindb:case:settle_code0_injection``.
+- The copy has a static error of its own of -0.083 to +0.126 LSB against its
+  drawn gain, which its drift gate cannot see. The gaps to the copy at code 0
+  at tt and at code 171 at ff are mostly that error, and they stand as
+  ``clindb:case:settle_code0_against_copy`` and
+  ``clindb:case:settle_ff_against_copy``.
 - The drain term is needed. Without it the figure at code 171 at tt on the
-  schematic would read -0.144 LSB, 27 % under the copy. The drain term gives
-  -0.060 LSB there and the summing-node term -0.144 LSB.
+  schematic would read -0.144 LSB, 28 % under the output error. The drain term
+  gives -0.060 LSB there and the summing-node term -0.144 LSB.
+- The feedback factor and the gate-drain share are taken at tt. The tables give
+  the pair a gate-drain capacitance of 0.213 pF at ff and -40 C and 0.154 pF at
+  ss and 85 C, against 0.179 pF at tt.
 
 By hand, the static error from the gain of the OTA's tables, averaged over the
 step between the quiescent point (76.5 dB) and the full-scale point (the mean

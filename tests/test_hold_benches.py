@@ -4,11 +4,12 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-from clindb import budgets, netlist, noise, ota, piecewise, settle, sizing, spice
+from clindb import budgets, codes, netlist, noise, ota, piecewise, settle, sizing, spice
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +18,7 @@ TABLES = ROOT / "build" / "lut"
 TEMPERATURE_K = 300.15             # tt, 27 C
 GATE_F_PER_UM = 2e-15              # 5 V gate at L = 0.5 um with both overlaps
 CORNERS = {"tt": ("tt", 3.3, 27.0), "ss": ("ss", 2.97, 85.0), "ff": ("ff", 3.63, -40.0)}
+OUTPUT_ALLOWANCE_LSB = 0.02       # the output-side readings carry about 0.01 LSB of step error
 PLANTED = {"settle_slow_copy": ROOT / "tests" / "cases" / "settle_slow_copy.patch",
            "settle_slow_switch": ROOT / "tests" / "cases" / "settle_slow_switch.patch"}
 
@@ -174,16 +176,82 @@ def test_summing_node_figure_against_the_copy_at_the_top_code(runs):
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason="clindb:case:settle_code0_against_copy: at code 0 at tt the summing-node "
-                                       "figure reads about 0.04 LSB more error than the stage less its copy")
+                                       "figure reads about 0.04 LSB more error than the stage less its copy, "
+                                       "mostly the copy's own error")
 def test_summing_node_figure_against_the_copy_at_code_0(runs):
     assert agrees_with_the_copy(runs["settle"], 0)
 
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason="clindb:case:settle_ff_against_copy: at ff the summing-node figure reads "
-                                       "about 21 % less error at code 171 than the stage less its copy")
+                                       "about 21 % less error at code 171 than the stage less its copy, mostly "
+                                       "the copy's own error")
 def test_summing_node_figure_against_the_copy_at_ff(runs):
     assert agrees_with_the_copy(runs["settle_ff"], 171)
+
+
+def drawn_gains(design):
+    """Gain of every code from the units drawn in the schematic array, which has no parasitic capacitance."""
+    drawn = {element.name: float(sum(Fraction(1, length) for length in element.branches))
+             for element in design.array.elements}
+    gains = {}
+    for code, word, sel1, sel2, _, _ in piecewise.rows(design.plan, design.split):
+        cx = sum(drawn[name] for name, bit in zip(design.plan.weights(), word) if bit)
+        ca = drawn["ca0"] + sel1 * drawn.get("ca1", 0.0) + sel2 * drawn.get("ca2", 0.0)
+        gains[code] = (ca + cx) / (ca - cx)
+    return gains
+
+
+def output_errors(folder, gains):
+    """Error of each code's output against its gain times its input, in LSB, from the samples of a run."""
+    cycles, _, _ = settle.parse((folder / settle.SAMPLES).read_text())
+    errors = {}
+    for code in dict.fromkeys(cycle.code for cycle in cycles):
+        plus, minus = [cycle for cycle in cycles if cycle.code == code][-settle.MEASURED_CYCLES:]
+        output, input_v = (plus.output_v - minus.output_v) / 2, (plus.input_v - minus.input_v) / 2
+        errors[code] = (output - gains[code] * input_v) / settle.LSB_V
+    return errors
+
+
+def test_output_error_of_a_hand_case(tmp_path):
+    lines = ["supply = 1e-3", "supply_v = 3.3"]
+    for cycle in range(codes.WARMUP_CYCLES, codes.WARMUP_CYCLES + 2 * settle.CYCLES_PER_CODE):
+        code = 0 if cycle < codes.WARMUP_CYCLES + settle.CYCLES_PER_CODE else 171
+        sign = 1 if cycle % 2 == 0 else -1
+        start = cycle * codes.PERIOD_PS
+        # a gain of 2 on 0.5 V at code 171, 1 mV short
+        output = sign * (0.999 if code else 1.0)
+        values = {"cycle": cycle, "code": code, "beta": 0.5, "miller": 0.0,
+                  "input_time": (start + settle.INPUT_PS) * 1e-12, "input": sign * (0.5 if code else 1.0),
+                  "charge": 0.0, "drain_charge": 0.0, "held_time": (start + settle.HELD_PS) * 1e-12, "summing": 0.0,
+                  "drain": 0.0, "output": output, "reference": sign * 1.0,
+                  "early_time": (start + settle.HELD_PS - settle.DRIFT_PS) * 1e-12, "early": sign * 1.0}
+        lines += [f"{name} = {values[name]!r}" for name in values]
+    (tmp_path / settle.SAMPLES).write_text("\n".join(lines) + "\n")
+    errors = output_errors(tmp_path, {0: 1.0, 171: 2.0})
+    assert errors[0] == pytest.approx(0.0, abs=1e-9)
+    assert errors[171] == pytest.approx(-0.512, rel=1e-9)
+
+
+# The schematic array has no parasitic capacitance, so its gain follows from
+# the drawn units, and the output less that gain times the input is the whole
+# error at the end of the hold, charge injection at the phase edges included.
+@pytest.mark.slow
+@pytest.mark.parametrize("run", ["settle", "settle_ss", "settle_ff"])
+def test_settling_figure_bounds_the_output_error(runs, folders, design, run):
+    errors = output_errors(folders[run], drawn_gains(design))
+    worst = max(abs(error) for error in errors.values())
+    print(f"{run}: settling figure {runs[run]['error_lsb']:.4f} LSB, output error "
+          + ", ".join(f"{error:.4f} LSB at code {code}" for code, error in errors.items()))
+    assert runs[run]["error_lsb"] >= worst - OUTPUT_ALLOWANCE_LSB
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="clindb:case:settle_code0_injection: at code 0 at tt the summing-node figure "
+                                       "reads about 0.04 LSB less error than the output against its drawn gain")
+def test_summing_node_figure_against_the_output_error_at_code_0(runs, folders, design):
+    errors = output_errors(folders["settle"], drawn_gains(design))
+    assert abs(runs["settle"]["error_code0_lsb"] - errors[0]) <= OUTPUT_ALLOWANCE_LSB
 
 
 @pytest.mark.slow

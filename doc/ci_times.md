@@ -77,3 +77,19 @@ Commit c4aa8f0 adds the settle and noise benches, which signoff runs at tt, ss a
 | total | 3859 s (64.3 min) | 5327 s (88.8 min) |
 
 The 6-core run is over the 60-minute budget and the 2-core run is far over it. A codes run grew from 85.5 s to about 105 s with the wider OTA, because its devices are split into more parallel instances, and the fault step lasts 20 of them one after another. The next commit runs the codes bench with ngspice's KLU solver, which took a codes run at tt from 109 s to 83 s on the same loaded machine with the same figures within 1e-8 at tt, ss, ff and two samples. The settle and noise decks stall after their operating point with KLU, so they keep the default solver. That commit was timed once more, alone on 8 cores, and its figure is in its CI output, not in this file. It was not timed on 2 cores, so the 2-core total stands in `signoff/pending` with the figure of c4aa8f0.
+
+## Corner rows and the stage-alone settle figure
+
+Commit c261e97 copies the lock with its seven `_pvt` rows, takes the settle figure from the stage's own summing nodes, sizes the park switches like their selectors and adds the time checks and the new noise tests. The test suite now runs the settle bench at tt, ss (twice) and ff and two planted slow copies at tt, side by side, and two static .noise runs of about 5 s each. The spec rows run the same benches as before, because the corner runs were already made for the stretch rows. Both runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone. They started together on the 8-core machine, one under `taskset -c 2-7` and the other under `taskset -c 0,1`, so the first is a 6-core figure and the 2-core run had the machine to itself for its last 15 minutes.
+
+| step | c261e97, 6 cores | c261e97, 2 cores |
+|---|---|---|
+| venv, pip installs and lookup tables | 62 s | 87 s |
+| test suite (1042 tests, 5 xfail) | 306 s | 398 s |
+| sizing report, netlists, OTA report, stage, layout, ring check and switches | 23 s | 23 s |
+| DRC, LVS, extraction and rebuilt | 15 s | 21 s |
+| spec rows (loop, codes, settle and noise benches, 23 runs each) | 405 s | 1175 s |
+| 7 faults (the two 4.5 Cu faults rerun 20 codes runs each) | 950 s | 943 s |
+| total | 1747 s (29.1 min) | 2627 s (43.8 min) |
+
+Both runs are well under the 60-minute budget, and the 2-core total of c4aa8f0 (88.8 min) no longer stands. One codes run at tt took 49.4 s on one core in `make bench` on this tree, against the 83 s that the KLU change gave on a loaded machine, so part of the drop is the machine. A settle run took 26.2 s and a noise run 24.5 s (bench/bench_hold.py), both beside the 2-core run.
