@@ -20,8 +20,8 @@ decks with its own bias of the OTA or a behavioural amplifier, and kept none of
 them in the project. B1 to B7 are the findings of "Design review of the vga_fine
 plan", section Review of the landed benches, whose reviewer read the benches,
 their post-processing and tests beside the sign-off report of 8fa6fb5. B8 was
-found by the gate that B3 asked for, in the first ``signoff run`` of the
-changed settle bench. The P rows are the review of the settle figure as built
+found by the gate that B3 asked for, in the first run of the spec rows with the
+changed settle bench, on the working tree before c261e97. The P rows are the review of the settle figure as built
 and of the park switches. Its reviewer had only the requirements, the plan's
 Verification and Switches sections and the changed plan, read the generated
 netlists and the settle bench, and ran its own ngspice decks on the schematic,
@@ -440,9 +440,9 @@ means that the part the row guards does not exist yet and its case stands in
      - Fixed. The error comes from the stage alone, by charge conservation on
        the floating summing node: (C_node dVx - C_gd dVd)/(Ca - Cx), with
        dVx the summing-node change and dVd the change of the pair's drains
-       from the fall of phi1e to the end of the hold (doc/benches.rst). Over
-       the 20 samples it spans -0.221 to -0.197 LSB at code 171, where the old
-       figure spans -0.327 to -0.034 LSB in the same run.
+       from the fall of phi1e to the end of the hold (doc/benches.rst). In the
+       CI run of c261e97 it spans -0.221 to -0.197 LSB at code 171 over the 20
+       samples, where the old figure spans -0.327 to -0.034 LSB.
      - ``test_summing_node_figure_against_the_copy_at_the_top_code`` (tt, no
        mismatch, within 10 % and 0.01 LSB of the old figure),
        ``test_summing_residual_over_beta``, ``test_drain_term_is_subtracted``.

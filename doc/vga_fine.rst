@@ -124,10 +124,11 @@ the tree of commit c261e97 with the KLU solver), within its 3 minute budget,
 and one settle run and one noise run took 26.2 s and 24.5 s
 (bench/bench_hold.py). These ran beside a 2-core CI run on the other cores.
 
-The figures below come from ``signoff run signoff/vga_fine.toml --only
-spec,lock,rebuilt`` on the working tree of this change, with the park switches
-at the size of their selectors and the 600 uA tail of the OTA
-(build/signoff/vga_fine/spec/codes). ss is 2.97 V at 85 C with cap high, ff is
+The figures below come from ``signoff run signoff/vga_fine.toml`` in the CI run
+of commit c261e97 under ``taskset -c 2-7`` (build/signoff/vga_fine/spec/codes),
+with the park switches at the size of their selectors and the 600 uA tail of
+the OTA. A run of the spec rows on the tree just before that commit gave the
+same figures, and the noise figures within 0.3 %. ss is 2.97 V at 85 C with cap high, ff is
 3.63 V at -40 C with cap low, and the 20 samples are the mismatch samples at tt.
 1 LSB is the span over 171. The spec rows judge the samples, and the ``_pvt``
 rows judge tt, ss and ff.
@@ -290,17 +291,17 @@ samples and ``noise_pvt`` judges tt, ss and ff.
 run            hold (mV)     sampled (mV)  total (mV)    sampled     output offset
                                            <= 0.56       gain        (mV)
 =============  ============  ============  ============  ==========  ==============
-tt             0.109         0.093         0.143         1.957       0.50
-ss             0.126         0.100         0.161         1.927       0.45
-ff             0.089         0.083         0.121         1.969       0.55
-20 samples     0.108 to      0.093 to      0.1425 to     1.946 to    -0.89 to 1.79
-               0.109         0.094         0.1438        1.961
+tt             0.109         0.093         0.143         1.955       0.50
+ss             0.126         0.101         0.162         1.939       0.45
+ff             0.089         0.083         0.121         1.970       0.55
+20 samples     0.108 to      0.093         0.1426 to     1.947 to    -0.89 to 1.79
+               0.109                       0.1438        1.958
 =============  ============  ============  ============  ==========  ==============
 
 - The noise rows are met with a margin of 3.5 at ss. Every output sat within
   1.8 mV of ``vcm`` in the static phi2 state.
 - The sampled part is the gain of the outputs on the sampled inputs times the
-  size. The spread of the 100 draws themselves was 0.080 to 0.105 mV.
+  size. The spread of the 100 draws themselves was 0.082 to 0.110 mV.
 - The hold-phase part under-reads the closed switches, which the kit gives
   negative thermal noise (design review R7).
 

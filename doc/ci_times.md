@@ -93,3 +93,5 @@ Commit c261e97 copies the lock with its seven `_pvt` rows, takes the settle figu
 | total | 1747 s (29.1 min) | 2627 s (43.8 min) |
 
 Both runs are well under the 60-minute budget, and the 2-core total of c4aa8f0 (88.8 min) no longer stands. One codes run at tt took 49.4 s on one core in `make bench` on this tree, against the 83 s that the KLU change gave on a loaded machine, so part of the drop is the machine. A settle run took 26.2 s and a noise run 24.5 s (bench/bench_hold.py), both beside the 2-core run.
+
+Commit 0137c90 adds only fast tests and docs to c261e97. Its `bash .ci/run` on a fresh clone, with an empty HOME, CI=true and a copy of shared/ beside the clone, ran alone on all 8 cores and took 1407 s (23.5 min): 31 s for the venv and the tables, 231 s for the test suite (1046 passed, 6 xfail), 20 s for the build, 258 s for the spec rows and 866 s for the faults. It was not run on 2 cores.
