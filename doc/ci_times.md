@@ -80,7 +80,7 @@ The 6-core run is over the 60-minute budget and the 2-core run is far over it. A
 
 ## Corner rows and the stage-alone settle figure
 
-Commit c261e97 copies the lock with its seven `_pvt` rows, takes the settle figure from the stage's own summing nodes, sizes the park switches like their selectors and adds the time checks and the new noise tests. The test suite now runs the settle bench at tt, ss (twice) and ff and two planted slow copies at tt, side by side, and two static .noise runs of about 5 s each. The spec rows run the same benches as before, because the corner runs were already made for the stretch rows. Both runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone. They started together on the 8-core machine, one under `taskset -c 2-7` and the other under `taskset -c 0,1`, so the first is a 6-core figure and the 2-core run had the machine to itself for its last 15 minutes.
+Commit c261e97 copies the lock with its seven `_pvt` rows, takes the settle figure from the stage's own summing nodes, sizes the park switches like their selectors and adds the time checks and the new noise tests. The test suite now runs the settle bench at tt, ss (twice) and ff and two planted slow copies at tt, side by side, and two static .noise runs of about 5 s each. The spec rows run the same benches as before, because the corner runs were already made for the stretch rows. Both runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone. They started together on the 8-core machine, one under `taskset -c 2-7` and the other under `taskset -c 0,1`, so the first is a 6-core figure. In the last 15 minutes of the 2-core run, after the 6-core run had ended, one run of the hold-bench tests and the one-core benchmarks of the codes, settle and noise benches ran on the other cores.
 
 | step | c261e97, 6 cores | c261e97, 2 cores |
 |---|---|---|
