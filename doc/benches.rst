@@ -7,9 +7,11 @@ deck runs on the extracted netlists. This note
 fixes the rules that each deck must keep, so that a row can only pass for the
 right reason.
 
-Every deck sets ``set num_threads=1``, uses fixed seeds and runs at least 40
-clock cycles before its first measured cycle, so that the CMFB and the floating
-chain nodes have settled (design review R4). Each transient deck takes its
+Every deck sets ``set num_threads=1`` and uses fixed seeds. A transient deck
+either runs at least 40 clock cycles before its first measured cycle, so that
+the CMFB and the floating chain nodes have settled (design review R4), or
+starts from an operating point close to its periodic state and is held by a
+test to the 40-cycle deck that it replaced. Each transient deck takes its
 samples by index on the grid of ``linearize`` and prints the time of every
 sample beside it, and its script refuses a sample that lies more than half a
 grid step from the instant it stands for.
@@ -17,26 +19,43 @@ grid step from the instant it stands for.
 codes
 -----
 
-Transient at 8 MS/s, two cycles per code (+Vin and then -Vin, 0.45 V
-differential), with the output taken at the end of phi2 and the offset removed
-by the difference. It prints ``span_db``, ``step_min_db``, ``dnl_lsb`` and
-``inl_lsb`` through ``clindb.linearity``, and the post-processing must refuse a
-code that is missing or a cycle from the warm-up.
+Transient at 8 MS/s with one cycle per code and the input sign alternating
+from cycle to cycle (+Vin, -Vin, 0.45 V differential), and a zero-input cycle
+after code 0, after every 20th code and after code 171. The output is taken at
+the end of phi2. The zero-input cycles give the output offset at their codes,
+and the offset of every other code is interpolated linearly in code between
+them. The gain of a code is its output less that offset, over its input. The
+bench prints ``span_db``, ``step_min_db``, ``dnl_lsb`` and ``inl_lsb`` through
+``clindb.linearity``.
 
 The deck (benches/codes.sp, written by ``clindb stage`` from the code table)
-holds code 0 for the 40 warm-up cycles and then steps through codes 0 to 171.
-The input changes sign on the rising edge of phi2 and a new code is set on the
+has 190 cycles: 8 at code 0 from the start, 172 codes and 10 zero-input
+cycles. Its operating point is the phi1 state (phi1 and phi1e are high at
+t = 0), and a switch in the bench holds ``xdut.vcmfb`` on ``xdut.vbcm`` until
+20 ns into the first phi1, so the common-mode loop starts near its own level.
+Measured on the earlier deck's warm-up at ss, the slowest corner, the output of
+code 0 then lies within about 4 uV of its final value after 8 cycles, against
+about 10 uV after 8 cycles from an operating point with every phase low.
+
+The input changes on the rising edge of phi2 and a new code is set on the
 rising edge of phi1, so neither adds breakpoints. The deck writes the
 differential input at the fall of phi1e and the differential output at the
 start of the fall of phi2, while phi2 is still fully high, into
-codes_samples.txt, headed by the last code.
-benches/codes.py reads that file after each run, refuses a missing or extra
-cycle, an input of the wrong sign or size, a sample more than 250 ps from its
-instant and any value that is not a number,
-drops the warm-up cycles and prints the figures. The operating point starts
-from ``rshunt = 1e12``, which gives every floating plate a DC path of 1 TOhm,
-and the maximum step is 5 ns, because longer steps misjudge the settling at the
-top codes by up to 0.09 dB.
+codes_samples.txt, headed by the last code. benches/codes.py reads that file
+after each run, refuses a missing or extra cycle, an input of the wrong sign or
+size, a zero-input cycle that reads more than 1 mV, a sample more than 250 ps
+from its instant and any value that is not a number, drops the start cycles and
+prints the figures. ``rshunt = 1e12`` gives every floating plate a DC path of
+1 TOhm for the operating point, and the maximum step is 5 ns, because longer
+steps misjudge the settling at the top codes by up to 0.09 dB.
+
+The two-cycle deck that this one replaced (40 warm-up cycles from an operating
+point with every phase low, then +Vin and -Vin at each code, the offset removed
+by the difference) is kept as ``codes.reference_deck``.
+test_one_cycle_bench_holds_to_the_two_cycle_bench holds the new deck to it
+within 0.02 LSB in DNL and INL and 0.002 dB in span at tt, ss, ff and on
+samples 1 and 2. The agreement on the other samples is given in
+doc/vga_fine.rst.
 
 loop
 ----

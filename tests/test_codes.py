@@ -13,9 +13,11 @@ from clindb.codes import CodesError
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "codes.py"
 COMMITTED = ROOT / "benches" / "codes.sp"
+TWO_CYCLE = ROOT / "tests" / "cases" / "codes_two_cycle.sp"
 VIN = codes.VIN_DIFF_V
-OFFSET_V = 0.013                   # output offset, cancelled by the two cycles of a code
+OFFSET_V = 0.013                   # output offset, taken off by the zero-input cycles
 LAST = 171
+START = codes.START_CYCLES
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +36,19 @@ def straight(codes_count=LAST, span_db=6.0):
 
 # SAMPLES FILES
 
-def cycles(gains_db, warmup_output=lambda cycle: 0.1 * cycle):
+def cycles(gains_db, start_output=lambda cycle: 0.1 * cycle, offset=lambda code: OFFSET_V):
+    """(cycle, input, output) of every cycle of the plan, for a stage of the given gains and output offset."""
+    rows = []
+    for cycle, (code, level) in enumerate(codes.plan(len(gains_db) - 1)):
+        if cycle < START:
+            rows.append((cycle, level * VIN, float(start_output(cycle))))
+        else:
+            ratio = 10 ** (float(gains_db[code]) / 20)
+            rows.append((cycle, level * VIN, offset(code) + level * VIN * ratio))
+    return rows
+
+
+def reference_cycles(gains_db, warmup_output=lambda cycle: 0.1 * cycle):
     rows = []
     for cycle in range(codes.WARMUP_CYCLES):
         rows.append((cycle, VIN if cycle % 2 == 0 else -VIN, float(warmup_output(cycle))))
@@ -44,6 +58,10 @@ def cycles(gains_db, warmup_output=lambda cycle: 0.1 * cycle):
         rows.append((first, VIN, OFFSET_V + VIN * ratio))
         rows.append((first + 1, -VIN, OFFSET_V - VIN * ratio))
     return rows
+
+
+def renumbered(rows):
+    return [(cycle, input_v, output_v) for cycle, (_, input_v, output_v) in enumerate(rows)]
 
 
 def samples_text(rows, last, late_ps=lambda cycle: (0, 0)):
@@ -80,9 +98,43 @@ def printed(lines):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-def through_file(gains_db):
-    last, samples = codes.parse(samples_text(cycles(gains_db), len(gains_db) - 1))
+def gains_of(rows, last):
+    found, samples = codes.parse(samples_text(rows, last))
+    assert found == last
     return codes.gains(samples, last)
+
+
+def through_file(gains_db, **options):
+    return gains_of(cycles(gains_db, **options), len(gains_db) - 1)
+
+
+# PLAN
+
+def test_plan_of_two_codes_by_hand():
+    assert codes.plan(2) == [(0, 1), (0, -1)] * 4 + [(0, 1), (0, 0), (1, -1), (2, 1), (2, 0)]
+    assert codes.cycle_count(2) == 13
+
+
+def test_plan_of_every_code():
+    plan = codes.plan(LAST)
+    assert codes.cycle_count(LAST) == len(plan) == 190
+    assert plan[:START] == [(0, 1 if cycle % 2 == 0 else -1) for cycle in range(START)]
+    assert [code for code, level in plan[START:] if level] == list(range(LAST + 1))
+    signs = [level for _, level in plan if level]
+    assert signs == [1 if index % 2 == 0 else -1 for index in range(len(signs))]
+    zero = [cycle for cycle, (_, level) in enumerate(plan) if level == 0]
+    assert zero == [9, 30, 51, 72, 93, 114, 135, 156, 177, 189]
+    assert [plan[cycle][0] for cycle in zero] == [0, 20, 40, 60, 80, 100, 120, 140, 160, 171]
+    assert [plan[cycle - 1] for cycle in zero] == [(code, -1 if code % 2 else 1) for code in
+                                                   (0, 20, 40, 60, 80, 100, 120, 140, 160, 171)]
+
+
+@pytest.mark.parametrize("last, zero_codes", [(19, [0, 19]), (20, [0, 20]), (21, [0, 20, 21]), (40, [0, 20, 40])])
+def test_last_code_has_one_zero_input_cycle(last, zero_codes):
+    plan = codes.plan(last)
+    assert [code for code, level in plan if level == 0] == zero_codes
+    assert plan[-1] == (last, 0)
+    assert codes.cycle_count(last) == START + last + 1 + len(zero_codes)
 
 
 # ROUND TRIP
@@ -126,29 +178,107 @@ def test_report_prints_every_figure(tmp_path, ideal):
     assert values["dnl_code"] == expected.dnl_code
 
 
-# WARM-UP
+# OFFSET
 
-def test_warmup_is_discarded(ideal):
+@pytest.mark.parametrize("offset_v", [0.0, OFFSET_V, -OFFSET_V, 0.3])
+def test_constant_offset_gives_the_gains_back(ideal, offset_v):
+    assert through_file(ideal, offset=lambda code: offset_v) == pytest.approx(ideal, abs=1e-12)
+
+
+@pytest.mark.parametrize("slope_v", [2e-4, -2e-4])
+def test_offset_linear_in_code_is_taken_off(ideal, slope_v):
+    gains = through_file(ideal, offset=lambda code: OFFSET_V + slope_v * code)
+    assert gains == pytest.approx(ideal, abs=1e-12)
+
+    # the same offset left in place moves the gains
+    rows = cycles(ideal, offset=lambda code: OFFSET_V + slope_v * code)
+    flat = [(cycle, input_v, OFFSET_V) if cycle >= START and input_v == 0 else (cycle, input_v, output_v)
+            for cycle, input_v, output_v in rows]
+    assert gains_of(flat, LAST)[100] != pytest.approx(ideal[100], abs=1e-3)
+
+
+def test_offset_of_every_zero_cycle_is_interpolated(ideal):
+    anchors = [0, 20, 40, 60, 80, 100, 120, 140, 160, 171]
+    values = [OFFSET_V + 2e-3 * index * (-1) ** index for index in range(len(anchors))]
+    gains = through_file(ideal, offset=lambda code: float(np.interp(code, anchors, values)))
+    assert gains == pytest.approx(ideal, abs=1e-12)
+
+
+@pytest.mark.parametrize("first_v, second_v, between_v", [(0.010, 0.030, 0.015), (0.030, 0.010, 0.025)])
+def test_offset_between_two_zero_cycles_by_hand(first_v, second_v, between_v):
+    # zero-input cycles of codes 20 and 40 at 30 and 51, code 25 at 35 with -Vin
+    assert codes.plan(LAST)[30] == (20, 0) and codes.plan(LAST)[51] == (40, 0)
+    assert codes.plan(LAST)[35] == (25, -1)
+    gains = straight()
+    rows = cycles(gains)
+    rows[30] = (30, 0.0, first_v)
+    rows[51] = (51, 0.0, second_v)
+    rows[35] = (35, -VIN, -0.5)
+    found = gains_of(rows, LAST)
+    assert found[25] == pytest.approx(20 * np.log10((0.5 + between_v) / 0.45), abs=1e-12)
+    assert found[0] == pytest.approx(gains[0], abs=1e-12)
+    assert found[60:] == pytest.approx(gains[60:], abs=1e-12)
+    assert found[20] != pytest.approx(gains[20], abs=1e-6) and found[40] != pytest.approx(gains[40], abs=1e-6)
+
+
+@pytest.mark.parametrize("cycle, moved", [(9, range(0, 20)), (51, range(21, 60)), (189, range(161, 172))])
+def test_zero_cycle_moves_only_the_codes_beside_it(ideal, cycle, moved):
+    rows = cycles(ideal)
+    rows[cycle] = (cycle, 0.0, OFFSET_V + 0.01)
+    found = gains_of(rows, LAST)
+    for code in range(LAST + 1):
+        if code in moved:
+            assert found[code] != pytest.approx(ideal[code], abs=1e-6), code
+        else:
+            assert found[code] == pytest.approx(ideal[code], abs=1e-12), code
+
+
+# START
+
+def test_start_is_discarded(ideal):
     clean = through_file(ideal)
     for garbage in (lambda cycle: 1e30, lambda cycle: -5.0 - cycle, lambda cycle: 0.0):
-        last, samples = codes.parse(samples_text(cycles(ideal, garbage), LAST))
-        assert codes.gains(samples, last) == clean
+        assert through_file(ideal, start_output=garbage) == clean
 
 
 def test_first_code_cycle_counts(ideal):
     rows = cycles(ideal)
-    first = codes.WARMUP_CYCLES
-    cycle, input_v, output_v = rows[first]
-    rows[first] = (cycle, input_v, output_v + 0.01)
-    last, samples = codes.parse(samples_text(rows, LAST))
-    gains = codes.gains(samples, last)
+    cycle, input_v, output_v = rows[START]
+    assert codes.plan(LAST)[START] == (0, 1)
+    rows[START] = (cycle, input_v, output_v + 0.01)
+    gains = gains_of(rows, LAST)
     assert gains[0] != pytest.approx(ideal[0], abs=1e-6)
     assert gains[1:] == pytest.approx(ideal[1:], abs=1e-12)
+
+
+# ZERO-INPUT CYCLES
+
+@pytest.mark.parametrize("scale, passes", [(0.999, True), (-0.999, True), (1.001, False), (-1.001, False)])
+def test_zero_cycle_input_against_its_tolerance(ideal, scale, passes):
+    assert codes.ZERO_INPUT_TOLERANCE_V == 2e-5
+    input_v = scale * codes.ZERO_INPUT_TOLERANCE_V
+    rows = cycles(ideal)
+    rows[30] = (30, input_v, rows[30][2])
+    if passes:
+        assert gains_of(rows, LAST) == pytest.approx(ideal, abs=1e-12)
+    else:
+        with pytest.raises(CodesError, match=re.escape(f"cycle 30 (code 20) read {input_v * 1e6:.2f} uV at the "
+                                                       "input of a zero-input cycle, more than 20 uV")):
+            gains_of(rows, LAST)
+
+
+@pytest.mark.parametrize("cycle", [9, 51, 189])
+def test_missing_zero_cycle_fails_on_the_count(ideal, cycle):
+    rows = renumbered(cycles(ideal)[:cycle] + cycles(ideal)[cycle + 1:])
+    with pytest.raises(CodesError, match=re.escape("the samples hold 189 cycles, expected cycles 0 to 189 (8 at the "
+                                                   "start, one a code and the zero-input cycles)")):
+        gains_of(rows, LAST)
 
 
 # BAD SAMPLES
 
 SHORT = [0.0, 0.05, 0.1]
+CODE0, ZERO0, CODE1, CODE2, ZERO2 = 8, 9, 10, 11, 12    # cycles of codes.plan(2)
 
 
 def short_lines():
@@ -172,9 +302,13 @@ def set_line(name, cycle, value):
     return change
 
 
+def cycle_lines(cycle):
+    return slice(line_of("cycle", cycle), line_of("cycle", cycle + 1))
+
+
 def swap_cycles(first, second):
     def change(lines):
-        one, two = (slice(line_of("cycle", cycle), line_of("cycle", cycle + 1)) for cycle in (first, second))
+        one, two = cycle_lines(first), cycle_lines(second)
         lines[one], lines[two] = lines[two], lines[one]
     return change
 
@@ -182,6 +316,14 @@ def swap_cycles(first, second):
 def swap_lines(first, second):
     def change(lines):
         lines[first], lines[second] = lines[second], lines[first]
+    return change
+
+
+def swap_values(first, second):
+    """Input and output of two cycles swapped, with their numbers and times kept."""
+    def change(lines):
+        for name in ("input", "output"):
+            swap_lines(line_of(name, first), line_of(name, second))(lines)
     return change
 
 
@@ -204,37 +346,50 @@ BAD = {
     "header_fraction": edited(lambda lines: lines.__setitem__(0, "codes = 2.5")),
     "header_one": edited(lambda lines: lines.__setitem__(0, "codes = 1")),
     "header_negative": edited(lambda lines: lines.__setitem__(0, "codes = -2")),
+    "header_more_codes": edited(lambda lines: lines.__setitem__(0, "codes = 3")),
     "unparsed": edited(lambda lines: lines.insert(5, "Error: no such vector vod")),
-    "unparsed_value": edited(set_line("output", 12, "0.5V")),
-    "cycle_fraction": edited(set_line("cycle", 41, "41.5")),
+    "unparsed_value": edited(set_line("output", 3, "0.5V")),
+    "cycle_fraction": edited(set_line("cycle", ZERO0, "9.5")),
     "ends_in_cycle": edited(lambda lines: lines.pop()),
-    "breaks_order": edited(lambda lines: lines.pop(line_of("output", 20))),
-    "out_of_order": edited(swap_cycles(42, 43)),
-    "warmup_out_of_order": edited(swap_cycles(3, 4)),
+    "breaks_order": edited(lambda lines: lines.pop(line_of("output", 5))),
+    "out_of_order": edited(swap_cycles(CODE1, CODE2)),
+    "zero_out_of_order": edited(swap_cycles(CODE0, ZERO0)),
+    "start_out_of_order": edited(swap_cycles(3, 4)),
     "truncated": "\n".join(short_lines()[:-2 * len(codes.FIELDS)]) + "\n",
-    "cycle_missing": edited(lambda lines: lines.__delitem__(slice(line_of("cycle", 30), line_of("cycle", 31)))),
-    "input_sign": edited(set_line("input", 42, -VIN)),
-    "input_size": edited(set_line("input", 43, -0.4)),
-    "output_nan": edited(set_line("output", 44, "nan")),
-    "output_infinite": edited(set_line("output", 44, "1e999")),
-    "gain_negative": samples_text(cycles([0.0, 0.05, 0.1]), 2).replace(
-        f"output = {OFFSET_V + VIN * 10 ** (0.05 / 20)!r}", f"output = {OFFSET_V - 1.0!r}"),
-    "gain_zero": edited(lambda lines: [lines.__setitem__(line_of("output", cycle), "output = 0.2")
-                                       for cycle in (42, 43)]),
+    "cycle_missing": edited(lambda lines: lines.__delitem__(cycle_lines(5))),
+    "zero_missing": edited(lambda lines: lines.__delitem__(cycle_lines(ZERO0))),
+    "zero_missing_renumbered": samples_text(renumbered(cycles(SHORT)[:ZERO0] + cycles(SHORT)[ZERO0 + 1:]), 2),
+    "zero_before_its_code": edited(swap_values(CODE0, ZERO0)),
+    "input_sign_minus": edited(set_line("input", CODE1, VIN)),
+    "input_sign_plus": edited(set_line("input", CODE2, -VIN)),
+    "input_size": edited(set_line("input", CODE1, -0.4)),
+    "zero_reads_signal": edited(set_line("input", ZERO0, VIN)),
+    "signal_reads_zero": edited(set_line("input", CODE2, 0.0)),
+    "output_nan": edited(set_line("output", CODE2, "nan")),
+    "output_infinite": edited(set_line("output", CODE2, "1e999")),
+    "zero_output_infinite": edited(set_line("output", ZERO2, "-1e999")),
+    "gain_negative": edited(set_line("output", CODE1, OFFSET_V + 1.0)),
+    "gain_zero": edited(set_line("output", CODE2, OFFSET_V)),
     "span_zero": samples_text(cycles([0.0, 0.05, 0.0]), 2),
     "extra_cycle": edited(extra_cycle),
     "grid_late": shifted(lambda cycle: (codes.GRID_PS, codes.GRID_PS)),
     "grid_early": shifted(lambda cycle: (-codes.GRID_PS, -codes.GRID_PS)),
     "output_grid_late": shifted(lambda cycle: (0, codes.GRID_PS)),
-    "warmup_time_late": shifted(lambda cycle: (0, 251) if cycle == 5 else (0, 0)),
-    "input_time_missing": edited(lambda lines: lines.pop(line_of("input_time", 42))),
-    "output_time_missing": edited(lambda lines: lines.pop(line_of("output_time", 43))),
-    "input_time_unit": edited(set_line("input_time", 42, "5.309e-06s")),
-    "output_time_text": edited(set_line("output_time", 12, "later")),
-    "output_time_nan": edited(set_line("output_time", 44, "nan")),
-    "output_time_first": edited(swap_lines(line_of("output", 42), line_of("output_time", 42))),
-    "input_times_swapped": edited(swap_lines(line_of("input_time", 42), line_of("input_time", 43))),
+    "start_time_late": shifted(lambda cycle: (0, 251) if cycle == 5 else (0, 0)),
+    "zero_time_late": shifted(lambda cycle: (251, 0) if cycle == ZERO0 else (0, 0)),
+    "input_time_missing": edited(lambda lines: lines.pop(line_of("input_time", CODE1))),
+    "output_time_missing": edited(lambda lines: lines.pop(line_of("output_time", CODE2))),
+    "input_time_unit": edited(set_line("input_time", CODE1, "1.309e-06s")),
+    "output_time_text": edited(set_line("output_time", 3, "later")),
+    "output_time_nan": edited(set_line("output_time", ZERO2, "nan")),
+    "output_time_first": edited(swap_lines(line_of("output", CODE1), line_of("output_time", CODE1))),
+    "input_times_swapped": edited(swap_lines(line_of("input_time", CODE1), line_of("input_time", CODE2))),
 }
+
+
+def test_short_plan_cycles():
+    assert [codes.plan(2)[cycle] for cycle in (CODE0, ZERO0, CODE1, CODE2, ZERO2)] == [
+        (0, 1), (0, 0), (1, -1), (2, 1), (2, 0)]
 
 
 def test_bad_cases_differ_from_the_good_one():
@@ -260,9 +415,11 @@ def test_bad_samples_fail_in_one_line(capsys, tmp_path, name):
     ("no_header", "does not begin with the number of codes"),
     ("header_fraction", "number of codes 2.5 is not a whole number from 2 to 255"),
     ("unparsed", "unparsed line 6 of the samples: 'Error: no such vector vod'"),
-    ("cycle_fraction", f"cycle number 41.5 on line {line_of('output_time', 41) + 1} is not whole"),
+    ("unparsed_value", f"unparsed line {line_of('output', 3) + 1} of the samples: 'output = 0.5V'"),
+    ("output_nan", f"unparsed line {line_of('output', CODE2) + 1} of the samples: 'output = nan'"),
+    ("cycle_fraction", f"cycle number 9.5 on line {line_of('output_time', ZERO0) + 1} is not whole"),
     ("ends_in_cycle", "the samples end inside a cycle"),
-    ("breaks_order", f"line {line_of('output', 20) + 1} of the samples breaks the cycle, input, input_time, "
+    ("breaks_order", f"line {line_of('output', 5) + 1} of the samples breaks the cycle, input, input_time, "
                      "output, output_time order"),
 ])
 def test_parse_names_the_fault(name, message):
@@ -270,18 +427,40 @@ def test_parse_names_the_fault(name, message):
         codes.parse(BAD[name])
 
 
+COUNTS = "(8 at the start, one a code and the zero-input cycles)"
+
+
 @pytest.mark.parametrize("name, message", [
-    ("truncated", "the samples hold 44 cycles, expected cycles 0 to 45"),
-    ("extra_cycle", "the samples hold 47 cycles, expected cycles 0 to 45"),
-    ("input_sign", "cycle 42 (code 1) read -0.4500 V at the input, expected +0.4500 V"),
-    ("input_size", "cycle 43 (code 1) read -0.4000 V at the input, expected -0.4500 V"),
-    ("output_infinite", "cycle 44 (code 2) holds a value that is not finite"),
-    ("gain_zero", "code 1 has a gain of 0, not above 0"),
+    ("truncated", f"the samples hold 11 cycles, expected cycles 0 to 12 {COUNTS}"),
+    ("extra_cycle", "the samples hold 14 cycles, expected cycles 0 to 12"),
+    ("header_more_codes", "the samples hold 13 cycles, expected cycles 0 to 13"),
+    ("cycle_missing", "the samples hold 12 cycles, expected cycles 0 to 12"),
+    ("zero_missing", f"the samples hold 12 cycles, expected cycles 0 to 12 {COUNTS}"),
+    ("zero_missing_renumbered", f"the samples hold 12 cycles, expected cycles 0 to 12 {COUNTS}"),
+    ("out_of_order", "the samples hold 13 cycles, expected cycles 0 to 12"),
+    ("zero_out_of_order", "the samples hold 13 cycles, expected cycles 0 to 12"),
+    ("start_out_of_order", "the samples hold 13 cycles, expected cycles 0 to 12"),
+    ("zero_before_its_code", "cycle 8 (code 0) read 0.0000 V at the input, expected +0.4500 V"),
+    ("input_sign_minus", "cycle 10 (code 1) read 0.4500 V at the input, expected -0.4500 V"),
+    ("input_sign_plus", "cycle 11 (code 2) read -0.4500 V at the input, expected +0.4500 V"),
+    ("input_size", "cycle 10 (code 1) read -0.4000 V at the input, expected -0.4500 V"),
+    ("zero_reads_signal", "cycle 9 (code 0) read 0.4500 V at the input, expected +0.0000 V"),
+    ("signal_reads_zero", "cycle 11 (code 2) read 0.0000 V at the input, expected +0.4500 V"),
+    ("output_infinite", "cycle 11 (code 2) holds a value that is not finite"),
+    ("zero_output_infinite", "cycle 12 (code 2) holds a value that is not finite"),
+    ("gain_negative", "code 1 has a gain of -2.2"),
+    ("gain_zero", "code 2 has a gain of 0, not above 0"),
 ])
 def test_gains_name_the_fault(name, message):
     last, samples = codes.parse(BAD[name])
     with pytest.raises(CodesError, match=re.escape(message)):
         codes.gains(samples, last)
+
+
+def test_span_zero_fails_in_the_figures():
+    last, samples = codes.parse(BAD["span_zero"])
+    with pytest.raises(linearity.LinearityError):
+        codes.figures(codes.gains(samples, last))
 
 
 # SAMPLE TIMES
@@ -290,8 +469,9 @@ def test_gains_name_the_fault(name, message):
     ("grid_late", "cycle 0 took the input at 59.5000 ns, 59.0000 ns intended, more than half the 500 ps grid apart"),
     ("grid_early", "cycle 0 took the input at 58.5000 ns, 59.0000 ns intended"),
     ("output_grid_late", "cycle 0 took the output at 123.0000 ns, 122.5000 ns intended"),
-    ("warmup_time_late", "cycle 5 took the output at 747.7510 ns, 747.5000 ns intended"),
-    ("input_times_swapped", "cycle 42 took the input at 5434.0000 ns, 5309.0000 ns intended"),
+    ("start_time_late", "cycle 5 took the output at 747.7510 ns, 747.5000 ns intended"),
+    ("zero_time_late", "cycle 9 took the input at 1184.2510 ns, 1184.0000 ns intended"),
+    ("input_times_swapped", "cycle 10 took the input at 1434.0000 ns, 1309.0000 ns intended"),
 ])
 def test_times_off_the_instants_are_named(name, message):
     last, samples = codes.parse(BAD[name])
@@ -300,33 +480,36 @@ def test_times_off_the_instants_are_named(name, message):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("input_time_missing", f"line {line_of('input_time', 42) + 1} of the samples breaks the cycle, input, "
+    ("input_time_missing", f"line {line_of('input_time', CODE1) + 1} of the samples breaks the cycle, input, "
                            "input_time, output, output_time order"),
-    ("output_time_missing", f"line {line_of('cycle', 44)} of the samples breaks"),
-    ("input_time_unit", f"unparsed line {line_of('input_time', 42) + 1} of the samples: 'input_time = 5.309e-06s'"),
-    ("output_time_nan", f"unparsed line {line_of('output_time', 44) + 1} of the samples: 'output_time = nan'"),
-    ("output_time_first", f"line {line_of('output', 42) + 1} of the samples breaks"),
+    ("output_time_missing", f"line {line_of('cycle', ZERO2)} of the samples breaks"),
+    ("input_time_unit", f"unparsed line {line_of('input_time', CODE1) + 1} of the samples: "
+                        "'input_time = 1.309e-06s'"),
+    ("output_time_text", f"unparsed line {line_of('output_time', 3) + 1} of the samples: 'output_time = later'"),
+    ("output_time_nan", f"unparsed line {line_of('output_time', ZERO2) + 1} of the samples: 'output_time = nan'"),
+    ("output_time_first", f"line {line_of('output', CODE1) + 1} of the samples breaks"),
 ])
 def test_broken_time_records_are_named(name, message):
     with pytest.raises(CodesError, match=re.escape(message)):
         codes.parse(BAD[name])
 
 
+@pytest.mark.parametrize("cycle", [188, 189], ids=["last_code", "last_zero"])
 @pytest.mark.parametrize("field", [0, 1], ids=["input", "output"])
 @pytest.mark.parametrize("late_ps, passes", [(249.5, True), (250.5, False), (-249.5, True), (-250.5, False)])
-def test_half_a_step_either_side_of_the_last_cycle(field, late_ps, passes):
-    # the last cycle has the latest times, so the fewest digits below the picosecond
+def test_half_a_step_either_side_of_the_last_cycles(cycle, field, late_ps, passes):
+    # the last cycles have the latest times, so the fewest digits below the picosecond
+    assert codes.cycle_count(LAST) - 1 == 189 and codes.plan(LAST)[188:] == [(171, -1), (171, 0)]
     gains = straight()
-    final = codes.cycle_count(LAST) - 1
 
-    def late(cycle):
-        return tuple(late_ps if cycle == final and index == field else 0 for index in range(2))
+    def late(found):
+        return tuple(late_ps if found == cycle and index == field else 0 for index in range(2))
 
     last, samples = codes.parse(samples_text(cycles(gains), LAST, late))
     if passes:
         assert codes.gains(samples, last) == pytest.approx(gains, abs=1e-12)
     else:
-        with pytest.raises(CodesError, match=f"cycle {final} took the {('input', 'output')[field]} at"):
+        with pytest.raises(CodesError, match=f"cycle {cycle} took the {('input', 'output')[field]} at"):
             codes.gains(samples, last)
 
 
@@ -350,7 +533,7 @@ def test_binary_samples_fail_in_one_line(capsys, tmp_path):
     folder = write_samples(tmp_path / "run", b"codes = 2\n\xff\xfe\x00garbage\n")
     status, out, err = run_main(capsys, folder)
     assert (status, out) == (1, "")
-    assert len(err.splitlines()) == 1
+    assert err.splitlines() == [f"codes: error: {folder / codes.SAMPLES} is not a text file"]
 
 
 # WORST CASES
@@ -391,10 +574,10 @@ def test_worst_inl_is_picked(tmp_path, first, second):
     assert values["inl_lsb"] == pytest.approx(max(abs(first), abs(second)), rel=1e-5)
 
 
-def test_smallest_step_is_picked(tmp_path):
-    gains = with_dnl({40: -0.9, 120: -0.95})
-    values = report_of(tmp_path, gains)
-    assert values["step_min_code"] == 120
+@pytest.mark.parametrize("first, second", [(-0.9, -0.95), (-0.95, -0.9)])
+def test_smallest_step_is_picked(tmp_path, first, second):
+    values = report_of(tmp_path, with_dnl({40: first, 120: second}))
+    assert values["step_min_code"] == (40 if first < second else 120)
     assert values["step_min_db"] == pytest.approx(0.05 * 6.0 / LAST, rel=1e-5)
 
 
@@ -455,14 +638,7 @@ def deck(table, ports):
     return codes.deck(table, 1.35, ports)
 
 
-def continued(lines, start):
-    """Words of a card and its + lines."""
-    words = lines[start].split()
-    for line in lines[start + 1:]:
-        if not line.startswith("+"):
-            break
-        words += line[1:].split()
-    return words
+_POINT = re.compile(r"(\d+)p? +(\{[^}]*\}|[^\s{}()]+)")
 
 
 def picoseconds(word):
@@ -470,85 +646,211 @@ def picoseconds(word):
 
 
 def pwl(deck_text, name):
+    """(time in ps, level word) of every point of a PWL source, + lines included."""
     lines = deck_text.splitlines()
     start = next(index for index, line in enumerate(lines) if line.startswith(f"v{name} {name} 0 pwl("))
-    words = continued(lines, start)[4:]
-    assert words[-1] == ")"
-    words = words[:-1]
-    assert set(words[1::2]) <= {"0", "{vdd}"}
-    return [(picoseconds(time), int(level == "{vdd}")) for time, level in zip(words[::2], words[1::2])]
+    body = [lines[start].split("pwl(", 1)[1]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        body.append(line[1:])
+    text = " ".join(body).strip()
+    assert text.endswith(")"), name
+    text = text[:-1]
+    assert _POINT.sub("", text).strip() == "", name
+    points = [(int(time), word) for time, word in _POINT.findall(text)]
+    times = [time for time, _ in points]
+    assert times[0] == 0 and times == sorted(set(times)), name
+    return points
 
 
-def level_at(points, time_ps):
-    before = [level for time, level in points if time <= time_ps]
-    return before[-1]
+def rail(word):
+    return {"0": 0, "{vdd}": 1}[word]
 
 
-def pulse(deck_text, name):
+def vcm_offset(word):
+    """Level of an input word in V against vcm."""
+    match = re.fullmatch(r"\{vcm(?: ([+-]) ([\d.]+))?\}", word)
+    assert match, word
+    return 0.0 if match.group(1) is None else float(match.group(2)) * (1 if match.group(1) == "+" else -1)
+
+
+def rails(deck_text, name):
+    return [(time, rail(word)) for time, word in pwl(deck_text, name)]
+
+
+def inputs(deck_text, name):
+    return [(time, vcm_offset(word)) for time, word in pwl(deck_text, name)]
+
+
+def value_at(points, time_ps):
+    return float(np.interp(time_ps, [time for time, _ in points], [value for _, value in points]))
+
+
+def pulse_card(deck_text, name):
     line = next(line for line in deck_text.splitlines() if line.startswith(f"v{name} {name} 0 pulse("))
     return re.search(r"pulse\((.*)\)$", line).group(1)
 
 
-def input_level(text, time_ps):
-    """Level of the input pulse, in V against vcm, on its flat parts."""
-    match = re.fullmatch(r"\{vcm ([+-]) ([\d.]+)\} \{vcm ([+-]) ([\d.]+)\} (\d+)p (\d+)p (\d+)p (\d+)p (\d+)p", text)
-    first = float(match.group(2)) * (1 if match.group(1) == "+" else -1)
-    second = float(match.group(4)) * (1 if match.group(3) == "+" else -1)
-    delay, rise, fall, width, period = (int(match.group(index)) for index in range(5, 10))
+def pulse_at(text, time_ps):
+    """Value of a SPICE pulse at one instant, with {vdd} taken as 1."""
+    words = text.split()
+    first, second = (rail(word) for word in words[:2])
+    delay, rise, fall, width, period = (picoseconds(word) for word in words[2:])
     if time_ps < delay:
         return first
     phase = (time_ps - delay) % period
-    assert not (phase < rise or width + rise <= phase < width + rise + fall), "sampled on an edge"
-    return second if rise <= phase < rise + width else first
+    if phase < rise:
+        return first + (second - first) * phase / rise
+    if phase <= rise + width:
+        return second
+    if phase < rise + width + fall:
+        return second + (first - second) * (phase - rise - width) / fall
+    return first
+
+
+def controls(ports):
+    bits = [name for name in ports if re.fullmatch(r"b\d", name)]
+    found = [(name, lambda row, position=position: row[1][position]) for position, name in enumerate(bits)]
+    return found + [("sel1", lambda row: row[2]), ("sel2", lambda row: row[3])]
+
+
+def loop_count(deck_text):
+    return int(re.search(r"^while cycle < (\d+)$", deck_text, re.MULTILINE).group(1))
+
+
+def stop_time(deck_text):
+    return int(re.search(r"^tran \S+ (\d+)p", deck_text, re.MULTILINE).group(1))
 
 
 def test_sample_count(deck, table):
     last = len(table) - 1
-    assert codes.cycle_count(last) == 40 + 2 * (last + 1) == 384
-    assert f"while cycle < {codes.cycle_count(last)}" in deck.splitlines()
+    assert last == LAST
+    assert codes.cycle_count(last) == len(codes.plan(last)) == 190
+    assert loop_count(deck) == 190
     assert f"let codes = {last}" in deck.splitlines()
-    stop = re.search(r"^tran \S+ (\d+)p", deck, re.MULTILINE).group(1)
-    _, held = codes.sample_times(codes.cycle_count(last) - 1)
-    assert held < int(stop) == codes.cycle_count(last) * codes.PERIOD_PS
+    _, held = codes.sample_times(189)
+    assert held < stop_time(deck) == 190 * codes.PERIOD_PS
 
 
-def test_input_alternates_at_the_sample_times(deck):
-    positive, negative = pulse(deck, "inp"), pulse(deck, "inn")
-    for cycle in range(codes.cycle_count(LAST)):
+@pytest.mark.parametrize("rows", [3, 5, 22, 41])
+def test_short_table_follows_its_plan(table, ports, rows):
+    small = codes.deck(table[:rows], 1.35, ports)
+    count = codes.cycle_count(rows - 1)
+    assert loop_count(small) == count
+    assert stop_time(small) == count * codes.PERIOD_PS
+    assert f"let last = ({count - 1}*{codes.PERIOD_PS} + {codes.SAMPLE_PS})/{codes.GRID_PS}" in small.splitlines()
+    positive, negative = inputs(small, "inp"), inputs(small, "inn")
+    for cycle, (code, level) in enumerate(codes.plan(rows - 1)):
+        read, held = codes.sample_times(cycle)
+        assert value_at(positive, read) - value_at(negative, read) == pytest.approx(level * VIN, abs=1e-12)
+        for name, value in controls(ports):
+            assert value_at(rails(small, name), held) == value(table[code]), (rows, name, cycle)
+
+
+def test_input_follows_the_plan(deck):
+    positive, negative = inputs(deck, "inp"), inputs(deck, "inn")
+    for cycle, (_, level) in enumerate(codes.plan(LAST)):
         read, _ = codes.sample_times(cycle)
-        sign = 1 if cycle % 2 == 0 else -1
-        assert input_level(positive, read) - input_level(negative, read) == pytest.approx(sign * VIN), cycle
+        instants = [read] if cycle == 0 else [cycle * codes.PERIOD_PS, read]
+        for instant in instants:
+            assert value_at(positive, instant) == pytest.approx(level * VIN / 2, abs=1e-12), (cycle, instant)
+            assert value_at(negative, instant) == pytest.approx(-level * VIN / 2, abs=1e-12), (cycle, instant)
 
-    # swapped after phi1e has sampled and before the next phi1
+    # moved on the rise of phi2 only, after phi1e has sampled and before the next phi1
+    for points in (positive, negative):
+        for time, _ in points[1:]:
+            assert time % codes.PERIOD_PS in (codes.SWAP_PS, codes.SWAP_PS + codes.EDGE_PS), time
     assert codes.INPUT_PS < codes.SWAP_PS and codes.SWAP_PS + codes.EDGE_PS <= codes.PERIOD_PS
 
 
-def test_codes_set_inside_phi1_of_their_first_cycle(deck, table, ports):
-    phi1 = re.fullmatch(r"0 \{vdd\} (\d+)p (\d+)p (\d+)p (\d+)p (\d+)p", pulse(deck, "phi1"))
-    delay, rise, _, high, period = (int(value) for value in phi1.groups())
-    assert period == codes.PERIOD_PS
-    assert codes.INPUT_PS < delay + rise + high
-    bits = [name for name in ports if re.fullmatch(r"b\d", name)]
-    controls = [(name, lambda row, position=position: row[1][position]) for position, name in enumerate(bits)]
-    controls += [("sel1", lambda row: row[2]), ("sel2", lambda row: row[3])]
-    for name, value in controls:
-        points = pwl(deck, name)
-        times = [time for time, _ in points]
-        assert times == sorted(set(times)), name
+def test_zero_input_cycles_sit_where_the_plan_puts_them(deck):
+    positive, negative = inputs(deck, "inp"), inputs(deck, "inn")
+    zero = []
+    for cycle in range(loop_count(deck)):
+        read, _ = codes.sample_times(cycle)
+        if value_at(positive, read) == 0.0 == value_at(negative, read):
+            zero.append(cycle)
+    assert zero == [cycle for cycle, (_, level) in enumerate(codes.plan(LAST)) if level == 0]
+    assert zero == [9, 30, 51, 72, 93, 114, 135, 156, 177, 189]
+
+
+def test_codes_set_at_the_start_of_their_cycles(deck, table, ports):
+    plan = codes.plan(LAST)
+    for name, value in controls(ports):
+        points = rails(deck, name)
         assert points[0] == (0, value(table[0]))
-        for time, level in points[1:]:
+        changes = {cycle for cycle in range(1, len(plan))
+                   if value(table[plan[cycle][0]]) != value(table[plan[cycle - 1][0]])}
+        for time, _ in points[1:]:
             cycle, offset = divmod(time, codes.PERIOD_PS)
-            assert cycle >= codes.WARMUP_CYCLES and (cycle - codes.WARMUP_CYCLES) % 2 == 0, (name, time)
+            assert cycle in changes, (name, time)
             assert offset in (codes.BITS_PS, codes.BITS_PS + codes.EDGE_PS), (name, time)
-            # set after phi1 rises and before phi1e samples the input
-            assert delay <= offset and offset <= codes.BITS_PS + codes.EDGE_PS <= codes.INPUT_PS, (name, time)
-        for cycle in range(codes.WARMUP_CYCLES):
-            assert level_at(points, cycle * codes.PERIOD_PS + codes.BITS_PS + codes.EDGE_PS) == value(table[0])
-        for row in table:
-            first = codes.WARMUP_CYCLES + codes.CYCLES_PER_CODE * row[0]
-            for cycle in (first, first + 1):
-                for time in codes.sample_times(cycle):
-                    assert level_at(points, time) == value(row), (name, row[0], cycle)
+        assert len(points) == 1 + 2 * len(changes), name
+        for cycle, (code, _) in enumerate(plan):
+            for time in codes.sample_times(cycle):
+                assert value_at(points, time) == value(table[code]), (name, code, cycle)
+
+    # after phi2 of the cycle before has sampled, and before phi1e samples the input
+    assert codes.SAMPLE_PS + codes.EDGE_PS <= codes.PERIOD_PS + codes.BITS_PS
+    assert codes.BITS_PS + codes.EDGE_PS <= codes.INPUT_PS
+
+
+@pytest.mark.parametrize("name, high_ps", [("phi1", codes.HIGH_PS), ("phi1e", codes.HIGH_PS - codes.EARLY_PS)])
+def test_phi1_starts_high_then_runs_as_a_plain_pulse(deck, name, high_ps):
+    found = pulse_card(deck, name)
+    plain = re.search(r"pulse\((.*)\)$", codes.pulse(0, high_ps)).group(1)
+    assert f"pulse({found})" == codes.high_first(high_ps)
+    assert pulse_at(found, 0) == 1 and pulse_at(plain, 0) == 0
+    assert pulse_at(found, codes.EDGE_PS / 2) == 1 != pulse_at(plain, codes.EDGE_PS / 2)
+
+    period, edge = codes.PERIOD_PS, codes.EDGE_PS
+    last = (codes.cycle_count(LAST) - 1) * period
+    instants = list(np.linspace(edge, 3 * period, 301)) + list(last + np.linspace(0, period, 101))
+    for start in (0, period, 2 * period, last):
+        instants += [start + offset for offset in (edge, edge + high_ps, edge + high_ps + edge / 2,
+                                                   2 * edge + high_ps, period - 1, period, period + edge / 2)]
+    assert len(instants) > 400
+    for instant in instants:
+        if instant >= edge:
+            assert pulse_at(found, instant) == pytest.approx(pulse_at(plain, instant), abs=1e-12), instant
+
+
+def test_phases_never_overlap(deck):
+    phi1, phi1e, phi2 = (pulse_card(deck, name) for name in ("phi1", "phi1e", "phi2"))
+    assert pulse_at(phi2, 0) == 0
+    for instant in np.arange(0, 3 * codes.PERIOD_PS, 100):
+        assert pulse_at(phi1, instant) == 0 or pulse_at(phi2, instant) == 0, instant
+        assert pulse_at(phi1e, instant) == 0 or pulse_at(phi2, instant) == 0, instant
+        assert pulse_at(phi1e, instant) <= pulse_at(phi1, instant), instant
+
+
+def test_start_holds_vcmfb_until_inside_the_first_phi1(deck):
+    lines = deck.splitlines()
+    start = codes.start_lines()
+    first = lines.index(start[0])
+    assert lines[first:first + len(start)] == start
+    assert lines.index("* START") < lines.index("* INPUT") < lines.index("* STAGE")
+
+    switch = next(line for line in lines if line.startswith("sstart "))
+    assert switch.split() == ["sstart", "xdut.vcmfb", "xdut.vbcm", "start", "0", "hold"]
+    model = next(line for line in lines if line.startswith(".model hold "))
+    found = re.fullmatch(r"\.model hold sw vt=\{vdd/2\} vh=0 ron=(\S+) roff=(\S+)", model)
+    ron, roff = (float(value.replace("k", "e3")) for value in found.groups())
+    assert ron <= 1e3 and roff >= 1e15
+
+    # on above vdd/2, so closed for the operating point and open from the midpoint of its fall on
+    control = rails(deck, "start")
+    release = codes.START_RELEASE_PS
+    assert control == [(0, 1), (release, 1), (release + codes.EDGE_PS, 0)]
+    assert value_at(control, 0) == 1
+    assert value_at(control, release + codes.EDGE_PS / 2) == 0.5
+    assert value_at(control, codes.cycle_count(LAST) * codes.PERIOD_PS) == 0
+
+    phi1, phi1e = pulse_card(deck, "phi1"), pulse_card(deck, "phi1e")
+    for instant in range(0, release + codes.EDGE_PS + 1, 250):
+        assert pulse_at(phi1, instant) == 1 and pulse_at(phi1e, instant) == 1, instant
+    assert 0 < release < release + codes.EDGE_PS < codes.HIGH_PS - codes.EARLY_PS + codes.EDGE_PS
 
 
 def test_deck_cards(deck, ports):
@@ -562,6 +864,7 @@ def test_deck_cards(deck, ports):
     assert f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} vga_fine" in lines
     assert f"print codes > {codes.SAMPLES}" in lines
     assert f"  print cycle input input_time output output_time >> {codes.SAMPLES}" in lines
+    assert f"vphi2 phi2 0 {codes.pulse(codes.PHI2_DELAY_PS, codes.HIGH_PS)}" in lines
 
     # the times are print records only, so the run takes no more points
     assert [line for line in lines if line.startswith(("save", "tran", "linearize"))] == [
@@ -592,9 +895,93 @@ def test_committed_deck_is_fresh(table, ports):
 
 
 def test_bad_code_table_fails(table, ports):
-    for bad in (table[1:], table[:2], [table[0], table[2], *table[3:]]):
-        with pytest.raises(CodesError, match="from 0 in steps of 1"):
-            codes.deck(bad, 1.35, ports)
+    for build in (codes.deck, codes.reference_deck):
+        for bad in (table[1:], table[:2], [table[0], table[2], *table[3:]]):
+            with pytest.raises(CodesError, match="from 0 in steps of 1"):
+                build(bad, 1.35, ports)
+
+
+# TWO-CYCLE REFERENCE
+
+def reference_gains_of(rows, last):
+    found, samples = codes.parse(samples_text(rows, last))
+    return codes.reference_gains(samples, found)
+
+
+def reference_pulse_level(text, time_ps):
+    """Level of a reference input pulse, in V against vcm, on its flat parts."""
+    match = re.fullmatch(r"(\{[^}]*\}) (\{[^}]*\}) (\d+)p (\d+)p (\d+)p (\d+)p (\d+)p", text)
+    first, second = vcm_offset(match.group(1)), vcm_offset(match.group(2))
+    delay, rise, fall, width, period = (int(match.group(index)) for index in range(3, 8))
+    if time_ps < delay:
+        return first
+    phase = (time_ps - delay) % period
+    assert not (phase < rise or width + rise <= phase < width + rise + fall), "sampled on an edge"
+    return second if rise <= phase < rise + width else first
+
+
+def test_reference_deck_is_the_two_cycle_bench(table, ports):
+    saved = TWO_CYCLE.read_text()
+    vcmx = float(re.search(r"^\.param vcm=\S+ vcmx=(\S+)$", saved, re.MULTILINE).group(1))
+    assert codes.reference_deck(table, vcmx, ports) == saved
+    assert codes.reference_deck(table, vcmx, ports) != codes.deck(table, vcmx, ports)
+
+
+def test_reference_deck_cycles(table, ports):
+    reference = codes.reference_deck(table, 1.35, ports)
+    assert codes.reference_cycle_count(LAST) == codes.WARMUP_CYCLES + codes.CYCLES_PER_CODE * (LAST + 1) == 384
+    assert loop_count(reference) == 384
+    assert stop_time(reference) == 384 * codes.PERIOD_PS
+    assert f"vphi1 phi1 0 {codes.pulse(0, codes.HIGH_PS)}" in reference.splitlines()
+    assert "* START" not in reference.splitlines()
+
+    positive, negative = pulse_card(reference, "inp"), pulse_card(reference, "inn")
+    for cycle in range(384):
+        read, _ = codes.sample_times(cycle)
+        sign = 1 if cycle % 2 == 0 else -1
+        difference = reference_pulse_level(positive, read) - reference_pulse_level(negative, read)
+        assert difference == pytest.approx(sign * VIN), cycle
+    for name, value in controls(ports):
+        points = rails(reference, name)
+        for row in table:
+            first = codes.WARMUP_CYCLES + codes.CYCLES_PER_CODE * row[0]
+            for cycle in (first, first + 1):
+                for time in codes.sample_times(cycle):
+                    assert value_at(points, time) == value(row), (name, row[0], cycle)
+
+
+def test_reference_round_trip(ideal):
+    assert reference_gains_of(reference_cycles(ideal), LAST) == pytest.approx(ideal, abs=1e-12)
+    for garbage in (lambda cycle: 1e30, lambda cycle: -5.0 - cycle):
+        rows = reference_cycles(ideal, garbage)
+        assert reference_gains_of(rows, LAST) == pytest.approx(ideal, abs=1e-12)
+
+
+REFERENCE_COUNTS = "(40 of warm-up and 2 per code)"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: rows.pop(), f"the samples hold 45 cycles, expected cycles 0 to 45 {REFERENCE_COUNTS}"),
+    (lambda rows: rows.__setitem__(42, (42, -VIN, 0.5)),
+     "cycle 42 (code 1) read -0.4500 V at the input, expected +0.4500 V"),
+    (lambda rows: rows.__setitem__(45, (45, VIN, 0.5)),
+     "cycle 45 (code 2) read 0.4500 V at the input, expected -0.4500 V"),
+    (lambda rows: rows.__setitem__(43, (43, -VIN, rows[42][2])), "code 1 has a gain of 0, not above 0"),
+], ids=["truncated", "sign_plus", "sign_minus", "gain_zero"])
+def test_reference_gains_name_the_fault(change, message):
+    rows = reference_cycles(SHORT)
+    change(rows)
+    with pytest.raises(CodesError, match=re.escape(message)):
+        reference_gains_of(rows, 2)
+
+
+def test_benches_do_not_read_each_other():
+    with pytest.raises(CodesError, match=re.escape(f"the samples hold 190 cycles, expected cycles 0 to 383 "
+                                                   f"{REFERENCE_COUNTS}")):
+        reference_gains_of(cycles(straight()), LAST)
+    with pytest.raises(CodesError, match=re.escape(f"the samples hold 384 cycles, expected cycles 0 to 189 "
+                                                   "(8 at the start")):
+        gains_of(reference_cycles(straight()), LAST)
 
 
 # POST-PROCESSING SCRIPT
@@ -623,6 +1010,14 @@ def test_post_script_reads_the_signoff_folder(tmp_path):
                             env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder)}, timeout=60)
     assert result.returncode == 0
     assert printed(result.stdout.splitlines())["span_db"] == pytest.approx(6.0, abs=1e-9)
+
+    # a two-cycle run in the folder is refused
+    old = write_samples(tmp_path / "old", samples_text(reference_cycles(straight()), LAST))
+    result = subprocess.run([sys.executable, str(POST), str(old)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=60)
+    assert (result.returncode, result.stdout) == (1, "")
+    assert "expected cycles 0 to 189" in result.stderr and len(result.stderr.splitlines()) == 1
+
     broken = write_samples(tmp_path / "broken", "codes = 171\n")
     result = subprocess.run([sys.executable, str(POST), str(broken)], capture_output=True, text=True,
                             cwd=tmp_path, timeout=60)
@@ -631,6 +1026,9 @@ def test_post_script_reads_the_signoff_folder(tmp_path):
 
 
 # SCHEMATIC RUN
+
+LOG = ["out_cm_v = 1.650000000000e+00", "summing_cm_v = 1.350000000000e+00"]
+
 
 def fake_ngspice(folder, samples, log_lines):
     """Stand-in for ngspice that writes the given samples and log."""
@@ -643,30 +1041,69 @@ def fake_ngspice(folder, samples, log_lines):
     return str(script)
 
 
-def run_fake(tmp_path, common_mode_time):
-    log = ["out_cm_v = 1.650000000000e+00", "summing_cm_v = 1.350000000000e+00"]
+def run_fake(tmp_path, common_mode_time, reference=False):
+    log = list(LOG)
     if common_mode_time is not None:
         log.append(f"common_mode_time = {common_mode_time}")
-    program = fake_ngspice(tmp_path, samples_text(cycles(straight()), LAST), log)
+    rows = reference_cycles(straight()) if reference else cycles(straight())
+    program = fake_ngspice(tmp_path, samples_text(rows, LAST), log)
     return codes.run_schematic("clindb codes bench\n.end\n", [], tmp_path / "run", "/opt/pdk/sky130A",
-                               ngspice=program)
+                               ngspice=program, reference=reference)
 
 
+def last_held(reference):
+    count = codes.reference_cycle_count(LAST) if reference else codes.cycle_count(LAST)
+    return count - 1, codes.sample_times(count - 1)[1]
+
+
+@pytest.mark.parametrize("reference", [False, True], ids=["one_cycle", "two_cycle"])
 @pytest.mark.parametrize("late_ps, passes", [(0, True), (249.5, True), (250.5, False), (-250.5, False),
                                              (codes.GRID_PS, False)])
-def test_common_mode_time_against_its_instant(tmp_path, late_ps, passes):
-    instant = codes.sample_times(codes.cycle_count(LAST) - 1)[1]
+def test_common_mode_time_against_its_instant(tmp_path, reference, late_ps, passes):
+    cycle, instant = last_held(reference)
     found = f"{(instant + late_ps) * 1e-12:.12e}"
     if passes:
-        gains, printed = run_fake(tmp_path, found)
+        gains, printed = run_fake(tmp_path, found, reference)
         assert gains == pytest.approx(straight(), abs=1e-12)
         assert printed == {"out_cm_v": 1.65, "summing_cm_v": 1.35}
     else:
-        with pytest.raises(CodesError, match=f"cycle {codes.cycle_count(LAST) - 1} took the common modes at"):
-            run_fake(tmp_path, found)
+        with pytest.raises(CodesError, match=f"cycle {cycle} took the common modes at"):
+            run_fake(tmp_path, found, reference)
 
 
 @pytest.mark.parametrize("found", [None, "nan", "4.79975e-05s", "later"])
 def test_common_mode_time_missing_or_garbled_fails(tmp_path, found):
     with pytest.raises(CodesError, match="the codes log prints no common_mode_time"):
         run_fake(tmp_path, found)
+
+
+def read_log(reference=False):
+    _, instant = last_held(reference)
+    return "\n".join([*LOG, f"common_mode_time = {instant * 1e-12:.12e}"]) + "\n"
+
+
+def test_read_run_takes_each_bench_its_own_way(tmp_path):
+    one = write_samples(tmp_path / "one", samples_text(cycles(straight(), offset=lambda code: 1e-4 * code), LAST))
+    two = write_samples(tmp_path / "two", samples_text(reference_cycles(straight()), LAST))
+    assert codes.read_run(one, read_log())[0] == pytest.approx(straight(), abs=1e-12)
+    assert codes.read_run(two, read_log(True), reference=True)[0] == pytest.approx(straight(), abs=1e-12)
+    with pytest.raises(CodesError, match="expected cycles 0 to 383"):
+        codes.read_run(one, read_log(True), reference=True)
+    with pytest.raises(CodesError, match="expected cycles 0 to 189"):
+        codes.read_run(two, read_log())
+
+
+def test_read_run_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(CodesError, match="not found, so the deck wrote no samples"):
+        codes.read_run(tmp_path, read_log())
+    folder = write_samples(tmp_path / "run", samples_text(cycles(straight()), LAST))
+    for name in ("out_cm_v", "summing_cm_v"):
+        log = "\n".join(line for line in read_log().splitlines() if not line.startswith(name))
+        with pytest.raises(CodesError, match=f"the codes log prints no {name}"):
+            codes.read_run(folder, log)
+
+
+def test_read_run_of_binary_samples_names_the_file(tmp_path):
+    folder = write_samples(tmp_path / "run", b"codes = 2\n\xff\xfe\x00garbage\n")
+    with pytest.raises(CodesError, match="is not a text file"):
+        codes.read_run(folder, read_log())

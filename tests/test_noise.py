@@ -15,8 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "noise.py"
 COMMITTED = ROOT / "benches" / "noise.sp"
 K_B = 1.380649e-23                 # J/K
-WARMUP = codes.WARMUP_CYCLES
+WARMUP = noise.WARMUP_CYCLES
 CYCLES = WARMUP + noise.MEASURED_CYCLES
+DRAWS = ("draw_p", "draw_n", "late_p", "late_n")
 VCM_V = 1.6483
 HOLD_V = 0.3e-3
 SAMPLED_V = 0.41e-3
@@ -33,35 +34,47 @@ CA_F, CX_F, CP_F = 1.37e-12, 0.41e-12, 0.083e-12
 # SAMPLES FILES
 
 def samples(sampled_v=SAMPLED_V, gain=GAIN, offset_v=OFFSET_V, input_ratio=INPUT_RATIO, residual=None, **change):
-    """Header and (cycle, input, output) rows, outputs at gain times the inputs, and a size that gives sampled_v.
+    """Header and (cycle, input, output, draws) rows, outputs at gain times the inputs, and a size that gives sampled_v.
 
-    The drawn inputs have input_ratio times the size as their rms, and
-    residual adds that many volts rms to the outputs that the inputs do not explain.
+    The draws of both inputs have input_ratio times half the size as their
+    rms, the input is the difference of the first two, and residual adds
+    that many volts rms to the outputs that the inputs do not explain.
     """
     generator = np.random.default_rng(2718)
-    draws = generator.standard_normal(noise.MEASURED_CYCLES)
     size = sampled_v / gain
-    inputs = draws * (size * input_ratio / np.std(draws, ddof=1))
+    target = size * input_ratio
+
+    # The inputs and all the draws together get exactly the target rms.
+    draws = generator.standard_normal((noise.MEASURED_CYCLES, len(DRAWS)))
+    draws = np.linalg.qr(draws - draws.mean(axis=0))[0]
+    draws[:, :2] *= target / np.std(draws[:, 0] - draws[:, 1], ddof=1)
+    needed = target ** 2 / 2 * (draws.size - 1) - np.sum(draws[:, :2] ** 2)
+    draws[:, 2:] *= math.sqrt(needed / np.sum(draws[:, 2:] ** 2))
+    inputs = draws[:, 0] - draws[:, 1]
     outputs = gain * inputs + offset_v
     if residual is not None:
         extra = generator.standard_normal(noise.MEASURED_CYCLES)
         extra -= np.polyval(np.polyfit(inputs, extra, 1), inputs)
         outputs += extra * (residual / np.std(extra, ddof=2))
-    rows = [(cycle, 2.3e-5 * (-1) ** cycle, 0.0412 - 0.00093 * cycle) for cycle in range(WARMUP)]
-    rows += [(WARMUP + index, float(input_v), float(output_v))
-             for index, (input_v, output_v) in enumerate(zip(inputs, outputs))]
+    rows = [(cycle, 2.3e-5 * (-1) ** cycle, 0.0412 - 0.00093 * cycle, (1.7e-5, -0.6e-5, 0.9e-5, 0.2e-5))
+            for cycle in range(WARMUP)]
+    rows += [(WARMUP + index, float(input_v), float(output_v), tuple(float(value) for value in drawn))
+             for index, (input_v, output_v, drawn) in enumerate(zip(inputs, outputs, draws))]
     header = {"out_p": VCM_V + 0.0123, "out_n": VCM_V - 0.0087, "vcm": VCM_V, "input_rms": size,
               "hold": HOLD_V} | change
     return header, rows
 
 
-def samples_text(header, rows, late_ps=lambda cycle: (0, 0)):
+def samples_text(header, rows, late_ps=lambda cycle: (0, 0, 0)):
     """The deck's records, with each cycle's times late_ps after their instants."""
     lines = [f"{name} = {header[name]!r}" for name in HEADER]
-    for cycle, input_v, output_v in rows:
-        read, held = (time + late for time, late in zip(noise.sample_times(cycle), late_ps(cycle)))
+    for cycle, input_v, output_v, drawn in rows:
+        instants = (*noise.sample_times(cycle), noise.late_time(cycle))
+        read, held, later = (time + late for time, late in zip(instants, (*late_ps(cycle), 0, 0)))
         lines += [f"cycle = {float(cycle):.12e}", f"input = {input_v!r}", f"input_time = {read * 1e-12:.12e}",
                   f"output = {output_v!r}", f"output_time = {held * 1e-12:.12e}"]
+        lines += [f"{name} = {value!r}" for name, value in zip(DRAWS, drawn)]
+        lines.append(f"late_time = {later * 1e-12:.12e}")
     return "\n".join(lines) + "\n"
 
 
@@ -89,7 +102,8 @@ def through_file(header, rows):
 
 def with_row(rows, cycle, input_v, output_v):
     changed = list(rows)
-    changed[cycle] = (cycle, input_v, output_v)
+    drawn = changed[cycle][3]
+    changed[cycle] = (cycle, input_v, output_v, (input_v + drawn[1], *drawn[1:]))
     return changed
 
 
@@ -106,8 +120,8 @@ def test_hold_and_sampled_noise_add_as_root_sum_of_squares(tmp_path):
 def test_sampled_gain_and_rms():
     header, rows = samples(sampled_v=0.287e-3, gain=2.3719, offset_v=-0.0113)
     found = through_file(header, rows)
-    outputs = [output_v for _, _, output_v in rows[WARMUP:]]
-    inputs = [input_v for _, input_v, _ in rows[WARMUP:]]
+    outputs = [row[2] for row in rows[WARMUP:]]
+    inputs = [row[1] for row in rows[WARMUP:]]
     assert found["sampled_gain"] == pytest.approx(2.3719, rel=1e-9)
     assert found["sampled_mv_rms"] == pytest.approx(0.287, rel=1e-9)
     assert found["sampled_spread_mv_rms"] == pytest.approx(float(np.std(outputs, ddof=1)) * 1e3, rel=1e-12)
@@ -144,22 +158,22 @@ def test_output_offsets_are_printed_in_mv():
 def test_warmup_is_not_counted():
     header, rows = samples()
     clean = through_file(header, rows)
-    for cycle in (0, 17, WARMUP - 1):
+    for cycle in range(WARMUP):
         assert through_file(header, with_row(rows, cycle, -7.3e20, 1e30)) == clean, cycle
 
 
 def test_first_measured_cycle_counts():
     header, rows = samples()
     clean = through_file(header, rows)
-    _, input_v, output_v = rows[WARMUP]
-    found = through_file(header, with_row(rows, WARMUP, input_v, output_v + 0.00037))
+    _, input_v, output_v, _ = rows[WARMUP]
+    found = through_file(header, with_row(rows, WARMUP, input_v, output_v + 0.000037))
     assert found["sampled_mv_rms"] != pytest.approx(clean["sampled_mv_rms"], rel=1e-6)
 
 
 def test_nan_in_a_warmup_output_fails():
     header, rows = samples()
     with pytest.raises(NoiseError):
-        through_file(header, with_row(rows, 23, 2.3e-5, float("nan")))
+        through_file(header, with_row(rows, WARMUP - 1, 2.3e-5, float("nan")))
 
 
 # LIMITS
@@ -208,7 +222,7 @@ GOOD = samples_text(GOOD_HEADER, GOOD_ROWS)
 
 
 def line_of(field, cycle):
-    return len(HEADER) + len(codes.FIELDS) * cycle + codes.FIELDS.index(field)
+    return len(HEADER) + len(noise.FIELDS) * cycle + noise.FIELDS.index(field)
 
 
 def edited(*changes):
@@ -260,17 +274,17 @@ BAD = {
     "vcm_missing": edited(delete(2, 3)),
     "hold_missing": edited(delete(4, 5)),
     "header_swapped": edited(swap(0, 1)),
-    "output_missing": edited(delete(line_of("output", 73), line_of("output", 73) + 1)),
+    "output_missing": edited(delete(line_of("output", 13), line_of("output", 13) + 1)),
     "fields_swapped": edited(swap(line_of("input", 12), line_of("output", 12))),
     "ends_in_cycle": edited(lambda lines: lines.pop()),
-    "cycle_fraction": edited(set_field("cycle", 57, 57.5)),
-    "cycle_nan": edited(set_field("cycle", 88, "nan")),
-    "cycle_missing": edited(delete(line_of("cycle", 73), line_of("cycle", 74))),
-    "cycle_extra": edited(lambda lines: lines.extend(samples_text(GOOD_HEADER, [(CYCLES, 1.3e-4, 3.1e-3)])
+    "cycle_fraction": edited(set_field("cycle", 17, 17.5)),
+    "cycle_nan": edited(set_field("cycle", 18, "nan")),
+    "cycle_missing": edited(delete(line_of("cycle", 13), line_of("cycle", 14))),
+    "cycle_extra": edited(lambda lines: lines.extend(samples_text(GOOD_HEADER, [(CYCLES, 1.3e-4, 3.1e-3, (1.1e-4, -0.2e-4, 0.4e-4, 0.7e-4))])
                                                      .splitlines()[len(HEADER):])),
     "cycles_from_one": edited(renumbered(1)),
-    "cycles_swapped": edited(*(swap(line_of("cycle", 60) + field, line_of("cycle", 61) + field)
-                               for field in range(len(codes.FIELDS)))),
+    "cycles_swapped": edited(*(swap(line_of("cycle", 20) + field, line_of("cycle", 21) + field)
+                               for field in range(len(noise.FIELDS)))),
     "warmup_only": edited(delete(line_of("cycle", WARMUP), None)),
     "hold_nan": edited(set_header("hold", "nan")),
     "hold_inf": edited(set_header("hold", "inf")),
@@ -282,7 +296,7 @@ BAD = {
     "input_rms_nan": edited(set_header("input_rms", "nan")),
     "input_rms_zero": edited(set_header("input_rms", 0.0)),
     "input_rms_negative": edited(set_header("input_rms", -1.988e-4)),
-    "output_nan": edited(set_field("output", 97, "nan")),
+    "output_nan": edited(set_field("output", 22, "nan")),
     "output_overflow": edited(set_field("output", WARMUP, "1e999")),
     "input_inf": edited(set_field("input", CYCLES - 1, "-inf")),
     "out_p_far": edited(set_header("out_p", VCM_V + 0.3127)),
@@ -291,14 +305,21 @@ BAD = {
     "grid_late": shifted(lambda cycle: (noise.GRID_PS, noise.GRID_PS)),
     "grid_early": shifted(lambda cycle: (-noise.GRID_PS, -noise.GRID_PS)),
     "output_grid_late": shifted(lambda cycle: (0, noise.GRID_PS)),
-    "warmup_time_late": shifted(lambda cycle: (126, 0) if cycle == 9 else (0, 0)),
-    "input_time_missing": edited(delete(line_of("input_time", 64), line_of("input_time", 64) + 1)),
-    "output_time_missing": edited(delete(line_of("output_time", 65), line_of("output_time", 65) + 1)),
-    "input_time_unit": edited(set_field("input_time", 64, "8.059e-06s")),
-    "output_time_nan": edited(set_field("output_time", 66, "nan")),
-    "input_time_inf": edited(set_field("input_time", 67, "inf")),
-    "output_time_first": edited(swap(line_of("output", 68), line_of("output_time", 68))),
-    "input_times_swapped": edited(swap(line_of("input_time", 69), line_of("input_time", 70))),
+    "warmup_time_late": shifted(lambda cycle: (126, 0) if cycle == 1 else (0, 0)),
+    "input_time_missing": edited(delete(line_of("input_time", 14), line_of("input_time", 14) + 1)),
+    "output_time_missing": edited(delete(line_of("output_time", 15), line_of("output_time", 15) + 1)),
+    "input_time_unit": edited(set_field("input_time", 14, "1.809e-06s")),
+    "output_time_nan": edited(set_field("output_time", 16, "nan")),
+    "input_time_inf": edited(set_field("input_time", 17, "inf")),
+    "output_time_first": edited(swap(line_of("output", 18), line_of("output_time", 18))),
+    "input_times_swapped": edited(swap(line_of("input_time", 19), line_of("input_time", 20))),
+    "late_time_late": edited(set_field("late_time", 11, repr((noise.late_time(11) + 126) * 1e-12))),
+    "late_time_missing": edited(delete(line_of("late_time", 12), line_of("late_time", 12) + 1)),
+    "late_p_nan": edited(set_field("late_p", 10, "nan")),
+    "draw_n_missing": edited(delete(line_of("draw_n", 9), line_of("draw_n", 9) + 1)),
+    "input_not_its_draws": edited(set_field("draw_p", 8, repr(GOOD_ROWS[8][3][0] + 1e-9))),
+    "late_draws_doubled": samples_text(GOOD_HEADER, [(*row[:3], (*row[3][:2], 2 * row[3][2], 2 * row[3][3]))
+                                                     for row in GOOD_ROWS]),
 }
 
 
@@ -335,13 +356,18 @@ def test_missing_samples_fail(capsys, tmp_path):
     ("garbled", "unparsed line 6 of the noise samples: 'Error: no such vector onoise_total'"),
     ("hold_missing", "begin with out_p, out_n, vcm, input_rms, cycle, expected out_p"),
     ("fields_swapped", f"line {line_of('cycle', 12) + 1} of the noise samples breaks the cycle, input, input_time, "
-                       "output, output_time order"),
+                       "output, output_time, draw_p, draw_n, late_p, late_n, late_time order"),
     ("ends_in_cycle", "end inside a cycle"),
-    ("cycle_missing", "sample 73 is numbered cycle 74"),
+    ("cycle_missing", "sample 13 is numbered cycle 14"),
+    ("late_p_nan", "cycle 10 of the samples holds a value that is not finite"),
+    ("draw_n_missing", f"line {line_of('cycle', 9) + 1} of the noise samples breaks"),
+    ("late_time_missing", f"line {line_of('cycle', 12) + 1} of the noise samples breaks"),
+    ("input_not_its_draws", "cycle 8 reads an input of"),
+    ("late_draws_doubled", "so they were not read on the noise points"),
     ("hold_nan", "hold is nan, so the run failed"),
     ("hold_negative", "the hold-phase noise is -0.0003 V, not above 0"),
     ("input_rms_zero", "the sampled-noise size is 0.0 V, not above 0"),
-    ("output_nan", "cycle 97 of the samples holds a value that is not finite"),
+    ("output_nan", "cycle 22 of the samples holds a value that is not finite"),
 ])
 def test_faults_are_named(name, message):
     with pytest.raises(NoiseError, match=re.escape(message)):
@@ -359,16 +385,18 @@ def instant_ns(cycle, field):
                   "more than half the 250 ps grid apart"),
     ("grid_early", f"cycle 0 took the input at {instant_ns(0, 0) - 0.25:.4f} ns, {instant_ns(0, 0):.4f} ns"),
     ("output_grid_late", f"cycle 0 took the output at {instant_ns(0, 1) + 0.25:.4f} ns, {instant_ns(0, 1):.4f} ns"),
-    ("warmup_time_late", f"cycle 9 took the input at {instant_ns(9, 0) + 0.126:.4f} ns, {instant_ns(9, 0):.4f} ns"),
-    ("output_time_nan", f"cycle 66 took the output at nan ns, {instant_ns(66, 1):.4f} ns intended"),
-    ("input_time_inf", f"cycle 67 took the input at inf ns, {instant_ns(67, 0):.4f} ns intended"),
-    ("input_times_swapped", f"cycle 69 took the input at {instant_ns(70, 0):.4f} ns, {instant_ns(69, 0):.4f} ns"),
-    ("input_time_missing", f"line {line_of('cycle', 64) + 1} of the noise samples breaks the cycle, input, "
-                           "input_time, output, output_time order"),
-    ("output_time_missing", f"line {line_of('cycle', 65) + 1} of the noise samples breaks"),
-    ("output_time_first", f"line {line_of('cycle', 68) + 1} of the noise samples breaks"),
-    ("input_time_unit", f"unparsed line {line_of('input_time', 64) + 1} of the noise samples: "
-                        "'input_time = 8.059e-06s'"),
+    ("warmup_time_late", f"cycle 1 took the input at {instant_ns(1, 0) + 0.126:.4f} ns, {instant_ns(1, 0):.4f} ns"),
+    ("output_time_nan", f"cycle 16 took the output at nan ns, {instant_ns(16, 1):.4f} ns intended"),
+    ("input_time_inf", f"cycle 17 took the input at inf ns, {instant_ns(17, 0):.4f} ns intended"),
+    ("input_times_swapped", f"cycle 19 took the input at {instant_ns(20, 0):.4f} ns, {instant_ns(19, 0):.4f} ns"),
+    ("input_time_missing", f"line {line_of('cycle', 14) + 1} of the noise samples breaks the cycle, input, "
+                           "input_time, output, output_time, draw_p"),
+    ("output_time_missing", f"line {line_of('cycle', 15) + 1} of the noise samples breaks"),
+    ("output_time_first", f"line {line_of('cycle', 18) + 1} of the noise samples breaks"),
+    ("input_time_unit", f"unparsed line {line_of('input_time', 14) + 1} of the noise samples: "
+                        "'input_time = 1.809e-06s'"),
+    ("late_time_late", f"cycle 11 took the late draws at {noise.late_time(11) * 1e-3 + 0.126:.4f} ns, "
+                       f"{noise.late_time(11) * 1e-3:.4f} ns intended"),
 ])
 def test_time_faults_are_named(name, message):
     with pytest.raises(NoiseError, match=re.escape(message)):
@@ -524,7 +552,7 @@ def test_deck_writes_the_header_in_the_order_parse_expects(deck):
     lines = deck.splitlines()
     order = [lines.index(f"print out_p out_n vcm input_rms > {noise.SAMPLES}"),
              lines.index(f"print hold >> {noise.SAMPLES}"),
-             lines.index(f"  print cycle input input_time output output_time >> {noise.SAMPLES}")]
+             lines.index(f"  print {' '.join(noise.FIELDS)} >> {noise.SAMPLES}")]
     assert order == sorted(order)
     assert sum(line.endswith(f" > {noise.SAMPLES}") for line in lines) == 1
 
@@ -542,8 +570,17 @@ def test_deck_reads_each_time_where_it_reads_the_value(deck):
     # the times are print records only, so the run takes no more points
     stop = noise.sample_times(CYCLES - 1)[1] + codes.EDGE_PS
     assert [line for line in lines if line.startswith(("save", "tran", "linearize"))] == [
-        "save v(outp) v(outn) v(inp) v(inn)", f"tran {noise.GRID_PS}p {stop}p 0 {noise.MAX_STEP_PS}p",
-        "linearize vod vid"]
+        "save v(outp) v(outn) v(inp) v(inn) v(vcm)", f"tran {noise.GRID_PS}p {stop}p 0 {noise.MAX_STEP_PS}p",
+        "linearize vod vid dp dn"]
+
+    # both inputs at the input instant and at the next trnoise point
+    assert loop[6:12] == [f"  let late = read + {noise.NOISE_STEP_PS // noise.GRID_PS}", "  let draw_p = dp[read]",
+                          "  let draw_n = dn[read]", "  let late_p = dp[late]", "  let late_n = dn[late]",
+                          "  let late_time = time[late]"]
+    assert "let dp = v(inp) - v(vcm)" in lines and "let dn = v(inn) - v(vcm)" in lines
+    for cycle in range(CYCLES):
+        steps, rest = divmod(noise.late_time(cycle), noise.NOISE_STEP_PS)
+        assert rest == 0 and steps % 2 == 0 and noise.late_time(cycle) < stop
 
 
 def test_deck_sets_the_code(deck):

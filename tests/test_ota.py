@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clindb import lut, ota
+from clindb import lut, ota, runs
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "lut"
@@ -122,10 +122,14 @@ def run_loop(folder, sizing, table="tt", temperature=27, vdd=3.3, bench=None):
     (folder / "loop.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
-    assert not re.search(r"error|singular", result.stdout + result.stderr, re.I)
+    return loop_figures(result.stdout + result.stderr)
+
+
+def loop_figures(log):
+    assert not re.search(r"error|singular", log, re.I)
     figures = {}
     for name in ("dc_gain_db", "pm_deg", "cm_offset_mv", "out_cm_v", "vcmfb_v", "supply_ua"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M)
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
         assert match, f"{name} not printed"
         figures[name] = float(match.group(1))
     return figures
@@ -133,7 +137,12 @@ def run_loop(folder, sizing, table="tt", temperature=27, vdd=3.3, bench=None):
 
 @pytest.fixture(scope="module")
 def loop_tt(designed, tmp_path_factory):
-    return run_loop(tmp_path_factory.mktemp("loop"), designed[1])
+    # signoff's own run at tt, where it has run this deck on this netlist
+    _, sizing = designed
+    found = runs.signoff_folder("loop", runs.corner("tt"), ota.loop_bench(sizing), [ROOT / "netlist" / "vga_ota.spice"])
+    if found is not None:
+        return loop_figures(runs.log_of(found))
+    return run_loop(tmp_path_factory.mktemp("loop"), sizing)
 
 
 @pytest.mark.slow

@@ -13,7 +13,7 @@ from clindb.settle import Cycle, SettleError
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "settle.py"
 LSB_V = 2.0 / 1024
-FIRST = codes.WARMUP_CYCLES
+FIRST = settle.WARMUP_CYCLES
 LAST = 171
 GAINS = {0: 1.0, LAST: 1.9826}
 BETAS = {0: 0.5, LAST: 0.3517}
@@ -519,7 +519,7 @@ BAD = {
     "fields_swapped": edited(swap(line_of("output", 3), line_of("reference", 3))),
     "times_swapped": edited(swap(line_of("input_time", 5), line_of("held_time", 5))),
     "ends_in_cycle": edited(lambda lines: lines.pop()),
-    "cycle_fraction": edited(set_line("cycle", 5, 45.5)),
+    "cycle_fraction": edited(set_line("cycle", 5, FIRST + 5.5)),
     "code_fraction": edited(set_line("code", 6, 171.5)),
     "cycle_missing": edited(delete(line_of("cycle", 5), line_of("cycle", 6))),
     "cycle_extra": edited(appended(*extra_cycles(LAST, 1))),
@@ -836,3 +836,70 @@ def test_deck_refuses_a_bit_count_that_does_not_match_the_ports(bits):
     rows = [(0, bits, 1, 0, 1.0, BETAS[0], MILLERS[0]), (LAST, bits, 1, 1, GAINS[LAST], BETAS[LAST], MILLERS[LAST])]
     with pytest.raises(SettleError):
         settle.deck(rows, 1.35, PORTS, IDEAL)
+
+
+# START FROM THE PHI1 OPERATING POINT
+
+def test_deck_starts_in_phi1_with_vcmfb_held(deck):
+    lines = deck.splitlines()
+    for name in ("phi1", "phi1e"):
+        line = next(line for line in lines if line.startswith(f"v{name} {name} 0 "))
+        assert line.startswith(f"v{name} {name} 0 pulse({{vdd}} 0 "), line
+    assert next(line for line in lines if line.startswith("vphi2 ")).startswith("vphi2 phi2 0 pulse(0 {vdd} ")
+    release = codes.START_RELEASE_PS
+    assert f"vstart start 0 pwl(0 {{vdd}} {release}p {{vdd}} {release + codes.EDGE_PS}p 0)" in lines
+    assert "sstart xdut.vcmfb servoheld start 0 hold" in lines
+    assert f"rservo servo servoheld {settle.SERVO_OHM:g}" in lines
+    assert "sstartref xref.vcmfb xref.vbcm start 0 hold" in lines
+    assert release + codes.EDGE_PS < codes.INPUT_PS
+
+
+def test_deck_measures_power_over_the_printed_cycles(deck):
+    first = FIRST * codes.PERIOD_PS
+    stop = settle.cycle_count(len(ROWS)) * codes.PERIOD_PS
+    assert f"meas tran supply_avg avg i(vdd) from={first}p to={stop}p" in deck.splitlines()
+    assert f"tran {codes.GRID_PS}p {stop}p 0 {settle.MAX_STEP_PS}p" in deck.splitlines()
+    assert settle.cycle_count(len(ROWS)) == FIRST + 8 == 10
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return settle.reference_deck(ROWS, 1.35, PORTS, IDEAL)
+
+
+def test_reference_deck_starts_with_every_phase_low_and_warms_up(reference):
+    lines = reference.splitlines()
+    for name in ("phi1", "phi1e", "phi2"):
+        line = next(line for line in lines if line.startswith(f"v{name} {name} 0 "))
+        assert line.startswith(f"v{name} {name} 0 pulse(0 {{vdd}} "), line
+    assert not [line for line in lines if line.startswith(("vstart", "sstart", "eservo"))]
+    first = settle.REFERENCE_WARMUP_CYCLES
+    assert first == 40 and lines.count(f"let cycle = {first}") == 1
+    assert f"meas tran supply_avg avg i(vdd) from={first * codes.PERIOD_PS}p to={(first + 8) * codes.PERIOD_PS}p" in lines
+
+
+def test_deck_and_reference_differ_in_the_start_alone(deck, reference):
+    # the reference numbers its cycles from 40, so the cycle lines are left out
+    def body(text):
+        return [line for line in text.splitlines() if not re.match(r"(let \w+ = (time|vid|vsd|vdr|vod|vor)\[|let cycle = |"
+                                                                   r"let out_cm_v|let summing_cm_v|meas |tran |\+ |v\w+ \w+ 0 p)", line)]
+    started = [line for line in body(deck) if line not in body(reference)]
+    assert started and all(line.startswith(("*", "vstart", "eservo", "rservo", "sstart", ".model hold", "vphi"))
+                           or line == "" for line in started), started
+
+
+def test_figures_take_the_warmup_of_their_deck(tmp_path):
+    started = assemble(block(0), lsb_block(LAST, 0.2))
+    old = assemble(block(0), lsb_block(LAST, 0.2), start=settle.REFERENCE_WARMUP_CYCLES)
+    assert settle.figures(old, SUPPLY_A, SUPPLY_V, settle.REFERENCE_WARMUP_CYCLES) == \
+        settle.figures(started, SUPPLY_A, SUPPLY_V)
+    with pytest.raises(SettleError, match="expected whole blocks of 4 from cycle 2"):
+        settle.figures(old, SUPPLY_A, SUPPLY_V)
+    with pytest.raises(SettleError, match="expected whole blocks of 4 from cycle 40"):
+        settle.figures(started, SUPPLY_A, SUPPLY_V, settle.REFERENCE_WARMUP_CYCLES)
+    folder = write_samples(tmp_path / "old", samples_text(old))
+    assert settle.read_run(folder, reference=True)["error_code"] == LAST
+    with pytest.raises(SettleError):
+        settle.read_run(folder)
+    with pytest.raises(SettleError, match="not found"):
+        settle.read_run(tmp_path / "none", reference=True)

@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import linearity
 from .caps import MAX_CODES
 
@@ -23,8 +25,13 @@ BITS_PS = 0
 GRID_PS = 500                      # output grid of the transient
 
 # STIMULUS
-WARMUP_CYCLES = 40
-CYCLES_PER_CODE = 2
+START_CYCLES = 8                   # at code 0, from the phi1 operating point
+ZERO_EVERY = 20                    # a zero-input cycle follows code 0, every 20th code and the last
+START_RELEASE_PS = 20000           # vcmfb let go of vbcm, inside phi1 of the first cycle
+ZERO_TOLERANCE_V = 1e-3            # input of a signal cycle against +-Vin
+# The reading of a zero-input cycle is taken as the offset, so an input left
+# on it would shift the gains near it by its own size times the gain.
+ZERO_INPUT_TOLERANCE_V = 2e-5
 VIN_DIFF_V = 0.45
 VCM_V = 1.65
 IBIAS_A = 10e-6
@@ -65,8 +72,24 @@ def check_time(cycle, what, found_s, intended_ps, grid_ps, error):
                     f"intended, more than half the {grid_ps} ps grid apart")
 
 
+def plan(codes):
+    """(code, input level) of every cycle, with the level +1, -1 or 0.
+
+    The input sign alternates from cycle to cycle through the start and the
+    codes, and a zero-input cycle after a code gives the offset there.
+    """
+    cycles = [(0, 1 if cycle % 2 == 0 else -1) for cycle in range(START_CYCLES)]
+    sign = 1
+    for code in range(codes + 1):
+        cycles.append((code, sign))
+        sign = -sign
+        if code % ZERO_EVERY == 0 or code == codes:
+            cycles.append((code, 0))
+    return cycles
+
+
 def cycle_count(codes):
-    return WARMUP_CYCLES + CYCLES_PER_CODE * (codes + 1)
+    return len(plan(codes))
 
 
 # DECK
@@ -75,34 +98,65 @@ def pulse(delay_ps, high_ps):
     return (f"pulse(0 {{vdd}} {delay_ps}p {EDGE_PS}p {EDGE_PS}p {high_ps}p {PERIOD_PS}p)")
 
 
-def _levels(values):
-    """PWL of a static control that takes one value per code, set in phi1 of the code's first cycle."""
+def high_first(high_ps):
+    """A phase that is high at t = 0 and falls after high_ps, the same as pulse(0, high_ps) from its first rise on."""
+    low_ps = PERIOD_PS - 2 * EDGE_PS - high_ps
+    return f"pulse({{vdd}} 0 {EDGE_PS + high_ps}p {EDGE_PS}p {EDGE_PS}p {low_ps}p {PERIOD_PS}p)"
+
+
+def start_lines(instance="xdut"):
+    """The phi1 clocks and the vcmfb hold of a transient that starts from the phi1 operating point."""
+    return [
+        "* START",
+        "* The operating point is the phi1 state with vcmfb on vbcm, so the",
+        "* common-mode loop starts close to its own level.",
+        f"vstart start 0 pwl(0 {{vdd}} {START_RELEASE_PS}p {{vdd}} {START_RELEASE_PS + EDGE_PS}p 0)",
+        f"sstart {instance}.vcmfb {instance}.vbcm start 0 hold",
+        ".model hold sw vt={vdd/2} vh=0 ron=1k roff=1e15",
+    ]
+
+
+def _pwl(values, times_ps, level):
+    """PWL lines of a control that takes values[i] from times_ps[i] on."""
     points = [(0, values[0])]
-    for index, value in enumerate(values):
-        if index and value != values[index - 1]:
-            time = (WARMUP_CYCLES + CYCLES_PER_CODE * index) * PERIOD_PS + BITS_PS
-            points += [(time, values[index - 1]), (time + EDGE_PS, value)]
-    pairs = [f"{time}p {'{vdd}' if level else '0'}" for time, level in points]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            points += [(times_ps[index], values[index - 1]), (times_ps[index] + EDGE_PS, values[index])]
+    pairs = [f"{time}p {level(value)}" for time, value in points]
     return ["+ " + " ".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
 
 
+def _check_table(table):
+    codes = [row[0] for row in table]
+    if codes != list(range(len(codes))) or len(codes) < linearity.MIN_CODES + 1:
+        raise CodesError(f"the code table must run from 0 in steps of 1, got {codes[:3]}... ({len(codes)} rows)")
+
+
 def deck(table, vcmx_v, ports, title="clindb codes bench of vga_fine"):
-    """Transient deck of every code, two cycles each, after the warm-up at code 0.
+    """Transient deck of every code, one cycle each with the input sign alternating, and the zero-input cycles.
 
     table rows are (code, bits, sel1, sel2) with bits in the order of the
     ports b0, b1, ...
     """
-    codes = [row[0] for row in table]
-    if codes != list(range(len(codes))) or len(codes) < linearity.MIN_CODES + 1:
-        raise CodesError(f"the code table must run from 0 in steps of 1, got {codes[:3]}... ({len(codes)} rows)")
-    cycles = cycle_count(len(codes) - 1)
-    stop_ps = cycles * PERIOD_PS
+    _check_table(table)
+    cycles = plan(len(table) - 1)
+    stop_ps = len(cycles) * PERIOD_PS
     bits = [name for name in ports if re.fullmatch(r"b\d+", name)]
     selects = [name for name in ports if name in ("sel1", "sel2")]
     half = VIN_DIFF_V / 2
 
+    # The input of a cycle is set at the rise of phi2 in the cycle before,
+    # and its code at the rise of phi1.
+    levels = [level for _, level in cycles]
+    swaps = [0] + [(cycle - 1) * PERIOD_PS + SWAP_PS for cycle in range(1, len(cycles))]
+    starts = [cycle * PERIOD_PS + BITS_PS for cycle in range(len(cycles))]
+    rows = [table[code] for code, _ in cycles]
+
+    def side(sign):
+        return lambda level: f"{{vcm {'+' if sign * level > 0 else '-'} {half:g}}}" if level else "{vcm}"
+
     lines = [
-        f"{title}, {len(codes)} codes at {1e12 / PERIOD_PS / 1e6:g} MS/s",
+        f"{title}, {len(table)} codes at {1e12 / PERIOD_PS / 1e6:g} MS/s",
         "* generated by clindb stage from the code table, do not edit",
         f".param vcm={VCM_V:g} vcmx={vcmx_v:g}",
         f".options {OPTIONS}",
@@ -114,24 +168,34 @@ def deck(table, vcmx_v, ports, title="clindb codes bench of vga_fine"):
         f"ib vdd ibias {IBIAS_A:g}",
         "",
         "* CLOCKS",
-        f"vphi1 phi1 0 {pulse(0, HIGH_PS)}",
-        f"vphi1e phi1e 0 {pulse(0, HIGH_PS - EARLY_PS)}",
+        f"vphi1 phi1 0 {high_first(HIGH_PS)}",
+        f"vphi1e phi1e 0 {high_first(HIGH_PS - EARLY_PS)}",
         f"vphi2 phi2 0 {pulse(PHI2_DELAY_PS, HIGH_PS)}",
         "",
+        *start_lines(),
+        "",
         "* INPUT",
-        "* +Vin in even cycles and -Vin in odd ones, swapped in phi2",
-        f"vinp inp 0 pulse({{vcm + {half:g}}} {{vcm - {half:g}}} {SWAP_PS}p {EDGE_PS}p {EDGE_PS}p "
-        f"{PERIOD_PS - EDGE_PS}p {2 * PERIOD_PS}p)",
-        f"vinn inn 0 pulse({{vcm - {half:g}}} {{vcm + {half:g}}} {SWAP_PS}p {EDGE_PS}p {EDGE_PS}p "
-        f"{PERIOD_PS - EDGE_PS}p {2 * PERIOD_PS}p)",
+        "* +Vin and -Vin in turn, and 0 in the cycle after code 0, every",
+        f"* {ZERO_EVERY}th code and the last",
+        "vinp inp 0 pwl(", *_pwl(levels, swaps, side(1)), "+ )",
+        "vinn inn 0 pwl(", *_pwl(levels, swaps, side(-1)), "+ )",
         "",
         "* CODE",
     ]
     for position, name in enumerate(bits):
-        lines += [f"v{name} {name} 0 pwl(", *_levels([row[1][position] for row in table]), "+ )"]
+        lines += [f"v{name} {name} 0 pwl(", *_pwl([row[1][position] for row in rows], starts, _rail), "+ )"]
     for index, name in enumerate(selects):
-        lines += [f"v{name} {name} 0 pwl(", *_levels([row[2 + index] for row in table]), "+ )"]
-    lines += [
+        lines += [f"v{name} {name} 0 pwl(", *_pwl([row[2 + index] for row in rows], starts, _rail), "+ )"]
+    lines += _stage_and_control(ports, len(table) - 1, len(cycles), stop_ps)
+    return "\n".join(lines) + "\n"
+
+
+def _rail(level):
+    return "{vdd}" if level else "0"
+
+
+def _stage_and_control(ports, last_code, cycles, stop_ps):
+    return [
         "",
         "* STAGE",
         "xdut " + " ".join("0" if name == "vss" else name for name in ports) + " vga_fine",
@@ -148,7 +212,7 @@ def deck(table, vcmx_v, ports, title="clindb codes bench of vga_fine"):
         "let outcm = (v(outp) + v(outn))/2",
         "let sumcm = (v(xdut.xp) + v(xdut.xn))/2",
         "linearize vod vid outcm sumcm",
-        f"let codes = {len(codes) - 1}",
+        f"let codes = {last_code}",
         f"print codes > {SAMPLES}",
         "let cycle = 0",
         f"while cycle < {cycles}",
@@ -169,7 +233,6 @@ def deck(table, vcmx_v, ports, title="clindb codes bench of vga_fine"):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 # POST-PROCESSING
@@ -215,28 +278,48 @@ def parse(text):
     return int(codes), samples
 
 
-def gains(samples, codes, vin_v=VIN_DIFF_V, tolerance_v=1e-3):
-    """Gain in dB of codes 0 to codes, from the two cycles after the warm-up that belong to each code."""
-    expected = cycle_count(codes)
+def _check_cycles(samples, expected, counts):
     found = [sample.cycle for sample in samples]
     if found != list(range(expected)):
-        raise CodesError(f"the samples hold {len(samples)} cycles, expected cycles 0 to {expected - 1} "
-                         f"({WARMUP_CYCLES} of warm-up and {CYCLES_PER_CODE} per code)")
+        raise CodesError(f"the samples hold {len(samples)} cycles, expected cycles 0 to {expected - 1} ({counts})")
     for sample in samples:
         read, held = sample_times(sample.cycle)
         check_time(sample.cycle, "input", sample.input_time_s, read, GRID_PS, CodesError)
         check_time(sample.cycle, "output", sample.output_time_s, held, GRID_PS, CodesError)
 
+
+def _check_sample(sample, code, level, vin_v, tolerance_v):
+    if not (math.isfinite(sample.input_v) and math.isfinite(sample.output_v)):
+        raise CodesError(f"cycle {sample.cycle} (code {code}) holds a value that is not finite")
+    if abs(sample.input_v - level * vin_v) > tolerance_v:
+        raise CodesError(f"cycle {sample.cycle} (code {code}) read {sample.input_v:.4f} V at the input, "
+                         f"expected {level * vin_v:+.4f} V")
+
+
+def gains(samples, codes, vin_v=VIN_DIFF_V, tolerance_v=ZERO_TOLERANCE_V):
+    """Gain in dB of codes 0 to codes, each from its one cycle less the offset of the zero-input cycles.
+
+    The offset between two zero-input cycles is interpolated linearly in
+    the code.
+    """
+    cycles = plan(codes)
+    _check_cycles(samples, len(cycles), f"{START_CYCLES} at the start, one a code and the zero-input cycles")
+    signal, offsets = {}, {}
+    for sample, (code, level) in list(zip(samples, cycles))[START_CYCLES:]:
+        _check_sample(sample, code, level, vin_v, tolerance_v)
+        if not level and not abs(sample.input_v) <= ZERO_INPUT_TOLERANCE_V:
+            raise CodesError(f"cycle {sample.cycle} (code {code}) read {sample.input_v * 1e6:.2f} uV at the input "
+                             f"of a zero-input cycle, more than {ZERO_INPUT_TOLERANCE_V * 1e6:g} uV")
+        if level:
+            signal[code] = sample
+        else:
+            offsets[code] = sample.output_v
+    anchors = sorted(offsets)
+    offset = np.interp(np.arange(codes + 1), anchors, [offsets[code] for code in anchors])
+
     result = []
     for code in range(codes + 1):
-        plus, minus = samples[WARMUP_CYCLES + CYCLES_PER_CODE * code:][:CYCLES_PER_CODE]
-        for sample, sign in ((plus, 1), (minus, -1)):
-            if not (math.isfinite(sample.input_v) and math.isfinite(sample.output_v)):
-                raise CodesError(f"cycle {sample.cycle} (code {code}) holds a value that is not finite")
-            if abs(sample.input_v - sign * vin_v) > tolerance_v:
-                raise CodesError(f"cycle {sample.cycle} (code {code}) read {sample.input_v:.4f} V at the input, "
-                                 f"expected {sign * vin_v:+.4f} V")
-        ratio = (plus.output_v - minus.output_v) / (plus.input_v - minus.input_v)
+        ratio = (signal[code].output_v - offset[code]) / signal[code].input_v
         if not ratio > 0:
             raise CodesError(f"code {code} has a gain of {ratio:.4g}, not above 0")
         result.append(20.0 * math.log10(ratio))
@@ -283,31 +366,113 @@ def main(argv=None):
     return 0
 
 
+# TWO-CYCLE REFERENCE
+# The bench before the one-cycle bench: 40 cycles of warm-up from the
+# operating point with every phase low, then +Vin and -Vin at each code, the
+# offset cancelled by their difference. It is kept to hold the one-cycle
+# bench to it.
+
+WARMUP_CYCLES = 40                 # also the warm-up of the settle and noise benches
+CYCLES_PER_CODE = 2
+
+
+def reference_cycle_count(codes):
+    return WARMUP_CYCLES + CYCLES_PER_CODE * (codes + 1)
+
+
+def reference_deck(table, vcmx_v, ports, title="clindb codes bench of vga_fine"):
+    _check_table(table)
+    cycles = reference_cycle_count(len(table) - 1)
+    half = VIN_DIFF_V / 2
+    times = [0] + [(WARMUP_CYCLES + CYCLES_PER_CODE * index) * PERIOD_PS + BITS_PS for index in range(1, len(table))]
+    lines = [
+        f"{title}, {len(table)} codes at {1e12 / PERIOD_PS / 1e6:g} MS/s",
+        "* generated by clindb stage from the code table, do not edit",
+        f".param vcm={VCM_V:g} vcmx={vcmx_v:g}",
+        f".options {OPTIONS}",
+        "",
+        "* SUPPLY AND BIAS",
+        "vdd vdd 0 {vdd}",
+        "vvcm vcm 0 {vcm}",
+        "vvcmx vcmx 0 {vcmx}",
+        f"ib vdd ibias {IBIAS_A:g}",
+        "",
+        "* CLOCKS",
+        f"vphi1 phi1 0 {pulse(0, HIGH_PS)}",
+        f"vphi1e phi1e 0 {pulse(0, HIGH_PS - EARLY_PS)}",
+        f"vphi2 phi2 0 {pulse(PHI2_DELAY_PS, HIGH_PS)}",
+        "",
+        "* INPUT",
+        "* +Vin in even cycles and -Vin in odd ones, swapped in phi2",
+        f"vinp inp 0 pulse({{vcm + {half:g}}} {{vcm - {half:g}}} {SWAP_PS}p {EDGE_PS}p {EDGE_PS}p "
+        f"{PERIOD_PS - EDGE_PS}p {2 * PERIOD_PS}p)",
+        f"vinn inn 0 pulse({{vcm - {half:g}}} {{vcm + {half:g}}} {SWAP_PS}p {EDGE_PS}p {EDGE_PS}p "
+        f"{PERIOD_PS - EDGE_PS}p {2 * PERIOD_PS}p)",
+        "",
+        "* CODE",
+    ]
+    bits = [name for name in ports if re.fullmatch(r"b\d+", name)]
+    selects = [name for name in ports if name in ("sel1", "sel2")]
+    for position, name in enumerate(bits):
+        lines += [f"v{name} {name} 0 pwl(", *_pwl([row[1][position] for row in table], times, _rail), "+ )"]
+    for index, name in enumerate(selects):
+        lines += [f"v{name} {name} 0 pwl(", *_pwl([row[2 + index] for row in table], times, _rail), "+ )"]
+    lines += _stage_and_control(ports, len(table) - 1, cycles, cycles * PERIOD_PS)
+    return "\n".join(lines) + "\n"
+
+
+def reference_gains(samples, codes, vin_v=VIN_DIFF_V, tolerance_v=ZERO_TOLERANCE_V):
+    """Gain in dB of codes 0 to codes, from the two cycles after the warm-up that belong to each code."""
+    _check_cycles(samples, reference_cycle_count(codes),
+                  f"{WARMUP_CYCLES} of warm-up and {CYCLES_PER_CODE} per code")
+    result = []
+    for code in range(codes + 1):
+        plus, minus = samples[WARMUP_CYCLES + CYCLES_PER_CODE * code:][:CYCLES_PER_CODE]
+        _check_sample(plus, code, 1, vin_v, tolerance_v)
+        _check_sample(minus, code, -1, vin_v, tolerance_v)
+        ratio = (plus.output_v - minus.output_v) / (plus.input_v - minus.input_v)
+        if not ratio > 0:
+            raise CodesError(f"code {code} has a gain of {ratio:.4g}, not above 0")
+        result.append(20.0 * math.log10(ratio))
+    return result
+
+
 # SCHEMATIC RUN
 
 TIMEOUT_S = 600.0
 
 
-def run_schematic(bench_text, netlists, folder, kit_dir, corner="tt", vdd_v=3.3, temperature_c=27.0,
-                  ngspice="ngspice", timeout=TIMEOUT_S):
-    """Run the codes bench at one corner and return (gains in dB, printed common modes)."""
-    from . import spice
-
-    folder = Path(folder)
-    (folder / SAMPLES).unlink(missing_ok=True)
-    log = spice.run_bench(bench_text, "codes", netlists, folder, kit_dir, CodesError, corner, vdd_v, temperature_c,
-                          ngspice, timeout)
+def read_run(folder, log, reference=False):
+    """Gains in dB and printed common modes of a run of the deck in folder, with its ngspice log."""
     printed = {}
     for name in ("out_cm_v", "summing_cm_v", "common_mode_time"):
         match = re.search(rf"^{name}\s*=\s*({_NUMBER})\s*$", log, re.MULTILINE)
         if match is None:
             raise CodesError(f"the codes log prints no {name}")
         printed[name] = float(match.group(1))
-    path = folder / SAMPLES
+    path = Path(folder) / SAMPLES
     if not path.is_file():
         raise CodesError(f"{path} not found, so the deck wrote no samples")
-    codes, samples = parse(path.read_text())
-    result = gains(samples, codes)
-    last = cycle_count(codes) - 1
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise CodesError(f"{path} is not a text file") from None
+    codes, samples = parse(text)
+    if reference:
+        result, last = reference_gains(samples, codes), reference_cycle_count(codes) - 1
+    else:
+        result, last = gains(samples, codes), cycle_count(codes) - 1
     check_time(last, "common modes", printed.pop("common_mode_time"), sample_times(last)[1], GRID_PS, CodesError)
     return result, printed
+
+
+def run_schematic(bench_text, netlists, folder, kit_dir, corner="tt", vdd_v=3.3, temperature_c=27.0,
+                  ngspice="ngspice", timeout=TIMEOUT_S, sample=None, rescap=None, reference=False):
+    """Run the codes bench at one corner, or on one mismatch sample, and return (gains in dB, printed common modes)."""
+    from . import spice
+
+    folder = Path(folder)
+    (folder / SAMPLES).unlink(missing_ok=True)
+    log = spice.run_bench(bench_text, "codes", netlists, folder, kit_dir, CodesError, corner, vdd_v, temperature_c,
+                          ngspice, timeout, sample, rescap)
+    return read_run(folder, log, reference)

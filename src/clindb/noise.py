@@ -17,7 +17,16 @@ SERVO_GAIN = 100
 HOLD_OHM = 1e12                    # noiseless dc path of every chain inner net
 
 # SAMPLED KT/C
-MEASURED_CYCLES = 100
+# The run starts in the phi2 state, and the first cycle's output sits about
+# 0.4 sigma of the solver's residual off the rest. One more cycle is kept.
+WARMUP_CYCLES = 2
+# The figure takes the gain of the outputs on the sampled inputs, and that gain
+# spreads by the residual over the output rms over sqrt(N), 0.7 % at ss with
+# 25 cycles and 0.3 % of the output noise. The count is set by the check of the
+# input size instead, which reads both inputs at both trnoise points of every
+# measured cycle, 100 draws in all.
+MEASURED_CYCLES = 25
+DRAWS_PER_CYCLE = 4
 NOISE_STEP_PS = codes.PERIOD_PS // 2
 # trnoise draws a new value every half period from t = 0 and interpolates
 # linearly between them. The clock is moved so that a point falls halfway
@@ -26,14 +35,22 @@ NOISE_STEP_PS = codes.PERIOD_PS // 2
 # at the start of the edge stops ngspice with a time step too small.
 SHIFT_PS = codes.INPUT_PS + codes.EDGE_PS // 2 - NOISE_STEP_PS
 GRID_PS = 250
-INPUT_TOLERANCE = 0.3              # sampled input rms against its size, 4 sigma of 100 samples
+INPUT_TOLERANCE = 0.3              # sampled input rms against its size, 4 sigma of 100 draws
+DRAW_MATCH = 1e-6                  # input against the difference of its two draws, as a share of the size
 RESIDUAL_LIMIT = 0.1               # output rms that the sampled inputs leave unexplained
 MAX_STEP_PS = codes.MAX_STEP_PS
 # KLU is left out here, because with it these decks stall after the operating point.
 OPTIONS = "method=gear reltol=3e-3 trtol=40 rshunt=1e12"
 
+# The deck that this one replaced, kept to hold it to that deck. It reads the
+# difference of the inputs once a cycle after a warm-up of 40 cycles.
+REFERENCE_WARMUP_CYCLES = codes.WARMUP_CYCLES
+REFERENCE_MEASURED_CYCLES = 100
+
 SAMPLES = "noise_samples.txt"
 _HEADER = ("out_p", "out_n", "vcm", "input_rms", "hold")
+FIELDS = (*codes.FIELDS, "draw_p", "draw_n", "late_p", "late_n", "late_time")
+REFERENCE_FIELDS = codes.FIELDS
 
 
 class NoiseError(ValueError):
@@ -68,11 +85,26 @@ def sample_times(cycle):
     return start + codes.INPUT_PS + codes.EDGE_PS // 2 - SHIFT_PS, start + codes.SAMPLE_PS - SHIFT_PS
 
 
+def late_time(cycle):
+    """The trnoise point half a period after the input sample, in ps."""
+    return sample_times(cycle)[0] + NOISE_STEP_PS
+
+
 def deck(row, vcmx_v, ports, coefficient, inner_nets, title="clindb noise bench of vga_fine"):
     """Static phi2 .noise and the sampled-noise transient at one code.
 
     row is (code, bits, sel1, sel2) with bits in the order of the ports b0, b1, ...
     """
+    return _deck(row, vcmx_v, ports, coefficient, inner_nets, title, WARMUP_CYCLES + MEASURED_CYCLES, True)
+
+
+def reference_deck(row, vcmx_v, ports, coefficient, inner_nets, title="clindb noise bench of vga_fine"):
+    """The deck that this one replaced, with 140 cycles and the input difference read once a cycle."""
+    return _deck(row, vcmx_v, ports, coefficient, inner_nets, title,
+                 REFERENCE_WARMUP_CYCLES + REFERENCE_MEASURED_CYCLES, False)
+
+
+def _deck(row, vcmx_v, ports, coefficient, inner_nets, title, cycles, draws):
     code, word, sel1, sel2 = row
     if not (coefficient > 0 and math.isfinite(coefficient)):
         raise NoiseError(f"the trnoise size {coefficient!r} is not a positive number")
@@ -80,7 +112,6 @@ def deck(row, vcmx_v, ports, coefficient, inner_nets, title="clindb noise bench 
     if len(bits) != len(word):
         raise NoiseError(f"code {code} has {len(word)} bits, the stage {len(bits)}")
     levels = dict(zip(bits, word)) | {"sel1": sel1, "sel2": sel2}
-    cycles = codes.WARMUP_CYCLES + MEASURED_CYCLES
     stop_ps = sample_times(cycles - 1)[1] + codes.EDGE_PS
     phi2_fall = _clock(codes.SAMPLE_PS)
     phi2_low = codes.PERIOD_PS - codes.HIGH_PS - 2 * codes.EDGE_PS
@@ -149,11 +180,16 @@ def deck(row, vcmx_v, ports, coefficient, inner_nets, title="clindb noise bench 
         f"noise v(outp,outn) vnref dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
         "let hold = onoise_total",
         f"print hold >> {SAMPLES}",
-        "save v(outp) v(outn) v(inp) v(inn)",
+        "save v(outp) v(outn) v(inp) v(inn)" + (" v(vcm)" if draws else ""),
         f"tran {GRID_PS}p {stop_ps}p 0 {MAX_STEP_PS}p",
         "let vod = v(outp) - v(outn)",
         "let vid = v(inp) - v(inn)",
-        "linearize vod vid",
+    ]
+    if draws:
+        lines += ["let dp = v(inp) - v(vcm)", "let dn = v(inn) - v(vcm)", "linearize vod vid dp dn"]
+    else:
+        lines.append("linearize vod vid")
+    lines += [
         "let cycle = 0",
         f"while cycle < {cycles}",
         f"  let read = (cycle*{codes.PERIOD_PS} + {sample_times(0)[0]})/{GRID_PS}",
@@ -162,7 +198,18 @@ def deck(row, vcmx_v, ports, coefficient, inner_nets, title="clindb noise bench 
         "  let input_time = time[read]",
         "  let output = vod[held]",
         "  let output_time = time[held]",
-        f"  print {' '.join(codes.FIELDS)} >> {SAMPLES}",
+    ]
+    if draws:
+        lines += [
+            f"  let late = read + {NOISE_STEP_PS // GRID_PS}",
+            "  let draw_p = dp[read]",
+            "  let draw_n = dn[read]",
+            "  let late_p = dp[late]",
+            "  let late_n = dn[late]",
+            "  let late_time = time[late]",
+        ]
+    lines += [
+        f"  print {' '.join(FIELDS if draws else REFERENCE_FIELDS)} >> {SAMPLES}",
         "  let cycle = cycle + 1",
         "end",
         ".endc",
@@ -173,27 +220,27 @@ def deck(row, vcmx_v, ports, coefficient, inner_nets, title="clindb noise bench 
 
 # POST-PROCESSING
 
-def parse(text):
-    """Operating point, hold-phase noise and the (cycle, input, input_time, output, output_time) of every cycle."""
+def parse(text, fields=FIELDS):
+    """Operating point, hold-phase noise and the values of fields for every cycle."""
     records = spice.read_records(text, NoiseError, "noise samples")
     names = tuple(name for _, name, _ in records[:len(_HEADER)])
     if names != _HEADER:
         raise NoiseError(f"the noise samples begin with {', '.join(names)}, expected {', '.join(_HEADER)}")
     header = {name: value for _, name, value in records[:len(_HEADER)]}
     rest = records[len(_HEADER):]
-    width = len(codes.FIELDS)
+    width = len(fields)
     cycles = []
     for first in range(0, len(rest), width):
         group = rest[first:first + width]
-        if tuple(name for _, name, _ in group) != codes.FIELDS[:len(group)]:
-            raise NoiseError(f"line {group[0][0]} of the noise samples breaks the {', '.join(codes.FIELDS)} order")
+        if tuple(name for _, name, _ in group) != fields[:len(group)]:
+            raise NoiseError(f"line {group[0][0]} of the noise samples breaks the {', '.join(fields)} order")
         if len(group) < width:
             raise NoiseError("the noise samples end inside a cycle")
         cycles.append(tuple(value for _, _, value in group))
     return header, cycles
 
 
-def figures(header, cycles):
+def _check_header(header):
     for name, value in header.items():
         if not math.isfinite(value):
             raise NoiseError(f"{name} is {value!r}, so the run failed")
@@ -207,27 +254,54 @@ def figures(header, cycles):
     if not header["input_rms"] > 0:
         raise NoiseError(f"the sampled-noise size is {header['input_rms']!r} V, not above 0")
 
-    expected = codes.WARMUP_CYCLES + MEASURED_CYCLES
-    for index, (cycle, input_v, input_s, output_v, output_s) in enumerate(cycles):
-        if not all(math.isfinite(value) for value in (cycle, input_v, output_v)):
+
+def _check_cycles(cycles, expected, draws):
+    for index, values in enumerate(cycles):
+        cycle, input_v, input_s, output_v, output_s = values[:5]
+        if not all(math.isfinite(value) for value in (cycle, input_v, output_v, *values[5:9])):
             raise NoiseError(f"cycle {index} of the samples holds a value that is not finite")
         if cycle != index:
             raise NoiseError(f"sample {index} is numbered cycle {cycle:g}")
         read, held = sample_times(index)
         codes.check_time(index, "input", input_s, read, GRID_PS, NoiseError)
         codes.check_time(index, "output", output_s, held, GRID_PS, NoiseError)
+        if draws:
+            codes.check_time(index, "late draws", values[9], late_time(index), GRID_PS, NoiseError)
     if len(cycles) != expected:
         raise NoiseError(f"the samples hold {len(cycles)} cycles, expected cycles 0 to {expected - 1}")
-    measured = np.array([(input_v, output_v) for _, input_v, _, output_v, _ in cycles[codes.WARMUP_CYCLES:]])
-    inputs, outputs = measured[:, 0], measured[:, 1]
-    input_rms = float(np.std(inputs, ddof=1))
+
+
+def _input_rms(header, measured, draws):
+    """The rms of the sampled input difference, from every draw of both inputs or from the inputs alone."""
+    if not draws:
+        return float(np.std([values[1] for values in measured], ddof=1))
+    for values in measured:
+        cycle, input_v, draw_p, draw_n = values[0], values[1], values[5], values[6]
+        if abs(input_v - (draw_p - draw_n)) > DRAW_MATCH * header["input_rms"]:
+            raise NoiseError(f"cycle {cycle:g} reads an input of {input_v * 1e6:.3f} uV, not the difference of its "
+                             f"draws {draw_p * 1e6:.3f} and {draw_n * 1e6:.3f} uV")
+    pooled = [value for values in measured for value in values[5:9]]
+    return float(np.std(pooled, ddof=1)) * math.sqrt(2)
+
+
+def figures(header, cycles, reference=False):
+    """Output noise and its parts from the samples of the deck, or of the reference deck."""
+    _check_header(header)
+    warmup, count = ((REFERENCE_WARMUP_CYCLES, REFERENCE_MEASURED_CYCLES) if reference
+                     else (WARMUP_CYCLES, MEASURED_CYCLES))
+    _check_cycles(cycles, warmup + count, not reference)
+    measured = cycles[warmup:]
+    input_rms = _input_rms(header, measured, not reference)
     if abs(input_rms / header["input_rms"] - 1) > INPUT_TOLERANCE:
         raise NoiseError(f"the sampled inputs have {input_rms * 1e6:.1f} uV rms against a size of "
                          f"{header['input_rms'] * 1e6:.1f} uV, so they were not read on the noise points")
+
     # ngspice seeds the white noise of trnoise from its process id, so the
     # draws differ from run to run. The sampled part is therefore the gain of
     # the outputs on the sampled inputs times the size, which repeats, and not
-    # the spread of 100 draws, which moves by 7 % at one sigma.
+    # the spread of the outputs, which moves by 14 % at one sigma over 25 cycles.
+    inputs = np.array([values[1] for values in measured])
+    outputs = np.array([values[3] for values in measured])
     spread = float(np.std(outputs, ddof=1))
     gain, offset = (float(value) for value in np.polyfit(inputs, outputs, 1))
     residual = float(np.std(outputs - gain * inputs - offset, ddof=2))
@@ -249,7 +323,8 @@ def figures(header, cycles):
     }
 
 
-def report(folder):
+def read_run(folder, reference=False):
+    """Figures of a run of the deck, or of the reference deck, from the samples in folder."""
     path = Path(folder) / SAMPLES
     if not path.is_file():
         raise NoiseError(f"{path} not found, so the deck wrote no samples")
@@ -257,8 +332,11 @@ def report(folder):
         text = path.read_text()
     except UnicodeDecodeError:
         raise NoiseError(f"{path} is not a text file") from None
-    values = figures(*parse(text))
-    return [f"{name} = {value!r}" for name, value in values.items()]
+    return figures(*parse(text, REFERENCE_FIELDS if reference else FIELDS), reference)
+
+
+def report(folder):
+    return [f"{name} = {value!r}" for name, value in read_run(folder).items()]
 
 
 def main(argv=None):

@@ -7,9 +7,11 @@ from . import codes, spice
 from .budgets import ACCURACY_BITS
 
 # STIMULUS
+WARMUP_CYCLES = 2                  # at code 0 from the phi1 operating point, ahead of the first block
 SETTLING_CYCLES = 2                # after each code change, not measured
 MEASURED_CYCLES = 2                # +Vin and then -Vin
 CYCLES_PER_CODE = SETTLING_CYCLES + MEASURED_CYCLES
+REFERENCE_WARMUP_CYCLES = codes.WARMUP_CYCLES     # from every phase low, in the deck that this one replaced
 FULL_SCALE_V = 1.0                 # differential output of a full-scale hold, half of 2 Vpp
 SWING_VPP_DIFF = 2.0
 LSB_V = SWING_VPP_DIFF / 2 ** ACCURACY_BITS
@@ -25,6 +27,10 @@ HELD_PS = codes.SAMPLE_PS          # the same at the end of phi2, with the outpu
 DRIFT_PS = 20000                   # the ideal copy is read again this long before the end of phi2
 IDEAL_DRIFT_LSB = 0.05             # largest move of the ideal copy over the last DRIFT_PS of phi2
 DRAINS = ("xdut.xota.dn", "xdut.xota.dp")          # drains of the pair devices under xp and xn
+
+# START
+SERVO_GAIN = 100                   # of the vcmfb servo that holds the output common mode for the operating point
+SERVO_OHM = 1e9
 
 # IDEAL AMPLIFIER
 IDEAL_GAIN = 1e6
@@ -50,8 +56,8 @@ class SettleError(ValueError):
     pass
 
 
-def cycle_count(codes_measured):
-    return codes.WARMUP_CYCLES + CYCLES_PER_CODE * codes_measured
+def cycle_count(codes_measured, warmup=WARMUP_CYCLES):
+    return warmup + CYCLES_PER_CODE * codes_measured
 
 
 def ideal_amplifier():
@@ -71,6 +77,34 @@ def ideal_amplifier():
         "rbias ibias vss 100k",
         f".ends {AMPLIFIER_CELL}",
     ]) + "\n"
+
+
+def _clocks(started):
+    """The clock sources, and where the run is started, the holds on vcmfb for the phi1 operating point."""
+    if not started:
+        return [f"vphi1 phi1 0 {codes.pulse(0, codes.HIGH_PS)}",
+                f"vphi1e phi1e 0 {codes.pulse(0, codes.HIGH_PS - codes.EARLY_PS)}",
+                f"vphi2 phi2 0 {codes.pulse(codes.PHI2_DELAY_PS, codes.HIGH_PS)}"]
+    release = codes.START_RELEASE_PS
+    return [
+        f"vphi1 phi1 0 {codes.high_first(codes.HIGH_PS)}",
+        f"vphi1e phi1e 0 {codes.high_first(codes.HIGH_PS - codes.EARLY_PS)}",
+        f"vphi2 phi2 0 {codes.pulse(codes.PHI2_DELAY_PS, codes.HIGH_PS)}",
+        "",
+        "* START",
+        "* For the operating point a servo on vcmfb puts the output common mode on",
+        "* vcm, and it lets go inside the first phi1. A hold of vcmfb on vbcm leaves",
+        "* the output common mode 0.5 V high at ss, and code 0 then takes 14 cycles",
+        "* to come within 0.005 LSB of its settled figure.",
+        f"vstart start 0 pwl(0 {{vdd}} {release}p {{vdd}} {release + codes.EDGE_PS}p 0)",
+        f"eservo servo 0 vol='v(xdut.vbcm) + {SERVO_GAIN}*((v(outp) + v(outn))/2 - vcm)'",
+        "* The servo acts through 1 Gohm, or its loop rings in the first 20 ns at ff.",
+        f"rservo servo servoheld {SERVO_OHM:g}",
+        "sstart xdut.vcmfb servoheld start 0 hold",
+        "* vcmfb of the ideal copy drives nothing and settles on its vbcm source.",
+        "sstartref xref.vcmfb xref.vbcm start 0 hold",
+        ".model hold sw vt={vdd/2} vh=0 ron=1k roff=1e15",
+    ]
 
 
 def _levels(values, start_cycle):
@@ -107,8 +141,17 @@ def deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of v
     rows are (code, bits, sel1, sel2, gain, beta, miller) with bits in the
     order of the ports b0, b1, ..., the gain as a ratio, beta the hold
     feedback factor of the code and miller the gate-drain capacitance of one
-    pair device over Ca - Cx.
+    pair device over Ca - Cx. The run starts from the phi1 operating point.
     """
+    return _deck(rows, vcmx_v, ports, reference_netlist, title, WARMUP_CYCLES, True)
+
+
+def reference_deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of vga_fine"):
+    """The deck that the started deck replaced, with every phase low at the operating point and a longer warm-up."""
+    return _deck(rows, vcmx_v, ports, reference_netlist, title, REFERENCE_WARMUP_CYCLES, False)
+
+
+def _deck(rows, vcmx_v, ports, reference_netlist, title, warmup, started):
     if len(rows) < 2 or rows[0][0] != 0:
         raise SettleError(f"the settle bench needs code 0 and at least one more code, got {[r[0] for r in rows]}")
     for row in rows:
@@ -122,9 +165,9 @@ def deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of v
     for row in rows:
         if len(row[1]) != len(bits):
             raise SettleError(f"code {row[0]} has {len(row[1])} bits, the stage {len(bits)}")
-    cycles = cycle_count(len(rows))
+    cycles = cycle_count(len(rows), warmup)
     stop_ps = cycles * codes.PERIOD_PS
-    first = codes.WARMUP_CYCLES
+    first = warmup
     selects = [name for name in ports if name in ("sel1", "sel2")]
 
     amplitudes = [FULL_SCALE_V / rows[0][4]] * first
@@ -147,9 +190,7 @@ def deck(rows, vcmx_v, ports, reference_netlist, title="clindb settle bench of v
         f"ib vdd ibias {codes.IBIAS_A:g}",
         "",
         "* CLOCKS",
-        f"vphi1 phi1 0 {codes.pulse(0, codes.HIGH_PS)}",
-        f"vphi1e phi1e 0 {codes.pulse(0, codes.HIGH_PS - codes.EARLY_PS)}",
-        f"vphi2 phi2 0 {codes.pulse(codes.PHI2_DELAY_PS, codes.HIGH_PS)}",
+        *_clocks(started),
         "",
         "* INPUT",
         "* full scale of the code, +Vin in even cycles and -Vin in odd ones",
@@ -294,7 +335,7 @@ def check_times(cycle):
                          cycle.cycle * codes.PERIOD_PS + _TIMES[name], codes.GRID_PS, SettleError)
 
 
-def code_errors(cycles):
+def code_errors(cycles, warmup=WARMUP_CYCLES):
     """Settling error of every code from the stage alone, with the ideal copy's figures, in LSB.
 
     Charge is conserved on a floating summing node from the opening of phi1e
@@ -304,10 +345,10 @@ def code_errors(cycles):
     capacitance takes as the drains move. Every figure comes from the last
     +Vin and -Vin cycles of the code, in the order of the codes.
     """
-    expected = list(range(codes.WARMUP_CYCLES, codes.WARMUP_CYCLES + len(cycles)))
+    expected = list(range(warmup, warmup + len(cycles)))
     if [cycle.cycle for cycle in cycles] != expected or len(cycles) % CYCLES_PER_CODE:
         raise SettleError(f"the samples hold cycles {[c.cycle for c in cycles][:3]}..., expected whole blocks of "
-                          f"{CYCLES_PER_CODE} from cycle {codes.WARMUP_CYCLES}")
+                          f"{CYCLES_PER_CODE} from cycle {warmup}")
     if len(cycles) < 2 * CYCLES_PER_CODE or cycles[0].code != 0:
         raise SettleError(f"the samples must measure code 0 and at least one more code, got codes "
                           f"{sorted({cycle.code for cycle in cycles})}")
@@ -358,8 +399,8 @@ def code_errors(cycles):
     return errors
 
 
-def figures(cycles, supply_a, supply_v):
-    errors = code_errors(cycles)
+def figures(cycles, supply_a, supply_v, warmup=WARMUP_CYCLES):
+    errors = code_errors(cycles, warmup)
     if not (math.isfinite(supply_a) and supply_a > 0):
         raise SettleError(f"the mean supply current is {supply_a!r} A, not a positive number")
     if not (math.isfinite(supply_v) and supply_v > 0):
@@ -376,7 +417,8 @@ def figures(cycles, supply_a, supply_v):
     return out
 
 
-def report(folder):
+def read_run(folder, reference=False):
+    """Figures of a run of the deck, or of the reference deck, from the samples in folder."""
     path = Path(folder) / SAMPLES
     if not path.is_file():
         raise SettleError(f"{path} not found, so the deck wrote no samples")
@@ -384,8 +426,11 @@ def report(folder):
         text = path.read_text()
     except UnicodeDecodeError:
         raise SettleError(f"{path} is not a text file") from None
-    values = figures(*parse(text))
-    return [f"{name} = {value!r}" for name, value in values.items()]
+    return figures(*parse(text), REFERENCE_WARMUP_CYCLES if reference else WARMUP_CYCLES)
+
+
+def report(folder):
+    return [f"{name} = {value!r}" for name, value in read_run(folder).items()]
 
 
 def main(argv=None):

@@ -66,20 +66,49 @@ def read_records(text, error, what):
 _TROUBLE = re.compile(r"error|aborted|singular|too small|cannot|not found", re.IGNORECASE)
 
 
-def schematic_deck(bench_text, netlists, kit_dir, corner="tt", vdd_v=3.3, temperature_c=27.0, seed=1):
-    """The bench with the kit's models, the corner, a fixed seed and the cells, as signoff would give them."""
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+
+
+def model_lines(kit_dir, process="tt", rescap=None, mismatch=False):
+    """The kit's model files of a process corner, with its resistors and capacitors at 'high' or 'low' if given."""
+    combined = Path(kit_dir) / "libs.tech" / "combined"
+    spread = {None: ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+    if rescap not in spread:
+        raise ValueError(f"res and cap must be high or low, not {rescap!r}")
+    parameter, corner = spread[rescap]
+    lines = [f".param MC_MM_SWITCH={int(bool(mismatch))}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {combined}/continuous/parameters_{kind}.spice"
+              for kind in (f"fet_{process}", f"res_{parameter}", f"cap_{parameter}")]
+    lines += [f".include {combined}/continuous/{name}.spice" for name in MODEL_FILES]
+    lines += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice"]
+    name = "res_typical__cap_typical" if rescap is None else f"res_{rescap}__cap_{rescap}"
+    lines += [f".include {combined}/rescap/{name}.spice", f".include {combined}/rescap/{name}__lin.spice"]
+    return lines
+
+
+def schematic_deck(bench_text, netlists, kit_dir, corner="tt", vdd_v=3.3, temperature_c=27.0, seed=1, sample=None,
+                   rescap=None):
+    """The bench with the kit's models, the corner, a fixed seed and the cells, as signoff would give them.
+
+    A sample number turns mismatch on and takes the number as its seed, as
+    signoff numbers its samples. rescap puts the resistors and capacitors
+    at their high or low corner.
+    """
     title, _, body = bench_text.partition("\n")
-    library = Path(kit_dir) / "libs.tech" / "combined" / "sky130.lib.spice"
-    lines = [title, f".lib {library} {corner}", f".option seed={seed}", f".param vdd={vdd_v:g}",
-             f".temp {temperature_c:g}"]
+    # The corner's files are included one by one, as signoff does, because
+    # .lib takes 3.4 s to find its section in the kit's library.
+    lines = [title, *model_lines(kit_dir, corner, rescap, sample is not None),
+             f".option seed={seed if sample is None else sample}"]
+    lines += [f".param vdd={vdd_v:g}", f".temp {temperature_c:g}"]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     return "\n".join(lines) + "\n" + body
 
 
 def run_bench(bench_text, name, netlists, folder, kit_dir, error, corner="tt", vdd_v=3.3, temperature_c=27.0,
-              ngspice="ngspice", timeout=600.0):
+              ngspice="ngspice", timeout=600.0, sample=None, rescap=None):
     """Run a bench deck on the schematic at one corner and return its log, refusing any line that reports trouble."""
-    text = schematic_deck(bench_text, netlists, kit_dir, corner, vdd_v, temperature_c)
+    text = schematic_deck(bench_text, netlists, kit_dir, corner, vdd_v, temperature_c, sample=sample, rescap=rescap)
     log = run_batch(text, f"{name}.sp", folder, error, ngspice, timeout, f"{name}.log",
                     {".spiceinit": SPICEINIT}).read_text()
     for number, line in enumerate(log.splitlines(), 1):
