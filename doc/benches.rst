@@ -84,7 +84,7 @@ turns what it writes into ``noise_samples.txt`` into the figures.
 - .noise of v(outp, outn) from 1 kHz to 10 GHz, 20 points a decade, gives the
   hold-phase noise. Below about 30 Hz the 1 Gohm paths set the noise gain, so
   the band starts at 1 kHz.
-- A transient from the same state runs 40 warm-up cycles and 100 measured
+- A transient from the same state runs 2 warm-up cycles and 25 measured
   cycles at 8 MS/s. Each input is ``vcm`` plus its own trnoise source of rms 1
   scaled by k sqrt(T), with k = sqrt(k_B (Ca + Cx + Cp))/(Ca + Cx) at code 171
   with the unit at cap low, so the charge sampled on each summing node has the
@@ -92,8 +92,17 @@ turns what it writes into ``noise_samples.txt`` into the figures.
   and interpolates between points, so the clock is placed with a point a
   quarter of an edge into every fall of phi1e. A point exactly on the edge
   stops ngspice with a time step too small. The sampled part is the gain of the
-  100 differential outputs at the end of phi2 on the sampled inputs, times the
-  size, because trnoise draws differ from run to run.
+  25 differential outputs at the end of phi2 on the sampled inputs, times the
+  size, because trnoise draws differ from run to run. The gain spreads by about
+  0.7 % at ss, far inside the margin of the noise rows. Both inputs are read at
+  both trnoise points of every measured cycle, so the check of the input size
+  still has 100 draws.
+- The 140-cycle deck that this one replaced (40 warm-up and 100 measured
+  cycles) is kept as ``noise.reference_deck``. The hold part must agree with it
+  within 1e-6 and the sampled gain within four standard errors of the two fits
+  together, at tt, ss and ff. In the signoff runs of the earlier deck only the
+  first transient cycle sat off the others, by about 0.4 sigma of the solver
+  residual, so 2 warm-up cycles are kept.
 
 The figure is ``out_mv_rms`` = sqrt(hold^2 + sampled^2). The script also prints
 the two parts, the gain of the outputs on the sampled inputs, the input rms and
@@ -172,12 +181,25 @@ but its own settling.
 
 The stimulus and the rest of the post-processing:
 
-- 40 warm-up cycles at code 0, then four cycles at code 0 and four at code 171.
-  The last two of each code are measured, +Vin and then -Vin. The input is full
-  scale for the code, 1 V/G differential, so every hold is a step from 0 to
-  +-1 V differential.
+- The run starts from the phi1 operating point (phi1 and phi1e high at t = 0).
+  For that point a servo on ``xdut.vcmfb`` puts the output common mode on
+  ``vcm``, acting through 1 Gohm because a direct servo rings at ff, and lets
+  go 20 ns into the first phi1. Holding ``vcmfb`` on ``vbcm`` instead leaves
+  the output common mode 0.5 V high at ss, and code 0 then needs 14 cycles to
+  come within 0.005 LSB. The copy's ``vcmfb`` is held on its own ``vbcm``
+  source in the same way.
+- 2 cycles at code 0, then four cycles at code 0 and four at code 171, 10 in
+  all. The last two of each code are measured, +Vin and then -Vin. The input is
+  full scale for the code, 1 V/G differential, so every hold is a step from 0
+  to +-1 V differential.
+- The 48-cycle deck that this one replaced (40 warm-up cycles from an operating
+  point with every phase low) is kept as ``settle.reference_deck``. A test
+  holds the new deck to it at tt, ss and ff, the error figures within
+  0.005 LSB, the stage less its copy within 0.01 LSB and the power within
+  0.5 %. The largest differences measured on the schematic were 0.0002 LSB and
+  0.04 %.
 - ``power_mw`` is the mean supply voltage times the mean current of the stage's
-  ``vdd`` source over the eight measured cycles. It includes the 10 uA into
+  ``vdd`` source over the eight cycles of the two codes. It includes the 10 uA into
   ``ibias`` and the own inverters, and not the power of the clock sources.
 - The script refuses a missing or extra cycle, a code block that does not hold
   one code, inputs of the wrong sign or of unequal size, a stage or copy more

@@ -115,14 +115,14 @@ phi1e switches inject charge onto the summing nodes as they open.
 Codes bench
 -----------
 
-benches/codes.sp runs the stage at 8 MS/s with 1 pF on each output, 40 warm-up
-cycles at code 0 and then two cycles for every code (+0.45 V and then -0.45 V
-differential), and benches/codes.py takes the gain of each code from the
-difference of its two outputs, so the offset drops out (doc/benches.rst). One
-run at tt took 49.4 s on one core in ``make bench`` (bench/bench_codes.py, on
-the tree of commit c261e97 with the KLU solver), within its 3 minute budget,
-and one settle run and one noise run took 26.2 s and 24.5 s
-(bench/bench_hold.py). These ran beside a 2-core CI run on the other cores.
+benches/codes.sp runs the stage at 8 MS/s with 1 pF on each output, 8 cycles
+at code 0 from the phi1 operating point, then one cycle for every code with the
+input sign alternating (+0.45 V and -0.45 V differential) and a zero-input
+cycle after code 0, every 20th code and code 171. benches/codes.py takes the
+offset from the zero-input cycles, interpolated linearly in code, and the gain
+of each code from its one output less that offset (doc/benches.rst). The deck
+replaced one of 40 warm-up cycles and two cycles a code, whose run cost twice
+as much. The one-core times are in doc/ci_times.md.
 
 The figures below come from ``signoff run signoff/vga_fine.toml`` in the CI run
 of commit c261e97 under ``taskset -c 2-7`` (build/signoff/vga_fine/spec/codes),

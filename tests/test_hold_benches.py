@@ -295,7 +295,9 @@ def test_agreement_with_the_copy_either_side_of_its_window():
 
 
 # Without mismatch the two arrays are equal, so the difference of the stage and
-# its copy holds the settling error alone, and the two figures must agree.
+# its copy holds the settling error alone, and the two figures must agree. The
+# two listed misses are cases of the schematic array, so they read the
+# schematic run even where signoff's run holds the extracted one.
 @pytest.mark.slow
 def test_summing_node_figure_against_the_copy_at_the_top_code(results):
     assert agrees_with_the_copy(results["settle_tt"], 171)
@@ -306,7 +308,7 @@ def test_summing_node_figure_against_the_copy_at_the_top_code(results):
                                        "figure reads about 0.04 LSB more error than the stage less its copy, "
                                        "mostly the copy's own error")
 def test_summing_node_figure_against_the_copy_at_code_0(results):
-    assert agrees_with_the_copy(results["settle_tt"], 0)
+    assert agrees_with_the_copy(results["settle_tt_schematic"], 0)
 
 
 @pytest.mark.slow
@@ -314,7 +316,7 @@ def test_summing_node_figure_against_the_copy_at_code_0(results):
                                        "about 21 % less error at code 171 than the stage less its copy, mostly "
                                        "the copy's own error")
 def test_summing_node_figure_against_the_copy_at_ff(results):
-    assert agrees_with_the_copy(results["settle_ff"], 171)
+    assert agrees_with_the_copy(results["settle_ff_schematic"], 171)
 
 
 def drawn_gains(design):

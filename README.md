@@ -45,9 +45,9 @@ Every flow target sets up a missing `.venv` first, so `make layout` alone also w
 | `switches` | build/switches/report.md, every switch sized at its on-resistance peak |
 | `signoff` | netlist, layout and `signoff run signoff/vga_fine.toml` |
 | `test` | the test suite |
-| `bench` | `clindb size` end to end on one core, the layout generator, the OTA sizing from built tables, the full table sweep, and one codes, one settle and one noise run of the schematic at tt on one core |
+| `bench` | `clindb size` end to end on one core, the layout generator, the OTA sizing from built tables, the full table sweep, and one run of the codes, settle and noise decks and of the longer decks they replaced, on the schematic at tt on one core |
 
-CI runs `.ci/run`, which installs what it needs, runs the test suite, builds everything from source, runs `signoff run` whole and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it needs, builds everything from source, runs `signoff run` whole, runs the test suite and prints `signoff/pending`. The tests run after signoff, so a test that needs a bench run that signoff has just made at the same corner reads it from build/signoff instead of simulating the deck again, and runs the deck itself only where there is none.
 
 ## Files
 
