@@ -125,24 +125,26 @@ replaced one of 40 warm-up cycles and two cycles a code, whose run cost twice
 as much. The one-core times are in doc/ci_times.md.
 
 The figures below come from ``signoff run signoff/vga_fine.toml`` in the CI run
-of commit c261e97 under ``taskset -c 2-7`` (build/signoff/vga_fine/spec/codes),
-with the park switches at the size of their selectors and the 600 uA tail of
-the OTA. A run of the spec rows on the tree just before that commit gave the
-same figures, and the noise figures within 0.3 %. ss is 2.97 V at 85 C with cap high, ff is
-3.63 V at -40 C with cap low, and the 20 samples are the mismatch samples at tt.
-1 LSB is the span over 171. The spec rows judge the samples, and the ``_pvt``
-rows judge tt, ss and ff.
+of commit 8f9568d on 8 cores (build/signoff/vga_fine/spec/codes), the first run
+of the one-cycle deck in CI. ss is 2.97 V at 85 C with cap high, ff is 3.63 V at
+-40 C with cap low, and the 20 samples are the mismatch samples at tt. 1 LSB is
+the span over 171. The spec rows judge the samples, and the ``_pvt`` rows judge
+tt, ss and ff.
 
 =============  =========  ==============  ===============  ===============  ==========  ==========
 run            span (dB)  least step      largest |DNL|    largest |INL|    output CM   summing CM
                5.9 - 6.1  (dB) >= 0       (LSB) <= 1       (LSB) <= 2       (V)         (V)
 =============  =========  ==============  ===============  ===============  ==========  ==========
-tt             5.962      0.0093 (155)    0.733 (155)      1.540 (84)       1.676       1.383
-ss             5.962      0.0094 (155)    0.731 (155)      1.518 (84)       1.670       1.377
-ff             5.963      0.0093 (155)    0.732 (155)      1.538 (86)       1.668       1.377
-20 samples     5.961 to   0.0081 to       0.720 to         1.522 to         1.667 to    1.374 to
-               5.964      0.0098          0.767            1.569            1.682       1.389
+tt             5.962      0.0094 (155)    0.732 (155)      1.540 (82)       1.677       1.383
+ss             5.961      0.0094 (155)    0.731 (155)      1.523 (84)       1.671       1.378
+ff             5.963      0.0095 (155)    0.728 (155)      1.530 (86)       1.668       1.377
+20 samples     5.961 to   0.0082 to       0.718 to         1.523 to         1.667 to    1.374 to
+               5.963      0.0098          0.766            1.570            1.683       1.389
 =============  =========  ==============  ===============  ===============  ==========  ==========
+
+Against the two-cycle deck in the CI run of commit 49e11a0, on the same
+netlists, the span moved by at most 0.0003 dB, the DNL by at most 0.005 LSB and
+the INL by at most 0.008 LSB at all 23 runs.
 
 The gain span, monotonic, DNL and INL rows are met on the schematic at every
 corner and sample. The rows themselves stay in ``signoff/pending`` until the
@@ -188,6 +190,28 @@ steps reported an INL of 2.90 LSB at tt and 2.66 LSB at ss, where runs with
 reltol = 1e-3 and 2 ns steps gave 1.52 to 1.53 LSB. With 5 ns steps code 171 lies within 3e-4 dB of the tight run.
 The comparison test above is what caught the error, so it stays in the suite.
 
+The one-cycle deck has the numerical error of a single cycle at each code,
+where the two-cycle deck averaged two. We ran variants of it on the netlists of
+commit 49e11a0 with signoff's model headers, outside the repository, and
+compared them with the two-cycle deck of the CI run of that commit at all 23
+runs.
+
+- Code by code the two decks differ by up to 0.03 LSB in INL and 0.05 LSB in
+  DNL, for every spacing of the zero-input cycles from 4 to 20 codes, so this
+  is the spread of the solver and not of the offset interpolation.
+- The largest |DNL| and |INL| are where the row looks. A variant with the
+  zero-input cycles every 16 codes read the DNL at sample 17 0.025 LSB below
+  the two-cycle deck. Both decks rerun at reltol = 1e-3 with 2 ns steps agreed
+  within 0.002 LSB there (0.739 and 0.742 LSB), so the gap was the error of the
+  committed tolerances at code 155, not a property of the method.
+- The committed spacing of 20 codes gave the figures of the table above, within
+  0.008 LSB of the two-cycle deck at every run.
+- A start with a servo on ``vcmfb`` (as in the settle bench) and 2 start cycles
+  in place of 8 settles within 2 uV from the first cycle and would save 6
+  cycles, but it moved the INL at sample 17 by 0.021 LSB against the two-cycle
+  deck, with a sign that alternates with the input over the top codes, so it
+  was not taken.
+
 Settle bench
 ------------
 
@@ -196,7 +220,7 @@ each sign, and benches/settle.py takes the error at the end of the hold from the
 stage's own summing nodes and pair drains by charge conservation, in LSB of
 2 V/1024 (doc/benches.rst). The ideal copy beside it is a cross-check that must
 have settled. The figures below come from the same ``signoff run`` as the codes
-bench. signoff supplies the extracted ``vga_caps`` to both the stage and its
+bench, with the 10-cycle deck. signoff supplies the extracted ``vga_caps`` to both the stage and its
 copy, as ``signoff help spec`` documents, while the rest of the stage is the
 schematic.
 
@@ -206,9 +230,9 @@ run            error at 0    error at 171  settling      stage less    power    
 =============  ============  ============  ============  ============  ==========  ==========
 tt             -0.137        -0.207        0.207         -0.209        2.52        1.671
 ss             -0.192        -0.322        0.322         -0.308        2.30        1.670
-ff             -0.106        -0.158        0.158         -0.196        2.71        1.669
+ff             -0.107        -0.158        0.158         -0.196        2.71        1.669
 20 samples     -0.146 to     -0.221 to     0.197 to      -0.327 to     2.33 to     1.662 to
-               -0.130        -0.197        0.221         -0.034        2.73        1.676
+               -0.130        -0.197        0.221         -0.035        2.73        1.676
 =============  ============  ============  ============  ============  ==========  ==========
 
 - The settling and ``settling_pvt`` rows are met on the schematic at every
@@ -283,19 +307,19 @@ Noise bench
 
 benches/noise.sp runs .noise in the static phi2 state at code 171 with the loop
 closed at DC, and then the sampled kT/C from trnoise sources at the inputs
-(doc/benches.rst). The figures below come from the same ``signoff run``, where
-the noise bench ran on the extracted array. The ``noise`` row judges the 20
+(doc/benches.rst). The figures below come from the same ``signoff run``, with
+the 27-cycle deck. The ``noise`` row judges the 20
 samples and ``noise_pvt`` judges tt, ss and ff.
 
 =============  ============  ============  ============  ==========  ==============
 run            hold (mV)     sampled (mV)  total (mV)    sampled     output offset
                                            <= 0.56       gain        (mV)
 =============  ============  ============  ============  ==========  ==============
-tt             0.109         0.093         0.143         1.955       0.50
-ss             0.126         0.101         0.162         1.939       0.45
-ff             0.089         0.083         0.121         1.970       0.55
-20 samples     0.108 to      0.093         0.1426 to     1.947 to    -0.89 to 1.79
-               0.109                       0.1438        1.958
+tt             0.109         0.093         0.143         1.954       0.50
+ss             0.126         0.100         0.161         1.916       0.45
+ff             0.089         0.083         0.121         1.966       0.55
+20 samples     0.108 to      0.092 to      0.1424 to     1.936 to    -0.89 to 1.79
+               0.109         0.094         0.1442        1.968
 =============  ============  ============  ============  ==========  ==============
 
 - The noise rows are met with a margin of 3.5 at ss. Every output sat within

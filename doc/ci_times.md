@@ -95,3 +95,40 @@ Commit c261e97 copies the lock with its seven `_pvt` rows, takes the settle figu
 Both runs are well under the 60-minute budget, and the 2-core total of c4aa8f0 (88.8 min) no longer stands. One codes run at tt took 49.4 s on one core in `make bench` on this tree, against the 83 s that the KLU change gave on a loaded machine, so part of the drop is the machine. A settle run took 26.2 s and a noise run 24.5 s (bench/bench_hold.py), both beside the 2-core run.
 
 Commit 0137c90 adds only fast tests and docs to c261e97. Its `bash .ci/run` on a fresh clone, with an empty HOME, CI=true and a copy of shared/ beside the clone, ran alone on all 8 cores and took 1407 s (23.5 min): 31 s for the venv and the tables, 231 s for the test suite (1046 passed, 6 xfail), 20 s for the build, 258 s for the spec rows and 866 s for the faults. It was not run on 2 cores.
+
+## One-cycle codes bench and shorter hold benches
+
+Commit 8f9568d cuts the cost of every bench run. The codes deck takes one cycle a code with the input sign alternating and the offset from ten zero-input cycles, and starts from the phi1 operating point with 8 start cycles in place of 40 warm-up cycles (190 cycles against 384). The settle deck starts from the phi1 operating point with a servo on `vcmfb` (10 cycles against 48), and the noise deck runs 2 warm-up and 25 measured cycles (27 against 140). Each is held to the deck it replaced by a test (doc/benches.rst). `.ci/run` now runs the test suite after `signoff run`, and a test that needs a run that signoff has just made at the same corner reads it from build/signoff, so no deck runs twice at one corner. Commit 9ae489f changes only the two listed settle misses, which now read the schematic run, and docs.
+
+Both CI runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone, each alone on the 8-core machine. The 2-core run is the same command under `taskset -c 0,1`. The 8-core run of 8f9568d ended with one failed test, the strict xfail `test_summing_node_figure_against_the_copy_at_code_0`, which passed there because it read signoff's settle run with the extracted array. 9ae489f points the listed miss back at the schematic run, and the hold tests then passed in that clone.
+
+| step | runs in one CI run | one run at tt, one core | 8f9568d, 8 cores | 9ae489f, 2 cores |
+|---|---|---|---|---|
+| venv, pip installs and lookup tables | | | 30 s | 62 s |
+| sizing report, netlists, OTA report, stage, layout, ring check and switches | | | 19 s | 19 s |
+| DRC, LVS, extraction and rebuilt | | | 10 s | 8 s |
+| spec rows | loop 23, codes 23, settle 23, noise 23 | loop 0.3 s, codes 22.2 s, settle 5.8 s, noise 4.6 s | 101 s | 374 s |
+| 7 faults | short cascode 20 loop runs, each 4.5 Cu fault 20 codes runs one after another, 4 array faults with no bench | as above | 457 s | 456 s |
+| test suite (1190 tests, 6 xfail) | two-cycle codes 5, settle reference 3, schematic settle 3, settle at half step 1, planted settle 2, noise reference 3, and short decks of the OTA and sampling network | two-cycle codes 45.3 s, settle reference 21.4 s, noise reference 17.5 s | 199 s | 339 s |
+| total | | | 806 s (13.4 min) | 1250 s (20.8 min) |
+
+The one-core times are from `make bench` (bench/bench_codes.py and bench/bench_hold.py) on a clone of 9ae489f, alone on the machine, and the loop time from one run of benches/loop.sp through `clindb.spice.run_bench` on one core. The one-cycle codes deck took 0.49 of the two-cycle deck there (22.2 s against 45.3 s). In a separate series of runs started two at a time on their own cores it took 21.4 to 24.2 s (9 runs) against 52.3 to 54.7 s (3 runs), 0.41 to 0.46. Our own runs now include the corner's model files one by one, as signoff does, because `.lib` takes 3.4 s to find its section in the kit's library.
+
+The 2-core run is within the 30-minute budget. The fault step lasts about 20 codes runs one after another whatever the number of cores, and it is now the longest step on 8 cores. The test suite runs the two-cycle codes deck 5 times to hold the new deck to it, which is 226 s of one core and the largest part of its own runs.
+
+### Projection for the drawn stage
+
+We measured how a codes run grows with the extracted array and with the device count, with the one-cycle deck at tt on one core. Each case ran as `ngspice -b` under `taskset` with signoff's model header, with at most two runs at a time on their own cores, in a scratch folder outside the repository. Node counts are the unique nets of the flattened stage.
+
+| case | MOSFETs | MIM units | other C | nodes | time points | iterations | one run |
+|---|---|---|---|---|---|---|---|
+| schematic | 218 | 219 | 0 | 106 | 16215 | 57047 | 21.4 to 24.2 s |
+| extracted vga_caps, rest schematic | 218 | 298 | 428 | 106 | 16474 | 57225 | 23.3 to 25.2 s |
+| every MOSFET split into two of half width | 436 | 219 | 0 | 106 | 15657 | 54782 | 41.4 to 44.5 s |
+
+- The extracted array adds 79 dummy units and 428 wiring capacitors and no node, and cost 0.6 and 1.0 s more than the schematic run started beside it. Its codes figures move by 0.016 dB in span and 0.07 LSB in INL (doc/vga_caps.rst holds the array).
+- Splitting every MOSFET in two leaves the circuit and its figures as they were, within 0.002 LSB in DNL, and takes ngspice from 1216 to 2306 equations. In four pairs of runs each added MOSFET cost 90 to 100 ms of one core per codes run. Two earlier runs of the split case that were not started in pairs took 55 and 61 s, and they are left out.
+- Magic extracts one device per finger, so the drawn stage grows with its finger count. The schematic has 218 MOSFETs with 7920 um of width. Drawn with fingers of at most 40, 20, 15 and 10 um they would be 351, 516, 656 and 898 devices, and a codes run would take about 1.6, 2.3, 2.9 and 4.0 times as long, counting 0.095 s a device and 1 s for the extracted array.
+- Scaling the bench runs of the two CI runs above (1020 s on 2 cores and about 620 s on 8) by those factors and keeping the rest gives about 31, 43, 53 and 71 minutes on 2 cores and 20, 27, 33 and 44 minutes on 8. The drawn stage therefore fits in 60 minutes on 2 cores with fingers of 15 um or wider, and not with 10 um fingers.
+
+The projection is arithmetic on the measured rate. No drawn switch or OTA has been extracted yet, their parasitic capacitance and resistance will add to it, and the settle deck, which holds the stage and its ideal copy, grows with both.
