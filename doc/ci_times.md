@@ -126,7 +126,7 @@ We measured how a codes run grows with the extracted array and with the device c
 | extracted vga_caps, rest schematic | 218 | 298 | 428 | 106 | 16474 | 57225 | 23.3 to 25.2 s |
 | every MOSFET split into two of half width | 436 | 219 | 0 | 106 | 15657 | 54782 | 41.4 to 44.5 s |
 
-- The extracted array adds 79 dummy units and 428 wiring capacitors and no node, and cost 0.6 and 1.0 s more than the schematic run started beside it. Its codes figures move by 0.016 dB in span and 0.07 LSB in INL (doc/vga_caps.rst holds the array).
+- The extracted array adds 79 dummy units and 428 wiring capacitors and no node, and cost 0.6 and 1.0 s more than the schematic run started beside it. With it the span reads 0.016 dB less and the INL 0.07 LSB more than on the schematic array at tt.
 - Splitting every MOSFET in two leaves the circuit and its figures as they were, within 0.002 LSB in DNL, and takes ngspice from 1216 to 2306 equations. In four pairs of runs each added MOSFET cost 90 to 100 ms of one core per codes run. Two earlier runs of the split case that were not started in pairs took 55 and 61 s, and they are left out.
 - Magic extracts one device per finger, so the drawn stage grows with its finger count. The schematic has 218 MOSFETs with 7920 um of width. Drawn with fingers of at most 40, 20, 15 and 10 um they would be 351, 516, 656 and 898 devices, and a codes run would take about 1.6, 2.3, 2.9 and 4.0 times as long, counting 0.095 s a device and 1 s for the extracted array.
 - Scaling the bench runs of the two CI runs above (1020 s on 2 cores and about 620 s on 8) by those factors and keeping the rest gives about 31, 43, 53 and 71 minutes on 2 cores and 20, 27, 33 and 44 minutes on 8. The drawn stage therefore fits in 60 minutes on 2 cores with fingers of 15 um or wider, and not with 10 um fingers.
