@@ -33,9 +33,10 @@ has 190 cycles: 8 at code 0 from the start, 172 codes and 10 zero-input
 cycles. Its operating point is the phi1 state (phi1 and phi1e are high at
 t = 0), and a switch in the bench holds ``xdut.vcmfb`` on ``xdut.vbcm`` until
 20 ns into the first phi1, so the common-mode loop starts near its own level.
-Measured on the earlier deck's warm-up at ss, the slowest corner, the output of
-code 0 then lies within about 4 uV of its final value after 8 cycles, against
-about 10 uV after 8 cycles from an operating point with every phase low.
+In runs of 30 cycles at code 0 with signoff's model header at ss, the slowest
+corner, made outside the repository, the output then lay within about 4 uV of
+its final value after 8 cycles, against about 10 uV after 8 cycles from an
+operating point with every phase low.
 
 The input changes on the rising edge of phi2 and a new code is set on the
 rising edge of phi1, so neither adds breakpoints. The deck writes the
@@ -100,8 +101,9 @@ turns what it writes into ``noise_samples.txt`` into the figures.
 - The 140-cycle deck that this one replaced (40 warm-up and 100 measured
   cycles) is kept as ``noise.reference_deck``. The hold part must agree with it
   within 1e-6 and the sampled gain within four standard errors of the two fits
-  together, at tt, ss and ff. In the signoff runs of the earlier deck only the
-  first transient cycle sat off the others, by about 0.4 sigma of the solver
+  together, at tt, ss and ff. In the 23 noise runs of the CI run of commit
+  49e11a0, with the earlier deck, only the first transient cycle sat off the
+  others, by about 0.4 sigma of the solver
   residual, so 2 warm-up cycles are kept.
 
 The figure is ``out_mv_rms`` = sqrt(hold^2 + sampled^2). The script also prints
@@ -196,8 +198,8 @@ The stimulus and the rest of the post-processing:
   point with every phase low) is kept as ``settle.reference_deck``. A test
   holds the new deck to it at tt, ss and ff, the error figures within
   0.005 LSB, the stage less its copy within 0.01 LSB and the power within
-  0.5 %. The largest differences measured on the schematic were 0.0002 LSB and
-  0.04 %.
+  0.5 %. In the runs of ``test_started_settle_deck_holds_to_the_reference_deck``
+  on the schematic array the largest differences were 0.0002 LSB and 0.04 %.
 - ``power_mw`` is the mean supply voltage times the mean current of the stage's
   ``vdd`` source over the eight cycles of the two codes. It includes the 10 uA into
   ``ibias`` and the own inverters, and not the power of the clock sources.

@@ -14,8 +14,10 @@ from clindb import budgets, cli, codes, netlist, noise, ota, piecewise, runs, se
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
-BENCHES = ROOT / "build" / "benches"
+# The committed views, which the rebuilt check holds equal to the ones just
+# built, so the suite also runs on a clone that has not been built.
+NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
+BENCHES = ROOT / "benches"
 TABLES = ROOT / "build" / "lut"
 SWEEPS = ROOT / "tests" / "cases" / "switches"
 TEMPERATURE_K = 300.15             # tt, 27 C
@@ -141,7 +143,7 @@ def decks(design, ota_figures):
     found = {}
     for name, module in MODULES.items():
         built = (BENCHES / f"{name}.sp").read_text()
-        assert module.deck(*inputs[name]) == built, f"build/benches/{name}.sp is not the deck of this tree"
+        assert module.deck(*inputs[name]) == built, f"benches/{name}.sp is not the deck of this tree"
         found[name] = built
         found[f"{name}_reference"] = module.reference_deck(*inputs[name])
     return found
