@@ -26,6 +26,12 @@ LUT = build/lut/index.json
 LUT_READY = $(if $(wildcard $(LUT)),,$(LUT))
 netlist test bench: | $(LUT_READY)
 
+# The OTA is drawn from the netlist that the build wrote, so that a patch of
+# its sizing reaches the layout.
+OTA_NETLIST = build/netlist/vga_ota.spice
+OTA_READY = $(if $(wildcard $(OTA_NETLIST)),,$(OTA_NETLIST))
+layout: | $(OTA_READY)
+
 $(VENV)/.ready: pyproject.toml Makefile
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
@@ -41,6 +47,9 @@ lut:
 $(LUT): | $(READY)
 	$(CLINDB) clindb.lut build
 
+$(OTA_NETLIST): | $(READY) $(LUT_READY)
+	$(CLINDB) clindb ota --spec $(SPEC)
+
 netlist:
 	$(CLINDB) clindb netlist --spec $(SPEC)
 	$(CLINDB) clindb ota --spec $(SPEC)
@@ -51,9 +60,11 @@ switches:
 
 layout:
 	$(CLINDB) clindb layout --spec $(SPEC)
+	$(CLINDB) clindb ota-layout --netlist $(OTA_NETLIST)
 
 check:
-	$(CLINDB) clindb.ringcheck build/gds/vga_caps.gds --cell vga_caps
+	$(CLINDB) clindb.ringcheck build/gds/vga_caps.gds --cell vga_caps --array
+	$(CLINDB) clindb.ringcheck build/gds/vga_ota.gds --cell vga_ota
 
 signoff: netlist layout
 	signoff run signoff/vga_fine.toml

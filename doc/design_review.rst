@@ -201,8 +201,12 @@ means that the part the row guards does not exist yet and its case stands in
      - The ring check traces each ring to the ``vss`` pin through metal and
        vias only, and every MOS cluster needs its own closed, wired ring.
      - ``test_ringcheck.py`` (unwired ring, MOS cluster without a ring), and
-       the fault ``guard_ring_unwired`` in ``signoff/vga_fine.toml``. The OTA
-       ring of the real block is not built yet (``clindb:fault:ota_guard_ring``).
+       the fault ``guard_ring_unwired`` in ``signoff/vga_fine.toml``. The drawn
+       OTA is checked by ``make check`` and the fault
+       ``ota_guard_ring_missing``. Two weaknesses of the first check are fixed
+       and held by ``test_unwired_second_ring_fails`` (a second, unwired ring
+       went unreported) and ``test_ring_hole_across_the_dummy_plates_fails`` (the array's
+       extent came from its capm alone).
    * - L1
      - The met2 tracks under a row also ran under the met3 plates of chain
        units, which are floating inner nodes. One track adds about 0.39 fF to a

@@ -119,12 +119,13 @@ and is tied to the met3 ``vss`` plane through via stacks at its four corners.
 The ``vss`` pin is on that plane, so the ring reaches the pin only through metal.
 
 Extraction cannot see a missing dummy or guard ring, so ``make check`` runs the
-ring check (``clindb.ringcheck``). It fails when an outer grid position holds no
-unit or a unit with a plate off ``vss``. It also fails when a device group has no
-closed p-tap ring around it, or when a ring is not wired to ``vss`` through metal
-and vias. The array and every cluster of MOS devices count as device groups, so
-the OTA of ``vga_fine`` will need its own ring. The substrate is never taken as
-a connection.
+ring check (``clindb.ringcheck``, with ``--array`` for this cell). It fails when
+an outer grid position holds no unit or a unit with a plate off ``vss``. It
+also fails when the array has no closed p-tap ring around it, or when any
+closed tap ring is not wired to its supply through metal and vias. The array's
+extent is that of its capm together with the met3 plates under it, so a ring
+that clears the capm but cuts a dummy's plate fails. The substrate is never
+taken as a connection. doc/vga_ota.rst gives the rules for MOS devices.
 
 Figures
 -------

@@ -63,7 +63,7 @@ def test_full_array_refuses_more_units():
 # DRAWN ARRAY
 def test_ring_check_passes_on_the_built_array(built):
     _, path = built
-    assert ringcheck.check(path, "vga_caps") == []
+    assert ringcheck.check(path, "vga_caps", array=True) == []
 
 
 def test_every_port_is_labelled_on_metal(built):

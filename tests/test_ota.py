@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clindb import lut, ota, runs
+from clindb import lut, ota
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "lut"
@@ -137,11 +137,9 @@ def loop_figures(log):
 
 @pytest.fixture(scope="module")
 def loop_tt(designed, tmp_path_factory):
-    # signoff's own run at tt, where it has run this deck on this netlist
+    # The prediction holds for the schematic, and signoff runs the loop bench
+    # on the extracted OTA, whose outputs carry its wiring and junctions.
     _, sizing = designed
-    found = runs.signoff_folder("loop", runs.corner("tt"), ota.loop_bench(sizing), [ROOT / "netlist" / "vga_ota.spice"])
-    if found is not None:
-        return loop_figures(runs.log_of(found))
     return run_loop(tmp_path_factory.mktemp("loop"), sizing)
 
 
@@ -266,3 +264,54 @@ def test_command_without_tables_ends_in_one_line(capsys, tmp_path):
     assert status == 2 and captured.out == ""
     assert captured.err.startswith("clindb: error: ") and captured.err.count("\n") == 1
     assert not (tmp_path / "ota").exists() and not (tmp_path / "n.spice").exists()
+
+
+# DEVICE TABLE
+def probe_log(points):
+    return "\n".join(f"op_{name}_{figure}_x = {value}" for name, figures in points.items()
+                     for figure, value in figures.items())
+
+
+def one_device(vds, vdsat):
+    return {"id": 100.0, "gm": 1.0, "gds": 10.0, "vgs": 1.0, "vds": vds, "vdsat": vdsat}
+
+
+@pytest.mark.parametrize("vds, region", [(0.551, "saturation"), (0.549, "saturation edge"), (0.499, "triode")])
+def test_region_just_past_each_edge(vds, region):
+    assert ota.region(vds, 0.5) == region
+
+
+def test_device_table_reads_every_device():
+    sizing = ota.Sizing({}, {}, 1.35, 600e-6, devices=(
+        ota.Device("inp", ota.NFET, "dp", "inp", "tail", "vss", 250.0, 0.75, centroid=True),
+        ota.Device("ref", ota.NFET, "ibias", "ibias", "vss", "vss", 2.5, 1.0)))
+    table = ota.device_table(sizing, probe_log({"inp": one_device(0.7, 0.5), "ref": one_device(0.5, 0.5)}))
+    rows = {line.split()[0]: line.split() for line in table.splitlines() if line.startswith(("inp", "ref"))}
+    assert rows["inp"][1:8] == ["nfet", "4", "250", "0.75", "100.0", "10.0", "0.200"]
+    assert rows["ref"][-2:] == ["saturation", "edge"]
+
+
+def test_device_table_without_a_device_fails():
+    sizing = ota.Sizing({}, {}, 1.35, 600e-6, devices=(
+        ota.Device("inp", ota.NFET, "dp", "inp", "tail", "vss", 200.0, 0.75),
+        ota.Device("ref", ota.NFET, "ibias", "ibias", "vss", "vss", 2.5, 1.0)))
+    with pytest.raises(ota.OtaError, match="no operating point of ref"):
+        ota.device_table(sizing, probe_log({"inp": one_device(0.7, 0.5)}))
+    with pytest.raises(ota.OtaError, match="no operating point of inp"):
+        ota.device_table(sizing, "garbled\n")
+
+
+def test_probed_currents_against_the_mirror_ratios(designed, tmp_path):
+    # By hand: the tail mirrors 60 x 10 uA, the vbn2 diode takes its 10 uA
+    # from the tail node, each side of the pair takes half of the rest, and
+    # the pair's gm/ID is the sizing's.
+    _, sizing = designed
+    bench = ota.loop_bench(sizing, probes=True).splitlines()
+    deck = [bench[0], f".lib {LIBRARY} tt", ".temp 27", ".param vdd=3.3", *ota.netlist(sizing).splitlines(), *bench[1:]]
+    (tmp_path / "probes.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "probes.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    points = ota.operating_points(result.stdout)
+    assert points["ref"]["id"] == pytest.approx(10.0, rel=0.01)
+    assert points["tail"]["id"] == pytest.approx(600.0, rel=0.05)
+    assert points["inp"]["id"] == pytest.approx((points["tail"]["id"] - points["biasn"]["id"]) / 2, rel=0.01)
+    assert points["inp"]["gm"] * 1e3 / points["inp"]["id"] == pytest.approx(ota.GM_ID["input"], abs=0.5)

@@ -12,6 +12,8 @@ from cases import ring_layouts
 from clindb import ringcheck
 
 CELL = "vga_caps"
+OTA = "vga_ota"
+OTA_RING = "x 0..90 um, y 0..66 um"
 
 
 def layout(tmp_path, name="case", **changes):
@@ -19,7 +21,15 @@ def layout(tmp_path, name="case", **changes):
 
 
 def findings(tmp_path, **changes):
-    return ringcheck.check(layout(tmp_path, **changes), CELL)
+    return ringcheck.check(layout(tmp_path, **changes), CELL, array=True)
+
+
+def ota(tmp_path, name="ota", **changes):
+    return ring_layouts.write_ota(tmp_path / f"{name}.gds", **changes)
+
+
+def ota_findings(tmp_path, **changes):
+    return ringcheck.check(ota(tmp_path, **changes), OTA)
 
 
 def expect(found, text):
@@ -30,7 +40,7 @@ def expect(found, text):
 # COMPLETE LAYOUT
 
 def test_complete_layout_passes(tmp_path):
-    report = ringcheck.inspect(layout(tmp_path), CELL)
+    report = ringcheck.inspect(layout(tmp_path), CELL, array=True)
     assert report.findings == []
     assert report.summary() == "ring check PASS: vga_caps, 16 units, 12 dummies, 1 guard rings"
 
@@ -52,7 +62,7 @@ def test_gzipped_layout_passes(tmp_path):
     plain = layout(tmp_path)
     packed = tmp_path / "case.gds.gz"
     packed.write_bytes(gzip.compress(plain.read_bytes()))
-    assert ringcheck.check(packed, CELL) == []
+    assert ringcheck.check(packed, CELL, array=True) == []
 
 
 # DUMMY RING
@@ -107,16 +117,60 @@ def test_guard_ring_with_its_own_vss_label_fails(tmp_path):
     assert findings(tmp_path, ring_wired=False, ring_label=True) == ["vss labels sit on 2 separate nets"]
 
 
-@pytest.mark.parametrize("inner, outer", [(True, "unwired"), (False, "wired")], ids=["inner-wired", "outer-wired"])
-def test_one_wired_ring_of_two_passes(tmp_path, inner, outer):
-    report = ringcheck.inspect(layout(tmp_path, ring_wired=inner, outer_ring=outer), CELL)
+@pytest.mark.parametrize("inner, outer, floating", [(True, "unwired", "x -7..29 um, y -7..29 um"),
+                                                     (False, "wired", "x -4..26 um, y -4..26 um")],
+                         ids=["inner-wired", "outer-wired"])
+def test_unwired_second_ring_fails(tmp_path, inner, outer, floating):
+    found = findings(tmp_path, ring_wired=inner, outer_ring=outer)
+    assert found == [f"p-tap ring at {floating} is not wired to vss through metal"]
+
+
+def test_two_wired_rings_pass(tmp_path):
+    report = ringcheck.inspect(layout(tmp_path, outer_ring="wired"), CELL, array=True)
     assert report.findings == []
-    assert report.guard_rings == 1
+    assert report.guard_rings == 2
 
 
 def test_two_unwired_rings_fail(tmp_path):
     found = findings(tmp_path, ring_wired=False, outer_ring="unwired")
     assert found == ["guard ring around the array is not wired to vss through metal"]
+
+
+@pytest.mark.parametrize("margin", [0.0, 1.0], ids=["on-plate-edge", "clear"])
+def test_ring_hole_outside_the_plates_passes(tmp_path, margin):
+    assert findings(tmp_path, ring_margin=margin) == []
+
+
+@pytest.mark.parametrize("margin", [-0.001, -0.9], ids=["one-step-in", "clear-of-capm"])
+def test_ring_hole_across_the_dummy_plates_fails(tmp_path, margin):
+    assert findings(tmp_path, ring_margin=margin) == ["no closed guard ring around the array"]
+    whole = ringcheck.check(layout(tmp_path, "cell", ring_margin=margin), CELL)
+    assert whole == ["no closed guard ring around the whole of vga_caps, whose rings, devices and capacitors "
+                     "span x -1..23 um, y -1..23 um"]
+
+
+# WITHOUT THE ARRAY CHECKS
+
+def test_array_passes_without_array_checks(tmp_path):
+    report = ringcheck.inspect(layout(tmp_path), CELL)
+    assert report.findings == []
+    assert report.summary() == "ring check PASS: vga_caps, 0 MOS clusters, 1 guard rings"
+
+
+def test_dummies_are_not_asked_for_without_array_checks(tmp_path):
+    path = layout(tmp_path, missing=((0, 0), (3, 1)), open_top=((3, 2),))
+    assert ringcheck.check(path, CELL) == []
+    assert len(ringcheck.check(path, CELL, array=True)) == 3
+
+
+def test_missing_ring_without_array_checks_fails(tmp_path):
+    found = ringcheck.check(layout(tmp_path, ring=False), CELL)
+    assert found == ["no closed guard ring around the whole of vga_caps, whose rings, devices and capacitors "
+                     "span x -1..23 um, y -1..23 um"]
+
+
+def test_cell_with_nothing_to_check_fails(tmp_path):
+    assert ringcheck.check(layout(tmp_path, capm=False), CELL) == ["no MOS devices and no capm shapes in vga_caps"]
 
 
 # MOS CLUSTERS
@@ -127,7 +181,7 @@ def test_bare_mos_cluster_fails(tmp_path):
 
 
 def test_ringed_mos_cluster_passes(tmp_path):
-    report = ringcheck.inspect(layout(tmp_path, mos="ringed"), CELL)
+    report = ringcheck.inspect(layout(tmp_path, mos="ringed"), CELL, array=True)
     assert report.findings == []
     assert report.guard_rings == 2
 
@@ -231,10 +285,14 @@ def test_crash_is_a_failure(tmp_path, monkeypatch, capsys):
 # COMMAND LINE
 
 def test_main_pass_and_fail(tmp_path, capsys):
-    assert ringcheck.main([str(layout(tmp_path, "good")), "--cell", CELL]) == 0
+    good = str(layout(tmp_path, "good"))
+    assert ringcheck.main([good, "--cell", CELL, "--array"]) == 0
     assert capsys.readouterr().out.splitlines() == ["ring check PASS: vga_caps, 16 units, 12 dummies, 1 guard rings"]
+    assert ringcheck.main([good, "--cell", CELL]) == 0
+    assert capsys.readouterr().out.splitlines() == ["ring check PASS: vga_caps, 0 MOS clusters, 1 guard rings"]
 
-    assert ringcheck.main([str(layout(tmp_path, "bad", missing=((0, 0),), ring_gap=True)), "--cell", CELL]) == 1
+    bad = str(layout(tmp_path, "bad", missing=((0, 0),), ring_gap=True))
+    assert ringcheck.main([bad, "--cell", CELL, "--array"]) == 1
     assert capsys.readouterr().out.splitlines() == [
         "dummy ring: no unit at position (column 0, row 0)",
         "no closed guard ring around the array",
@@ -250,10 +308,150 @@ def run_module(*arguments):
 
 
 def test_module_exit_codes(tmp_path):
-    good = run_module(str(layout(tmp_path, "good")), "--cell", CELL)
+    good = run_module(str(layout(tmp_path, "good")), "--cell", CELL, "--array")
     assert good.returncode == 0, good.stdout + good.stderr
     assert good.stdout.splitlines()[-1].startswith("ring check PASS: vga_caps")
+
+    amplifier = run_module(str(ota(tmp_path)), "--cell", OTA)
+    assert amplifier.returncode == 0, amplifier.stdout + amplifier.stderr
+    assert amplifier.stdout.splitlines()[-1] == "ring check PASS: vga_ota, 4 MOS clusters, 5 guard rings"
+
+    faulty = run_module(str(ota(tmp_path, "faulty", outer=False)), "--cell", OTA)
+    assert faulty.returncode == 1
+    assert faulty.stdout.splitlines()[-1] == "ring check FAIL: vga_ota, 1 findings"
 
     absent = run_module(str(tmp_path / "absent.gds"), "--cell", CELL)
     assert absent.returncode == 1
     assert absent.stdout.splitlines()[-1] == "ring check FAIL: vga_caps, 1 findings"
+
+
+# OTA
+
+def test_complete_ota_passes(tmp_path):
+    report = ringcheck.inspect(ota(tmp_path), OTA)
+    assert report.findings == []
+    assert report.summary() == "ring check PASS: vga_ota, 4 MOS clusters, 5 guard rings"
+
+
+def test_ota_rows_split_by_an_n_tap_column_pass(tmp_path):
+    report = ringcheck.inspect(ota(tmp_path, stripe=("p1",)), OTA)
+    assert report.findings == []
+    assert (report.clusters, report.guard_rings) == (5, 6)
+
+
+def test_missing_outer_ring_fails(tmp_path):
+    assert ota_findings(tmp_path, outer=False) == [
+        "no closed guard ring around the whole of vga_ota, whose rings, devices and capacitors "
+        "span x 4..86.5 um, y 4..58 um"]
+
+
+@pytest.mark.parametrize("row, cluster", [("n2", "x 8..36 um, y 20..24 um"), ("p1", "x 8..36 um, y 35..39 um")],
+                         ids=["nmos", "pmos"])
+def test_missing_row_ring_fails(tmp_path, row, cluster):
+    assert ota_findings(tmp_path, unringed=(row,)) == [
+        f"no closed guard ring around the MOS cluster at {cluster} apart from the ring at {OTA_RING}, "
+        "which holds other rings"]
+
+
+def test_unwired_n_tap_ring_fails(tmp_path):
+    assert ota_findings(tmp_path, unwired=("p1",)) == [
+        "guard ring around the MOS cluster at x 8..36 um, y 35..39 um is not wired to vdd through metal"]
+
+
+def test_n_tap_ring_outside_the_nwell_fails(tmp_path):
+    assert ota_findings(tmp_path, out_of_well=("p2",)) == [
+        "the tap ring at x 4..40 um, y 48..58 um around the MOS cluster at x 8..36 um, y 51..55 um "
+        "is not a closed n-tap ring inside the nwell"]
+
+
+def test_p_tap_ring_in_the_nwell_around_pmos_fails(tmp_path):
+    assert ota_findings(tmp_path, ptap=("p2",)) == [
+        "the tap ring at x 4..40 um, y 48..58 um around the MOS cluster at x 8..36 um, y 51..55 um "
+        "is not a closed n-tap ring inside the nwell"]
+
+
+def test_p_tap_ring_outside_the_nwell_around_pmos_fails(tmp_path):
+    assert ota_findings(tmp_path, ptap=("p2",), out_of_well=("p2",)) == [
+        "the MOS cluster at x 8..36 um, y 51..55 um is PMOS but sits in the p-tap ring at x 4..40 um, "
+        "y 48..58 um, where an n-tap ring is needed"]
+
+
+def test_missing_vdd_label_fails(tmp_path):
+    found = ota_findings(tmp_path, vdd_label=False)
+    assert found[0] == "no vdd label in vga_ota, which holds PMOS devices"
+    unwired = "guard ring around the MOS cluster at x 8..36 um, y {} um is not wired to vdd through metal"
+    assert unwired.format("35..39") in found and unwired.format("51..55") in found
+
+
+@pytest.mark.parametrize("place, expected", [
+    ("island", ["vdd labels sit on 2 separate nets"]),
+    ("vss", ["vdd labels sit on 2 separate nets", "vss and vdd labels sit on one net"]),
+])
+def test_vdd_labels_on_two_nets_fail(tmp_path, place, expected):
+    assert ota_findings(tmp_path, extra_vdd=place) == expected
+
+
+def test_missing_vss_label_fails_in_the_ota(tmp_path):
+    found = ota_findings(tmp_path, vss_label=False)
+    assert found[0] == "no vss label in vga_ota"
+    assert "guard ring around the whole of vga_ota is not wired to vss through metal" in found
+
+
+def test_gate_across_the_nwell_edge_fails(tmp_path):
+    expect(ota_findings(tmp_path, nwell_bottom=37.0),
+           "the MOS gate at x 9.5..10.5 um, y 35..39 um lies partly inside the nwell")
+
+
+# OTA LIMITS
+
+@pytest.mark.parametrize("side", ["nmos_left", "pmos_left"])
+def test_device_on_the_hole_edge_passes(tmp_path, side):
+    assert ota_findings(tmp_path, **{side: 5.0}) == []
+
+
+@pytest.mark.parametrize("side, row", [("nmos_left", "y 7..11 um"), ("pmos_left", "y 35..39 um")])
+def test_device_one_grid_step_into_the_ring_fails(tmp_path, side, row):
+    assert ota_findings(tmp_path, **{side: 4.999}) == [
+        f"no closed guard ring around the MOS cluster at x 4.999..12 um, {row} apart from the ring at "
+        f"{OTA_RING}, which holds other rings"]
+
+
+def test_outer_ring_on_the_mim_plate_edge_passes(tmp_path):
+    assert ota_findings(tmp_path, outer_right=87.5) == []
+
+
+@pytest.mark.parametrize("right", [87.499, 87.2], ids=["one-step-in", "clear-of-capm"])
+def test_outer_ring_across_the_mim_plate_fails(tmp_path, right):
+    expect(ota_findings(tmp_path, outer_right=right), "no closed guard ring around the whole of vga_ota")
+
+
+# OTA RINGS IN BOTH ORDERS
+
+def test_unwired_ring_around_the_ota_fails(tmp_path):
+    assert ota_findings(tmp_path, extra_ring="outside") == [
+        "p-tap ring at x -3..93 um, y -3..69 um is not wired to vss through metal"]
+
+
+def test_unwired_outer_ring_inside_a_wired_one_fails(tmp_path):
+    assert ota_findings(tmp_path, extra_ring="outside", extra_wired=True, outer_wired=False) == [
+        f"p-tap ring at {OTA_RING} is not wired to vss through metal"]
+
+
+def test_two_wired_rings_around_the_ota_pass(tmp_path):
+    report = ringcheck.inspect(ota(tmp_path, extra_ring="outside", extra_wired=True), OTA)
+    assert report.findings == []
+    assert report.guard_rings == 6
+
+
+def test_unwired_ring_inside_a_row_ring_fails(tmp_path):
+    assert ota_findings(tmp_path, extra_ring="inside") == [
+        "guard ring around the MOS cluster at x 8..36 um, y 7..11 um is not wired to vss through metal"]
+
+
+def test_unwired_ring_around_a_row_ring_fails(tmp_path):
+    assert ota_findings(tmp_path, extra_ring="around") == [
+        "p-tap ring at x 2.5..41.5 um, y 2.5..15.5 um is not wired to vss through metal"]
+
+
+def test_array_checks_ask_the_ota_for_a_dummy_ring(tmp_path):
+    expect(ringcheck.check(ota(tmp_path), OTA, array=True), "dummy at (column 0, row 0)")

@@ -202,6 +202,16 @@ def ota_command(args):
             path.write_text(text)
     except OSError as error:
         return fail(f"cannot write: {error}", 1)
+    if args.devices:
+        from . import spice
+
+        try:
+            log = spice.run_bench(ota.loop_bench(sized, probes=True), "loop_probes", [args.netlist],
+                                  args.out / "probes", spec.kit_dir, ota.OtaError)
+            (args.out / "devices.rst").write_text(ota.device_table(sized, log))
+        except ota.OtaError as error:
+            return fail(error, 1)
+        print(f"wrote {args.out / 'devices.rst'} from the loop bench at tt")
     checks = figures["checks"]
     missed = [name for name, row in checks.items() if not row["passed"]]
     corners = figures["corners"]
@@ -338,6 +348,27 @@ def stage_command(args):
     return 0
 
 
+def ota_layout_command(args):
+    from .layout import mosfets
+    from .layout import ota as ota_layout
+
+    try:
+        text = args.netlist.read_text()
+    except OSError as error:
+        return fail(f"cannot read {args.netlist}: {error.strerror}", 2)
+    try:
+        layout = ota_layout.OtaLayout(text, args.devices).build()
+        path = layout.write(args.out)
+    except (ota_layout.LayoutError, mosfets.MosfetError, ValueError) as error:
+        return fail(error, 2)
+    except OSError as error:
+        return fail(f"cannot write {args.out}: {error.strerror}", 1)
+    width, height = layout.size()
+    print(f"vga_ota: {layout.device_count()} transistors in {len(layout.rows)} rows, {width:.1f} um x "
+          f"{height:.1f} um, {width * height / 1e6:.4f} mm2, written to {path}")
+    return 0
+
+
 def add_ota(subparsers):
     parser = subparsers.add_parser("ota", help="gm/ID sizing of vga_ota from the lookup tables")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
@@ -345,7 +376,15 @@ def add_ota(subparsers):
     parser.add_argument("--out", type=Path, default=Path("build") / "ota", metavar="DIR")
     parser.add_argument("--netlist", type=Path, default=Path("build") / "netlist" / "vga_ota.spice", metavar="FILE")
     parser.add_argument("--bench", type=Path, default=Path("build") / "benches" / "loop.sp", metavar="FILE")
+    parser.add_argument("--devices", action="store_true",
+                        help="also run the loop bench at tt with probes and write the device table devices.rst")
     parser.set_defaults(run=ota_command)
+    parser = subparsers.add_parser("ota-layout", help="GDS of vga_ota from its netlist")
+    parser.add_argument("--netlist", type=Path, default=Path("build") / "netlist" / "vga_ota.spice", metavar="FILE")
+    parser.add_argument("--devices", type=Path, default=Path("build") / "gds" / "devices", metavar="DIR",
+                        help="folder for the transistors that Magic draws")
+    parser.add_argument("--out", type=Path, default=Path("build") / "gds" / "vga_ota.gds", metavar="FILE")
+    parser.set_defaults(run=ota_layout_command)
     parser = subparsers.add_parser("stage", help="netlist of vga_fine and its codes, settle and noise benches")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
     parser.add_argument("--lut", type=Path, default=Path("build") / "lut", metavar="DIR")

@@ -7,35 +7,22 @@ from pathlib import Path
 
 import klayout.db as db
 
-# LAYERS
-DRAWN = {
-    "tap": (65, 44),
-    "psdm": (94, 20),
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "capm": (89, 44),
-}
-LABELLED = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4"}
-LABEL_PURPOSES = (5, 16)  # label and pin text
+from .layout.layers import DRAWN, LABEL, METALS, PIN
+
+LABELLED = {DRAWN[metal][0]: metal for metal in METALS}
+LABEL_PURPOSES = (LABEL, PIN)
 
 # Conductors in stacking order, each joined to the next by the via between them.
-# The via3 layer is split in two because a via3 over capm lands on the top
-# plate and never on the met3 bottom plate beneath it.
-STACK = ("ptap", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3_open", "met4")
+# Both kinds of tap land on licon. The via3 layer is split in two because a
+# via3 over capm lands on the top plate and never on the met3 bottom plate
+# beneath it.
+TAPS = ("ptap", "ntap")
+STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3_open", "met4")
 TOP_PLATE = ("capm", "via3_cap", "met4")
 
 VSS = "vss"
+VDD = "vdd"
+SUPPLY = {"p-tap": VSS, "n-tap": VDD}
 CLUSTER_REACH_UM = 10.0
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
@@ -52,16 +39,20 @@ class Report:
     units: int = 0
     dummies: int = 0
     guard_rings: int = 0
+    clusters: int = 0
+    array: bool = False
 
     @property
     def passed(self):
         return not self.findings
 
     def summary(self):
-        if self.passed:
+        if not self.passed:
+            return f"ring check FAIL: {self.cell}, {len(self.findings)} findings"
+        if self.array:
             return (f"ring check PASS: {self.cell}, {self.units} units, "
                     f"{self.dummies} dummies, {self.guard_rings} guard rings")
-        return f"ring check FAIL: {self.cell}, {len(self.findings)} findings"
+        return f"ring check PASS: {self.cell}, {self.clusters} MOS clusters, {self.guard_rings} guard rings"
 
 
 # INPUT
@@ -122,6 +113,7 @@ class Nets:
 
         derived = {
             "ptap": (layers["tap"] & layers["psdm"]) - layers["nwell"],
+            "ntap": (layers["tap"] & layers["nsdm"]) & layers["nwell"],
             "via3_cap": layers["via3"] & layers["capm"],
             "via3_open": layers["via3"] - layers["capm"],
         }
@@ -134,6 +126,9 @@ class Nets:
                 self.l2n.connect(layers[name])
             for lower, upper in zip(chain, chain[1:]):
                 self.l2n.connect(layers[lower], layers[upper])
+        for tap in TAPS:
+            self.l2n.connect(layers[tap])
+            self.l2n.connect(layers[tap], layers[STACK[0]])
         self.l2n.extract_netlist()
 
     def at(self, layer, point):
@@ -142,6 +137,33 @@ class Nets:
 
 
 # GEOMETRY
+
+@dataclass(eq=False)
+class Loop:
+    kind: str                      # p-tap, n-tap, or tap for any closed tap shape
+    polygon: db.Polygon
+    wired: bool = False
+    reported: bool = False
+
+
+@dataclass(eq=False)
+class Ring:
+    loop: Loop
+    hole: db.Polygon
+
+
+@dataclass
+class Device:
+    box: db.Box
+    pmos: bool
+
+
+@dataclass
+class Cluster:
+    box: db.Box
+    pmos: bool
+    ring: Ring
+
 
 def interior_point(polygon):
     # The bounding-box centre of a horizontal trapezoid always lies inside it.
@@ -185,14 +207,65 @@ def grid_axis(doubled_centres):
     return (values[0], pitch, len(values)), []
 
 
-def mos_groups(layout, cell, dbu):
+def loops_of(region, kind):
+    closed = [polygon for polygon in region.merged().each() if polygon.holes() > 0]
+    closed.sort(key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    return [Loop(kind, polygon) for polygon in closed]
+
+
+def rings_of(loops):
+    return [Ring(loop, db.Polygon(list(loop.polygon.each_point_hole(index))))
+            for loop in loops for index in range(loop.polygon.holes())]
+
+
+def contains(hole, region):
+    return region.bbox().inside(hole.bbox()) and (region - db.Region(hole)).is_empty()
+
+
+def innermost(rings, region):
+    around = [ring for ring in rings if contains(ring.hole, region)]
+    return min(around, key=lambda ring: ring.hole.area(), default=None)
+
+
+def mos_devices(layout, cell, findings):
     diff = flat_region(layout, cell, DRAWN["diff"])
+    nwell = flat_region(layout, cell, DRAWN["nwell"])
     gates = flat_region(layout, cell, DRAWN["poly"]) & diff
     devices = []
     for gate in gates.each():
         gate_region = db.Region(gate)
-        devices.append(gate.bbox() + diff.interacting(gate_region).bbox())
-    return cluster_boxes(devices, CLUSTER_REACH_UM / dbu)
+        box = gate.bbox() + diff.interacting(gate_region).bbox()
+        if (gate_region & nwell).is_empty():
+            devices.append(Device(box, False))
+        elif (gate_region - nwell).is_empty():
+            devices.append(Device(box, True))
+        else:
+            findings.append(f"the MOS gate at {where(gate.bbox(), layout.dbu)} lies partly inside the nwell")
+    return devices
+
+
+def mos_clusters(devices, rings, reach):
+    # Devices are grouped by the ring hole they sit in before the reach is
+    # applied, so that two rows never join across the ring between them.
+    groups = {}
+    for device in devices:
+        ring = innermost(rings, db.Region(device.box))
+        groups.setdefault((ring, device.pmos), []).append(device.box)
+    clusters = [Cluster(box, pmos, ring) for (ring, pmos), boxes in groups.items()
+                for box in cluster_boxes(boxes, reach)]
+    return sorted(clusters, key=lambda cluster: (cluster.box.left, cluster.box.bottom))
+
+
+def capacitors(capm, met3):
+    # Straps and ring ties merge with the bottom plate into one met3 polygon,
+    # so only met3 wide enough to hold a square as wide as the narrowest capm
+    # is taken as plate.
+    if capm.is_empty():
+        return db.Region()
+    side = min(min(polygon.bbox().width(), polygon.bbox().height()) for polygon in capm.each())
+    touching = met3.interacting(capm)
+    plates = (touching.sized(-(side // 2)).sized(side // 2) & touching).interacting(capm)
+    return (capm + plates).merged()
 
 
 # CHECK
@@ -206,10 +279,10 @@ def where(box, dbu):
             f"y {um(box.bottom, dbu)}..{um(box.top, dbu)} um")
 
 
-def inspect(gds_path, cell_name):
-    report = Report(cell_name)
+def inspect(gds_path, cell_name, array=False):
+    report = Report(cell_name, array=array)
     try:
-        run(report, gds_path, cell_name)
+        run(report, gds_path, cell_name, array)
     except RingCheckError as error:
         report.findings.append(str(error))
     except Exception as error:
@@ -217,36 +290,27 @@ def inspect(gds_path, cell_name):
     return report
 
 
-def check(gds_path, cell):
-    return inspect(gds_path, cell).findings
+def check(gds_path, cell, array=False):
+    return inspect(gds_path, cell, array).findings
 
 
-def run(report, gds_path, cell_name):
-    findings = report.findings
-    layout, cell = load(gds_path, cell_name)
-    dbu = layout.dbu
-    nets = Nets(layout, cell)
-
-    # VSS NET
-    vss_labels = [label for label in labels(layout, cell) if label[0].lower() == VSS]
-    if not vss_labels:
-        findings.append(f"no {VSS} label in {cell_name}")
-    vss = set()
-    for _, point, source, conductor in vss_labels:
+def supply_net(name, found, nets, dbu, findings):
+    marked = [label for label in found if label[0].lower() == name]
+    ids = set()
+    for _, point, source, conductor in marked:
         net = nets.at(conductor, point)
         if net is None:
-            findings.append(f"{VSS} label at ({um(point.x, dbu)}, {um(point.y, dbu)}) um on {source} "
+            findings.append(f"{name} label at ({um(point.x, dbu)}, {um(point.y, dbu)}) um on {source} "
                             f"touches no {conductor}")
         else:
-            vss.add(net)
-    if len(vss) > 1:
-        findings.append(f"{VSS} labels sit on {len(vss)} separate nets")
+            ids.add(net)
+    if len(ids) > 1:
+        findings.append(f"{name} labels sit on {len(ids)} separate nets")
+    return marked, ids
 
-    # UNITS
-    capm = flat_region(layout, cell, DRAWN["capm"])
-    met3 = flat_region(layout, cell, DRAWN["met3"])
-    if capm.is_empty():
-        raise RingCheckError(f"no capm shapes in {cell_name}")
+
+def check_array(report, capm, met3, nets, vss, dbu):
+    findings = report.findings
     units = []
     for polygon in capm.each():
         if polygon.is_box():
@@ -261,69 +325,198 @@ def run(report, gds_path, cell_name):
     if columns is None or rows is None:
         steps = ", ".join(um(step, dbu) for step in column_steps + row_steps)
         findings.append(f"capm centres do not form a regular grid (unequal pitches {steps} um)")
-    else:
-        positions = {}
-        for box in units:
-            column = (box.left + box.right - columns[0]) // columns[1]
-            row = (box.bottom + box.top - rows[0]) // rows[1]
-            positions[column, row] = box
-            if not (db.Region(box) - met3).is_empty():
-                findings.append(f"unit at (column {column}, row {row}) has no met3 plate under all of its capm")
+        return
 
-        last_column, last_row = columns[2] - 1, rows[2] - 1
-        dummies = 0
-        for row in range(rows[2]):
-            for column in range(columns[2]):
-                if column not in (0, last_column) and row not in (0, last_row):
-                    continue
-                box = positions.get((column, row))
-                if box is None:
-                    findings.append(f"dummy ring: no unit at position (column {column}, row {row})")
-                    continue
-                off = [plate for plate, layer in (("top", "capm"), ("bottom", "met3"))
-                       if nets.at(layer, box.center()) not in vss]
-                for plate in off:
-                    findings.append(f"dummy at (column {column}, row {row}): {plate} plate is not on {VSS}")
-                if not off:
-                    dummies += 1
-        report.dummies = dummies
+    positions = {}
+    for box in units:
+        column = (box.left + box.right - columns[0]) // columns[1]
+        row = (box.bottom + box.top - rows[0]) // rows[1]
+        positions[column, row] = box
+        if not (db.Region(box) - met3).is_empty():
+            findings.append(f"unit at (column {column}, row {row}) has no met3 plate under all of its capm")
 
-    # GUARD RINGS
+    last_column, last_row = columns[2] - 1, rows[2] - 1
+    dummies = 0
+    for row in range(rows[2]):
+        for column in range(columns[2]):
+            if column not in (0, last_column) and row not in (0, last_row):
+                continue
+            box = positions.get((column, row))
+            if box is None:
+                findings.append(f"dummy ring: no unit at position (column {column}, row {row})")
+                continue
+            off = [plate for plate, layer in (("top", "capm"), ("bottom", "met3"))
+                   if nets.at(layer, box.center()) not in vss]
+            for plate in off:
+                findings.append(f"dummy at (column {column}, row {row}): {plate} plate is not on {VSS}")
+            if not off:
+                dummies += 1
+    report.dummies = dummies
+
+
+def tap_loops(layout, cell, nets, vss, vdd):
     tap = flat_region(layout, cell, DRAWN["tap"])
-    psdm = flat_region(layout, cell, DRAWN["psdm"])
     nwell = flat_region(layout, cell, DRAWN["nwell"])
-    loops = [polygon for polygon in ((tap & psdm) - nwell).merged().each() if polygon.holes() > 0]
+    loops = loops_of((tap & flat_region(layout, cell, DRAWN["psdm"])) - nwell, "p-tap")
+    loops += loops_of((tap & flat_region(layout, cell, DRAWN["nsdm"])) & nwell, "n-tap")
+    for loop in loops:
+        layer, net = ("ptap", vss) if loop.kind == "p-tap" else ("ntap", vdd)
+        loop.wired = nets.at(layer, interior_point(loop.polygon)) in net
+    return loops, loops_of(tap, "tap")
 
-    groups = [("the array", capm.bbox())]
-    groups += [(f"the MOS cluster at {where(box, dbu)}", box) for box in mos_groups(layout, cell, dbu)]
 
-    wired_loops = set()
-    for name, box in groups:
-        enclosing = []
-        for index, loop in enumerate(loops):
-            for hole in range(loop.holes()):
-                if (db.Region(box) - db.Region(db.Polygon(list(loop.each_point_hole(hole))))).is_empty():
-                    enclosing.append(index)
-        if not enclosing:
-            findings.append(f"no closed guard ring around {name}")
-            continue
-        wired = [index for index in enclosing if nets.at("ptap", interior_point(loops[index])) in vss]
-        if not wired:
-            findings.append(f"guard ring around {name} is not wired to {VSS} through metal")
-        wired_loops.update(wired)
-    report.guard_rings = len(wired_loops)
+def inside_of(tap_ring, ring):
+    return (tap_ring.hole.area() < ring.hole.area()
+            and (db.Region(tap_ring.loop.polygon) & db.Region(ring.loop.polygon)).is_empty())
+
+
+def cluster_finding(cluster, any_tap, dbu):
+    # Returns the finding, or None, and the loop that is the cluster's own ring.
+    name = f"the MOS cluster at {where(cluster.box, dbu)}"
+    needed = "n-tap" if cluster.pmos else "p-tap"
+    ring = cluster.ring
+
+    # A closed tap shape inside the cluster's ring that is not a ring itself
+    # has the wrong implant or lies on the wrong side of the nwell edge.
+    nearest = innermost(any_tap, db.Region(cluster.box))
+    if nearest is not None and (ring is None or inside_of(nearest, ring)):
+        side = "inside" if cluster.pmos else "outside"
+        return (f"the tap ring at {where(nearest.loop.polygon.bbox(), dbu)} around {name} "
+                f"is not a closed {needed} ring {side} the nwell"), None
+    if ring is None:
+        return f"no closed guard ring around {name}", None
+
+    place = where(ring.loop.polygon.bbox(), dbu)
+    if any(contains(ring.hole, db.Region(other.loop.polygon)) for other in any_tap):
+        return f"no closed guard ring around {name} apart from the ring at {place}, which holds other rings", None
+    if ring.loop.kind != needed:
+        ring.loop.reported = True
+        kind = "PMOS" if cluster.pmos else "NMOS"
+        article = "an" if needed == "n-tap" else "a"
+        return (f"{name} is {kind} but sits in the {ring.loop.kind} ring at {place}, "
+                f"where {article} {needed} ring is needed"), ring.loop
+    if not ring.loop.wired:
+        ring.loop.reported = True
+        return f"guard ring around {name} is not wired to {SUPPLY[needed]} through metal", ring.loop
+    return None, ring.loop
+
+
+def cell_ring_finding(cell_name, p_rings, enclosed, row_loops, dbu):
+    candidates = []
+    for ring in p_rings:
+        held = enclosed.dup()
+        for loop in row_loops:
+            if loop is not ring.loop:
+                held.insert(loop.polygon)
+        if contains(ring.hole, held):
+            candidates.append(ring)
+
+    if not candidates:
+        span = enclosed.bbox()
+        for loop in row_loops:
+            span += loop.polygon.bbox()
+        return (f"no closed guard ring around the whole of {cell_name}, "
+                f"whose rings, devices and capacitors span {where(span, dbu)}")
+    if any(ring.loop.wired for ring in candidates):
+        return None
+    reported = all(ring.loop.reported for ring in candidates)
+    for ring in candidates:
+        ring.loop.reported = True
+    return None if reported else f"guard ring around the whole of {cell_name} is not wired to {VSS} through metal"
+
+
+def run(report, gds_path, cell_name, array):
+    findings = report.findings
+    layout, cell = load(gds_path, cell_name)
+    dbu = layout.dbu
+    nets = Nets(layout, cell)
+    found = labels(layout, cell)
+
+    # SUPPLY NETS
+    vss_labels, vss = supply_net(VSS, found, nets, dbu, findings)
+    if not vss_labels:
+        findings.append(f"no {VSS} label in {cell_name}")
+    vdd_labels, vdd = supply_net(VDD, found, nets, dbu, findings)
+    if vss & vdd:
+        findings.append(f"{VSS} and {VDD} labels sit on one net")
+
+    # DEVICES AND CAPACITORS
+    devices = mos_devices(layout, cell, findings)
+    if not vdd_labels and any(device.pmos for device in devices):
+        findings.append(f"no {VDD} label in {cell_name}, which holds PMOS devices")
+    capm = flat_region(layout, cell, DRAWN["capm"])
+    met3 = flat_region(layout, cell, DRAWN["met3"])
+    if capm.is_empty():
+        if array:
+            raise RingCheckError(f"no capm shapes in {cell_name}")
+        if not devices:
+            raise RingCheckError(f"no MOS devices and no capm shapes in {cell_name}")
+    plates = capacitors(capm, met3)
+
+    loops, any_loop = tap_loops(layout, cell, nets, vss, vdd)
+    rings = rings_of(loops)
+    p_rings = [ring for ring in rings if ring.loop.kind == "p-tap"]
+
+    # The cell's own ring must hold all of these. Whatever already has a
+    # finding for lying outside every ring is left out, so that one fault
+    # gives one finding.
+    enclosed = db.Region()
+    row_loops = []
+
+    # ARRAY
+    if array:
+        check_array(report, capm, met3, nets, vss, dbu)
+        around = [ring for ring in p_rings if contains(ring.hole, db.Region(plates.bbox()))]
+        if not around:
+            findings.append("no closed guard ring around the array")
+        else:
+            enclosed += plates
+            if not any(ring.loop.wired for ring in around):
+                findings.append(f"guard ring around the array is not wired to {VSS} through metal")
+                for ring in around:
+                    ring.loop.reported = True
+    else:
+        enclosed += plates
+
+    # MOS CLUSTERS
+    clusters = mos_clusters(devices, rings, CLUSTER_REACH_UM / dbu)
+    report.clusters = len(clusters)
+    any_tap = rings_of(any_loop)
+    for cluster in clusters:
+        finding, own = cluster_finding(cluster, any_tap, dbu)
+        if finding:
+            findings.append(finding)
+        if cluster.ring is not None:
+            enclosed.insert(cluster.box)
+        if own is not None:
+            row_loops.append(own)
+
+    # CELL RING
+    if not enclosed.is_empty():
+        finding = cell_ring_finding(cell_name, p_rings, enclosed, row_loops, dbu)
+        if finding:
+            findings.append(finding)
+
+    # FLOATING RINGS
+    for loop in loops:
+        if not loop.wired and not loop.reported:
+            findings.append(f"{loop.kind} ring at {where(loop.polygon.bbox(), dbu)} "
+                            f"is not wired to {SUPPLY[loop.kind]} through metal")
+    report.guard_rings = sum(1 for ring in rings if ring.loop.wired)
 
 
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m clindb.ringcheck",
-                                     description="Check the dummy ring and guard rings of a MIM capacitor array.")
+    description = "Check the guard rings of a cell, and the dummy ring of a MIM array."
+    parser = argparse.ArgumentParser(prog="python -m clindb.ringcheck", description=description)
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", required=True, help="cell to check")
+    parser.add_argument("--array", action="store_true",
+                        help="the cell is a MIM array: check its unit grid, dummy ring and the ring around it")
     options = parser.parse_args(argv)
 
-    report = inspect(options.gds, options.cell)
+    report = inspect(options.gds, options.cell, options.array)
     for finding in report.findings:
         print(finding)
     print(report.summary())

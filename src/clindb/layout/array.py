@@ -3,26 +3,12 @@ from pathlib import Path
 import klayout.db as db
 
 from ..caps import HALVES
+from .layers import DRAWN, pin
 from .placement import Placement, Site
 
-LAYERS = {
-    "tap": (65, 44),
-    "psdm": (94, 20),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "capm": (89, 44),
-    "met1_pin": (68, 16),
-    "met3_pin": (70, 16),
-    "met4_pin": (71, 16),
-}
+LAYERS = {name: DRAWN[name] for name in ("tap", "psdm", "licon", "li", "mcon", "met1", "via1", "met2",
+                                         "via2", "met3", "via3", "met4", "capm")}
+LAYERS.update({f"{metal}_pin": pin(metal) for metal in ("met1", "met3", "met4")})
 
 # UNIT AND PITCH (um)
 UNIT = 5.0

@@ -24,7 +24,7 @@ Every flow target sets up a missing `.venv` first, so `make layout` alone also w
 | tool | use |
 |---|---|
 | `signoff` | the sign-off command: the kit's DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification table |
-| Magic, netgen, KLayout | called by `signoff` |
+| Magic, netgen, KLayout | called by `signoff`; Magic also draws the transistors of the OTA (`make layout`) |
 | ngspice | called by `signoff`, by `clindb size` for the equation check and by the tests |
 | SKY130 PDK at `$PDK_ROOT/sky130A` | models, Magic tech file, DRC decks |
 | Python 3.11, make, patch | the tool, the flow and the fault patches |
@@ -40,8 +40,8 @@ Every flow target sets up a missing `.venv` first, so `make layout` alone also w
 | `size` | build/size/report.md, report.json and codes.csv from `specs/vga_fine.toml` |
 | `lut` | the gm/ID tables of the 5 V devices in build/lut (about a minute on 8 cores; `netlist` and `test` build them when missing) |
 | `netlist` | build/netlist/vga_caps.spice, vga_ota.spice and vga_fine.spice, the OTA report in build/ota, and build/benches/loop.sp, codes.sp, settle.sp and noise.sp (the committed copies in netlist/ and benches/ must equal them) |
-| `layout` | build/gds/vga_caps.gds, with the array size printed |
-| `check` | the ring check on the built GDS (dummy ring and guard rings) |
+| `layout` | build/gds/vga_caps.gds and vga_ota.gds, with their sizes printed; the OTA is drawn from build/netlist/vga_ota.spice, and its transistors by Magic's device generators in build/gds/devices |
+| `check` | the ring check on both built GDS files (the dummy ring of the array, the guard rings of both cells) |
 | `switches` | build/switches/report.md, every switch sized at its on-resistance peak |
 | `signoff` | netlist, layout and `signoff run signoff/vga_fine.toml` |
 | `test` | the test suite |
