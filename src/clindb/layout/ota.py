@@ -293,8 +293,8 @@ class OtaLayout:
         index = row.top_nets.index(net)
         return row.y + self.gate_top(row) + CHANNEL_CLEAR + TRACK_PITCH / 2 + index * TRACK_PITCH
 
-    def place_rows(self, x_left):
-        y = 0.0
+    def place_rows(self, x_left, y_bottom):
+        y = y_bottom
         previous = None
         for row in self.rows:
             self.measure(row)
@@ -450,12 +450,7 @@ class OtaLayout:
         self.trunks = {net: grid(x_first + index * TRUNK_PITCH) for index, net in enumerate(order)}
         x_rows = grid(self.trunks["vdd"] + TRUNK_WIDTH / 2 + TRUNK_CLEAR + RING_WIDTH)
 
-        self.place_rows(x_rows)
-        shift = OUTER_CLEAR + RING_WIDTH - (self.rows[0].outer[1])
-        for row in self.rows:
-            row.y = grid(row.y + shift)
-            row.inner = tuple(grid(value + shift * (index % 2)) for index, value in enumerate(row.inner))
-            row.outer = tuple(grid(value + shift * (index % 2)) for index, value in enumerate(row.outer))
+        self.place_rows(x_rows, OUTER_CLEAR + RING_WIDTH)
         for row in self.rows:
             self.draw_row(row)
 
@@ -469,8 +464,7 @@ class OtaLayout:
         right, cap_top = self.draw_cap(self.trunks["vdd"] + TRUNK_WIDTH / 2 + CAP_CLEAR, top + CAP_CLEAR)
 
         # trunks, labelled at their upper end where they are ports
-        outer_y0 = 0.0
-        self.reach("vss", outer_y0 + RING_WIDTH / 2)
+        self.reach("vss", RING_WIDTH / 2)
         for net, x in self.trunks.items():
             if net not in self.spans:
                 raise LayoutError(f"net {net} has no track")
@@ -482,7 +476,7 @@ class OtaLayout:
                 self.label(net, x, high)
 
         x_right = max([row.outer[2] for row in self.rows] + [right] + [well[2] for well in wells])
-        outer = (0.0, outer_y0, grid(x_right + OUTER_CLEAR + RING_WIDTH),
+        outer = (0.0, 0.0, grid(x_right + OUTER_CLEAR + RING_WIDTH),
                  grid(max(cap_top, top) + OUTER_CLEAR + RING_WIDTH))
         self.draw_outer_ring(outer)
         self.rect("hvi", outer[0] - HVI_ENCLOSURE, outer[1] - HVI_ENCLOSURE,
