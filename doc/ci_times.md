@@ -132,3 +132,23 @@ We measured how a codes run grows with the extracted array and with the device c
 - Scaling the bench runs of the two CI runs above (1020 s on 2 cores and about 620 s on 8) by those factors and keeping the rest gives about 31, 43, 53 and 71 minutes on 2 cores and 20, 27, 33 and 44 minutes on 8. The drawn stage therefore fits in 60 minutes on 2 cores with fingers of 15 um or wider, and not with 10 um fingers.
 
 The projection is arithmetic on the measured rate. No drawn switch or OTA has been extracted yet, their parasitic capacitance and resistance will add to it, and the settle deck, which holds the stage and its ideal copy, grows with both.
+
+## Drawn OTA
+
+Commit c15fc28 draws `vga_ota` and lists its layout, so signoff runs DRC, LVS and extraction on it and the loop bench of the ota_gain rows on the extracted OTA. The stage benches still take the OTA from the schematic of `vga_fine`, so their cost does not change. The fault `short_cascode` now rebuilds the netlist and the layout, and the new fault `ota_guard_ring_missing` rebuilds the layouts and runs the ring check.
+
+Both runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a copy of shared/ beside the clone, each alone on the 8-core machine. The 2-core run is the same command under `taskset -c 0,1` on commit 60a89ab, which differs from c15fc28 only in how the OTA generator places its rows (the same layout up to ring contacts moved by one grid step) and in the fault patch that follows it.
+
+| step | c15fc28, 8 cores | 60a89ab, 2 cores |
+|---|---|---|
+| venv, pip installs and lookup tables | 37 s | 60 s |
+| sizing report, netlists, OTA report, stage, both layouts, ring checks and switches | 24 s | 23 s |
+| spec rows, with DRC, LVS and extraction of both cells beside them (35, 17 and 17 s on 8 cores; 27, 41 and 40 s on 2) | 127 s | 428 s |
+| 8 faults | 459 s | 499 s |
+| test suite (1268 tests, 6 xfail) | 220 s | 376 s |
+| total | 869 s (14.5 min) | 1386 s (23.1 min) |
+
+- Magic draws the 8 transistor sizes of the OTA in about 1 s, and the whole OTA layout is built in under 2 s.
+- Magic extracts 72 transistors and the MIM from the OTA, two more than the schematic (the dummies of the input pair), because each finger is drawn as one instance of the netlist, 69 to 99 um wide in the signal path. One loop run at tt on one core took 0.55 to 0.57 s on the extracted OTA against 0.48 to 0.50 s on the schematic (three runs each of signoff's deck of the 8-core run, alone on the machine).
+- The fault step still lasts about 20 codes runs one after another. The two OTA faults run beside the codes faults, and the step took 459 s on 8 cores against 457 s for 8f9568d.
+- Against 9ae489f the 2-core run took 136 s more: 54 s in the spec rows, 43 s in the faults and 37 s in the test suite, which has 78 more tests (the ring check of the OTA and the layout tests build the OTA several times). Both runs are well within the 60-minute budget.
