@@ -111,6 +111,7 @@ def test_pmos_in_an_nmos_row_fails():
     ("w=2.5 l=1\n", "l=1\n", "no w and l"),
     ("sky130_fd_pr__nfet_g5v0d10v5 w=2.5", "sky130_fd_pr__nfet_01v8 w=2.5", "does not draw"),
     ("xref ", "rref ", "unexpected line"),
+    ("xref ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1", "xref w=2.5 l=1", "no nets and model"),
 ])
 def test_garbled_netlist_fails(old, new, message):
     text = NETLIST.read_text()

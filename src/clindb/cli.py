@@ -211,6 +211,8 @@ def ota_command(args):
             (args.out / "devices.rst").write_text(ota.device_table(sized, log))
         except ota.OtaError as error:
             return fail(error, 1)
+        except OSError as error:
+            return fail(f"cannot write {args.out / 'devices.rst'}: {error.strerror}", 1)
         print(f"wrote {args.out / 'devices.rst'} from the loop bench at tt")
     checks = figures["checks"]
     missed = [name for name, row in checks.items() if not row["passed"]]

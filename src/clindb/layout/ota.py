@@ -129,6 +129,8 @@ def read_netlist(text):
             if match:
                 sizes[match.group(1)] = float(match.group(2))
         nets = [word for word in words[1:] if "=" not in word]
+        if len(nets) < 3:
+            raise LayoutError(f"{words[0]} has no nets and model")
         model = nets.pop()
         if set(sizes) != {"w", "l"}:
             raise LayoutError(f"{words[0]} has no w and l")

@@ -148,7 +148,7 @@ Both runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a 
 | test suite (1268 tests, 6 xfail) | 220 s | 376 s |
 | total | 869 s (14.5 min) | 1386 s (23.1 min) |
 
-- Magic draws the 8 transistor sizes of the OTA in about 1 s, and the whole OTA layout is built in under 2 s.
+- Magic draws the 12 transistor sizes of the OTA in 0.5 s, and the whole OTA layout is built in 1.0 s (one run on the working tree of the review after d9a972f, beside no other job).
 - Magic extracts 72 transistors and the MIM from the OTA, two more than the schematic (the dummies of the input pair), because each finger is drawn as one instance of the netlist, 69 to 99 um wide in the signal path. One loop run at tt on one core took 0.55 to 0.57 s on the extracted OTA against 0.48 to 0.50 s on the schematic (three runs each of signoff's deck of the 8-core run, alone on the machine).
 - The fault step still lasts about 20 codes runs one after another. The two OTA faults run beside the codes faults, and the step took 459 s on 8 cores against 457 s for 8f9568d.
 - Against 9ae489f the 2-core run took 136 s more: 54 s in the spec rows, 43 s in the faults and 37 s in the test suite, which has 78 more tests (the ring check of the OTA and the layout tests build the OTA several times). Both runs are well within the 60-minute budget.
