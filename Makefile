@@ -8,9 +8,9 @@ SPEC ?= specs/vga_fine.toml
 PACKAGES = numpy==2.4.6 scipy==1.17.1 klayout==0.30.12 pytest==9.2.0
 export PYTHON
 
-.PHONY: all setup size lut netlist layout check switches signoff test bench clean
+.PHONY: all setup size lut netlist layout extract check switches signoff test bench clean
 
-all: size netlist layout check switches
+all: size netlist layout extract check switches
 
 setup: $(VENV)/.ready
 
@@ -18,7 +18,7 @@ setup: $(VENV)/.ready
 # own interpreter in PYTHON (as CI does for the copies that signoff builds).
 # A venv that exists is taken as it is, because a copied tree has new times.
 READY = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(if $(wildcard $(VENV)/.ready),,$(VENV)/.ready))
-size lut netlist layout check switches test bench: | $(READY)
+size lut netlist layout extract check switches test bench: | $(READY)
 
 # The OTA netlist and the tests need the lookup tables, which are built once
 # and kept, because a sweep takes a minute or two.
@@ -50,10 +50,15 @@ $(LUT): | $(READY)
 $(OTA_NETLIST): | $(READY) $(LUT_READY)
 	$(CLINDB) clindb ota --spec $(SPEC)
 
+# The settle and noise decks take the summing-node wiring of the extracted
+# array and OTA once `extract` has written its view, and the sizing's model
+# before that.
+SUMMING = build/netlist/summing.json
+
 netlist:
 	$(CLINDB) clindb netlist --spec $(SPEC)
 	$(CLINDB) clindb ota --spec $(SPEC)
-	$(CLINDB) clindb stage --spec $(SPEC)
+	$(CLINDB) clindb stage --spec $(SPEC) --summing $(SUMMING)
 
 switches:
 	$(CLINDB) clindb switches --spec $(SPEC)
@@ -62,11 +67,16 @@ layout:
 	$(CLINDB) clindb layout --spec $(SPEC)
 	$(CLINDB) clindb ota-layout --netlist $(OTA_NETLIST)
 
+extract:
+	signoff extract signoff/vga_fine.toml vga_caps vga_ota
+	$(CLINDB) clindb summing --extracted build/extracted --out $(SUMMING)
+	$(CLINDB) clindb stage --spec $(SPEC) --summing $(SUMMING)
+
 check:
 	$(CLINDB) clindb.ringcheck build/gds/vga_caps.gds --cell vga_caps --array
 	$(CLINDB) clindb.ringcheck build/gds/vga_ota.gds --cell vga_ota
 
-signoff: netlist layout
+signoff: netlist layout extract
 	signoff run signoff/vga_fine.toml
 
 test:

@@ -4,7 +4,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from clindb import cli, noise, ota, settle, sizing, spice, switches
+from clindb import noise, ota, settle, sizing, spice, stage, switches
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,7 +33,8 @@ def deck_inputs():
     for name, module in MODULES.items():
         module.deck = lambda *arguments, name=name: captured.setdefault(name, arguments) and ""
     try:
-        cli.stage_benches(design, switches.switch_plan(design, reference), figures)
+        stage.benches(design, switches.switch_plan(design, reference), figures,
+                      stage.wiring(design, ROOT / "netlist" / "summing.json"))
     finally:
         for name, module in MODULES.items():
             module.deck = kept[name]

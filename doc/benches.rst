@@ -88,8 +88,9 @@ turns what it writes into ``noise_samples.txt`` into the figures.
 - A transient from the same state runs 2 warm-up cycles and 25 measured
   cycles at 8 MS/s. Each input is ``vcm`` plus its own trnoise source of rms 1
   scaled by k sqrt(T), with k = sqrt(k_B (Ca + Cx + Cp))/(Ca + Cx) at code 171
-  with the unit at cap low, so the charge sampled on each summing node has the
-  variance k_B T (Ca + Cx + Cp). trnoise draws a new point every half period
+  with the unit at cap low and Cp the pair's gate and the node's differential
+  wiring as in the settle deck, so the charge sampled on each summing node has
+  the variance k_B T (Ca + Cx + Cp). trnoise draws a new point every half period
   and interpolates between points, so the clock is placed with a point a
   quarter of an edge into every fall of phi1e. A point exactly on the edge
   stops ngspice with a time step too small. The sampled part is the gain of the
@@ -148,12 +149,15 @@ hold and the gain of every code in the codes bench does.
 
 - C_node holds every plate on the node (the bits and Ca parts that a code
   leaves out sit on ``vcm`` and still count), the whole gate capacitance of one
-  pair device at tt from ``clindb ota`` (0.605 pF) and the summing-node
-  allowance of the sizing (0.3 pF). C_gd is the pair device's gate-drain
-  capacitance at tt (0.179 pF), whose charge moves as the drains follow the
-  outputs. ``clindb stage`` writes beta = (Ca - Cx)/C_node and C_gd/(Ca - Cx)
-  of each code into the deck (0.620 and 0.0527 at code 0, 0.420 and 0.0778 at
-  code 171).
+  pair device at tt from ``clindb ota`` (0.605 pF) and the wiring of the node
+  in the differential half circuit, taken from the extracted vga_caps and
+  vga_ota where ``make extract`` has written ``netlist/summing.json`` (503 fF
+  to every other net and twice the 175 fF to the other node) and from the
+  sizing's model before that (doc/sizing.rst, OTA budgets). C_gd is the pair
+  device's gate-drain capacitance at tt (0.179 pF), whose charge moves as the
+  drains follow the outputs. ``clindb stage`` writes beta = (Ca - Cx)/C_node
+  and C_gd/(Ca - Cx) of each code into the deck (0.563 and 0.0527 at code 0,
+  0.382 and 0.0778 at code 171).
 - The summing nodes are read at the start of the fall of phi1e, while they still
   sit on ``vcmx``. Right after the switch opens they swing by about 2 mV for a
   nanosecond, and a reading there moved the figure at code 0 by 0.14 LSB

@@ -148,21 +148,59 @@ the extracted array.
 OTA budgets
 -----------
 
-The smallest feedback factor is 0.468, at code 171 at the low MIM corner. A
-static error 1/(beta A) under 2^-10 needs 66.8 dB of DC gain, and 72.8 dB with
-6 dB more for the dynamic error and offset.
+Every plate on a summing node loads it, whether the code selects it or not,
+because the bits and Ca parts that a code leaves out sit on ``vcm``. The
+feedback factor in phi2 is therefore beta = (Ca - Cx)/(Cplates + Cp), with
+Cplates = 86.125 Cu at every code. Cp of one node is the wiring of the drawn
+array, the OTA's input wiring, a route to the OTA and the gate of one input
+device.
 
-The phi2 load on one output at code 171 at the high MIM corner is 5.47 pF. It
+- The array part comes from the generator's geometry with the kit's Magic
+  coefficients for met4 (area and fringe to the substrate, overlap and fringe
+  onto met3, and the sidewall figure between the xp and xn tracks). The top
+  plate of each of the 90 units on the node lies over its own bottom plate
+  outside the MIM, the stubs run over the field, and the channel tracks over
+  the ``vss`` shield.
+- The OTA's input wiring is an allowance of 50 fF, and the route 300 um of met4
+  over a met3 shield.
+- The wiring to the other summing node counts twice in the differential half
+  circuit, because that node moves the other way.
+- ``clindb size`` leaves out the gate, because the OTA is not sized yet, and
+  ``clindb ota`` adds the gate of its input device (0.605 pF at tt) to the
+  budget it checks.
+
+The model gives 757 fF from each node to every other net and 152 fF to the
+other node, so Cp is 1060 fF without the gate. Magic's extraction of the drawn
+vga_caps and vga_ota (``netlist/summing.json``, written by ``make extract``)
+gives 503 fF and 175 fF. The model keeps the full fringe terms, which Magic
+shields in part, so it lies 34 % above the extraction in all, and a test fails
+when either extracted node exceeds it (``test_extracted_nodes_stay_within_the_model``).
+The model's coupling of the two nodes alone is 13 % under the extraction,
+because it takes the kit's sidewall figure for the tracks and leaves out the
+stubs that face each other in the row gaps. That is listed in
+``signoff/pending`` (``clindb:review:summing_model_coupling``).
+
+With these figures beta is 0.603 at code 0 and 0.409 at code 171 at the nominal
+MIM corner, and the smallest is 0.396 at code 171 at the low corner, which asks
+for 68.2 dB of DC gain (74.2 dB with 6 dB more for the dynamic error and
+offset). With the gate, the smallest beta is 0.353 and the gain 69.2 dB. The
+tables predict 68.2 dB for the OTA at the worst output extreme and corner, so
+``clindb ota`` reports that check as missed. The loop bench on the extracted
+OTA reads about 3 dB more than the tables at the quiescent point
+(``clindb:case:ota_gain_prediction``), and the settling rows measure the
+effect of the gain on the stage, so the OTA is not resized here. The miss is
+listed in ``signoff/pending`` (``clindb:review:budget_gain_swing``).
+
+The phi2 load on one output at code 171 at the high MIM corner is 5.63 pF. It
 contains C_L of 1 pF, Ca(1 - beta) and Cx(1 + beta), Cc + Cs of 4 units, the
-90 bottom plates on that output (1.26 fF each) and 0.1 pF for the switches. The
-summing node carries 0.3 pF for its wiring and the OTA input. Cc, Cs and both
-allowances are estimates until the CMFB and the switches are sized and the stage
-is extracted.
+90 bottom plates on that output (1.26 fF each) and 0.1 pF for the switches. Cc,
+Cs and the switch allowance are estimates until the CMFB and the switches are
+drawn and the stage is extracted.
 
 The hold lasts 59.5 ns (half a period less 2 ns of non-overlap and two 0.5 ns
 edges). Slewing gets 30 % of it and linear settling to 0.5 LSB the rest, which
-asks for a time constant of 6.0 ns, 1.91 mS per input device and 28 V/us on each
-output. At a gm/ID of 10 the tail needs 382 uA, about 1.6 mW with the bias. A
+asks for a time constant of 6.0 ns, 2.23 mS per input device and 28 V/us on each
+output. At a gm/ID of 10 the tail needs 446 uA, about 1.8 mW with the bias. A
 rate whose OTA would need more than the 6.6 mW of the specification's power row,
 or that leaves no hold time, ends the command with one line.
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clindb import cli, codes, linearity, lut, ota, piecewise, runs, sizing, spice
+from clindb import cli, codes, linearity, lut, ota, piecewise, runs, sizing, spice, stage
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,7 +41,10 @@ def design():
 
 
 def run(job):
-    """Gains and common modes of one codes run: signoff's own where it made one, else a run of our own."""
+    """Gains and common modes of one codes run: signoff's own where its report holds the spec check, else our own.
+
+    A report that holds the check but no run of this deck at this corner fails.
+    """
     name, reference, folder, kit_dir = job
     corner = runs.corner(name)
     bench = BENCH.read_text()
@@ -135,7 +138,7 @@ def test_common_modes_against_the_tool(schematic, design):
         pytest.fail("lookup tables missing, run make lut")
     _, printed = schematic
     figures, _ = ota.design(TABLES, sizing.budget_figures(design))
-    predicted = cli.stage_figures(figures)["corners"]["tt"]
+    predicted = stage.figures(figures)["corners"]["tt"]
 
     assert printed["out_cm_v"] == pytest.approx(predicted["output_cm_v"], abs=COMMON_MODE_BOUND_V)
     assert printed["summing_cm_v"] == pytest.approx(predicted["summing_cm_v"], abs=COMMON_MODE_BOUND_V)
@@ -185,27 +188,6 @@ def test_differences_of_a_hand_case():
         assert differences["dnl_lsb"] == pytest.approx(0.35, abs=1e-9)
         assert differences["inl_lsb"] == pytest.approx(0.35, abs=1e-9)
         assert not holds(differences)
-
-
-def test_signoff_run_of_another_deck_is_not_read(tmp_path):
-    folder = tmp_path / "build" / "signoff" / "vga_fine"
-    (folder / "spec" / "codes" / "tt").mkdir(parents=True)
-    (folder / "report.json").write_text('{"name": "vga_fine", "checks": {"spec": {}}}')
-    bench = BENCH.read_text()
-    run_folder = folder / "spec" / "codes" / "tt"
-    cells = "".join(path.read_text() for path in NETLISTS)
-    (run_folder / "cells.spice").write_text(cells)
-    (run_folder / "run.log").write_text("")
-    body = bench.partition("\n")[2]
-    (run_folder / "run.sp").write_text("* run at tt, 3.3 V, 27 C\n.include cells.spice\n" + body)
-    corner = runs.corner("tt")
-    assert runs.signoff_folder("codes", corner, bench, NETLISTS, root=tmp_path) == run_folder
-    assert runs.signoff_folder("codes", corner, bench.replace("0.225", "0.2251"), NETLISTS, root=tmp_path) is None
-    assert runs.signoff_folder("codes", runs.corner("ss"), bench, NETLISTS, root=tmp_path) is None
-    assert runs.signoff_folder("codes", corner, bench, NETLISTS[:2], root=tmp_path) is None
-    (folder / "report.json").write_text("{not json")
-    with pytest.raises(runs.RunsError, match="cannot be read"):
-        runs.signoff_folder("codes", corner, bench, NETLISTS, root=tmp_path)
 
 
 def test_model_lines_are_those_of_a_signoff_run(design):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from clindb import budgets, cli, codes, netlist, noise, ota, piecewise, runs, settle, sizing, spice, switches
+from clindb import budgets, cli, codes, netlist, noise, ota, piecewise, runs, settle, sizing, spice, stage, switches
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # built, so the suite also runs on a clone that has not been built.
 NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
 BENCHES = ROOT / "benches"
+SUMMING = ROOT / "netlist" / "summing.json"
 TABLES = ROOT / "build" / "lut"
 SWEEPS = ROOT / "tests" / "cases" / "switches"
 TEMPERATURE_K = 300.15             # tt, 27 C
@@ -81,10 +82,10 @@ def own_run(bench, deck, corner_name, cells, folder, kit_dir, reference=False):
 
 
 def signoff_run(bench, deck, corner_name, root=ROOT):
-    """signoff's run of this deck at corner_name on the built netlists, or None where it made none.
+    """signoff's run of this deck at corner_name on the built netlists, or None where it ran no spec check.
 
-    A run that signoff made but whose samples cannot be read fails here, and
-    is never replaced by a run of our own.
+    A run that its report holds but that does not match this deck, or whose
+    samples cannot be read, fails here and is never replaced by a run of our own.
     """
     found = runs.signoff_folder(bench, runs.corner(corner_name), deck, NETLISTS, root=root)
     if found is None:
@@ -132,7 +133,7 @@ def deck_inputs(design, ota_figures):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(settle, "deck", keep("settle"))
         patch.setattr(noise, "deck", keep("noise"))
-        cli.stage_benches(design, switch_plan(design), ota_figures)
+        stage.benches(design, switch_plan(design), ota_figures, stage.wiring(design, SUMMING))
     return captured
 
 
@@ -151,7 +152,7 @@ def decks(design, ota_figures):
 
 @pytest.fixture(scope="module")
 def all_runs(tmp_path_factory, design, decks):
-    """signoff's settle and noise runs at tt, ss and ff where it made them, and every run of our own.
+    """signoff's settle and noise runs at tt, ss and ff where it ran the spec check, and every run of our own.
 
     A run of our own that is compared with a run of signoff's takes signoff's
     cells, which hold the extracted vga_caps beside the schematic hierarchy.
@@ -215,6 +216,11 @@ def half_step(bench):
     return bench.replace(steps, f" 0 {settle.MAX_STEP_PS // 2}p")
 
 
+def summing_cp(design, ota_figures):
+    """Cp of one summing node as the decks take it."""
+    return stage.summing_cp(ota_figures, stage.wiring(design, SUMMING))
+
+
 def top_capacitors(design, corner):
     unit = design.mim.corners[corner].capacitance(design.spec.unit_um, design.spec.unit_um)
     last = piecewise.rows(design.plan, design.split)[-1]
@@ -230,7 +236,7 @@ def hold_load(design, ca, cx, beta):
 
 # SETTLING
 
-def settling_by_hand(design, tt, swing):
+def settling_by_hand(design, tt, swing, cp):
     """Error at the end of the hold at code 171, in LSB, from the OTA's gain, gm, tail and the hold load.
 
     The static part integrates 1/A over the output step. The differential
@@ -239,7 +245,7 @@ def settling_by_hand(design, tt, swing):
     output sits at each end of the swing.
     """
     ca, cx = top_capacitors(design, "nom")
-    beta = budgets.feedback_factor(ca, cx, sizing.SUMMING_ALLOWANCE_F)
+    beta = budgets.feedback_factor(ca, cx, cp)
     quiescent = 10 ** (tt["gain_db"] / 20)
     full_scale = (10 ** (swing["tt_1.15"]["gain_db"] / 20) + 10 ** (swing["tt_2.15"]["gain_db"] / 20)) / 2
     static = settle.FULL_SCALE_V * (1 / quiescent + 1 / full_scale) / 2 / beta
@@ -256,7 +262,8 @@ def settling_by_hand(design, tt, swing):
 
 @pytest.mark.slow
 def test_settling_error_against_a_hand_calculation(results, design, ota_figures):
-    total, static, dynamic = settling_by_hand(design, ota_figures["corners"]["tt"], ota_figures["swing"])
+    total, static, dynamic = settling_by_hand(design, ota_figures["corners"]["tt"], ota_figures["swing"],
+                                              summing_cp(design, ota_figures))
     measured = -results["settle_tt"]["error_code171_lsb"]
     print(f"settling at code 171: bench {measured:.4f} LSB, hand {total:.4f} LSB "
           f"(static {static:.4f}, dynamic {dynamic:.2e})")
@@ -438,9 +445,9 @@ def test_power_against_the_bias_currents(results, design, ota_figures):
 # NOISE
 
 @pytest.mark.slow
-def test_sampled_noise_against_kt_over_c(results, design):
+def test_sampled_noise_against_kt_over_c(results, design, ota_figures):
     ca, cx = top_capacitors(design, "low")
-    expected = noise.sampled_output_rms(ca, cx, sizing.SUMMING_ALLOWANCE_F, TEMPERATURE_K) * 1e3
+    expected = noise.sampled_output_rms(ca, cx, summing_cp(design, ota_figures), TEMPERATURE_K) * 1e3
     measured = results["noise_tt"]["sampled_mv_rms"]
     print(f"sampled noise at tt: bench {measured * 1e3:.1f} uV, kT/C {expected * 1e3:.1f} uV")
 
@@ -631,7 +638,11 @@ def test_signoff_run_of_another_deck_or_corner_is_refused(tmp_path, change):
     fake_signoff(tmp_path, "settle", written, "ss" if change == "corner" else "tt", settle_samples())
     if change == "no_report":
         (tmp_path / "build" / "signoff" / "vga_fine" / "report.json").unlink()
-    assert signoff_run("settle", deck, "tt", root=tmp_path) is None
+        assert signoff_run("settle", deck, "tt", root=tmp_path) is None
+        return
+    # The report holds the spec check, so a run that does not match fails rather than falling back.
+    with pytest.raises(runs.RunsError, match="No run of signoff's matches the settle deck at tt"):
+        signoff_run("settle", deck, "tt", root=tmp_path)
 
 
 @pytest.mark.parametrize("samples", [None, "", "supply = 7.632e-04\nsupply_v = 3.3\nError: no such vector vod\n"])
@@ -695,14 +706,15 @@ def resistor_noise(folder, resistance, capacitance):
     return values[0]
 
 
-def test_trnoise_size_against_kt_over_c_and_a_resistor(tmp_path, design):
+def test_trnoise_size_against_kt_over_c_and_a_resistor(tmp_path, design, ota_figures):
     ca, cx = top_capacitors(design, "low")
-    coefficient = noise.input_coefficient(ca, cx, sizing.SUMMING_ALLOWANCE_F)
+    cp = summing_cp(design, ota_figures)
+    coefficient = noise.input_coefficient(ca, cx, cp)
     size = coefficient * math.sqrt(TEMPERATURE_K)
 
     # Each input reaches the summing node through Ca + Cx, so the size is kT/C
     # of the capacitance that gives the summing node its sampled charge.
-    equivalent = (ca + cx) ** 2 / (ca + cx + sizing.SUMMING_ALLOWANCE_F)
+    equivalent = (ca + cx) ** 2 / (ca + cx + cp)
     assert size == pytest.approx(math.sqrt(budgets.BOLTZMANN * TEMPERATURE_K / equivalent), rel=1e-9)
 
     # The on-resistance of the sampling switch, at its largest R C of the plan.

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clindb import codes, netlist, noise, piecewise, sizing
+from clindb import codes, netlist, noise, ota, piecewise, sizing, stage
 from clindb import spec as specs
 from clindb.noise import NoiseError
 
@@ -605,7 +605,9 @@ def test_committed_deck_is_fresh():
     design = sizing.design_for(specs.load(sizing.RELEASE_SPEC))
     last = piecewise.rows(design.plan, design.split)[-1]
     unit = design.mim.corners["low"].capacitance(design.spec.unit_um, design.spec.unit_um)
-    coefficient = noise.input_coefficient(float(last[5]) * unit, float(last[4]) * unit, sizing.SUMMING_ALLOWANCE_F)
+    figures, _ = ota.design(ROOT / "build" / "lut")
+    cp = stage.summing_cp(figures, stage.wiring(design, ROOT / "netlist" / "summing.json"))
+    coefficient = noise.input_coefficient(float(last[5]) * unit, float(last[4]) * unit, cp)
     committed = COMMITTED.read_text()
     vcmx = float(re.search(r"^\.param vcm=\S+ vcmx=(\S+)$", committed, re.MULTILINE).group(1))
     ports = netlist.fine_ports(design.array)

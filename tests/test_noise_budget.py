@@ -1,3 +1,4 @@
+import functools
 import math
 import re
 import time
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clindb import budgets, caps, codes, netlist, noise, piecewise, sizing, spice, switches
+from clindb import budgets, caps, codes, netlist, noise, ota, piecewise, sizing, spice, stage, switches
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +16,14 @@ CODE = 171
 TEMPERATURE_C = 27.0
 TEMPERATURE_K = 300.15
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+@functools.lru_cache(maxsize=1)
+def summing_cp():
+    """Cp of one summing node as the decks take it."""
+    design = sizing.design_for(specs.load(sizing.RELEASE_SPEC))
+    figures, _ = ota.design(ROOT / "build" / "lut")
+    return stage.summing_cp(figures, stage.wiring(design, ROOT / "netlist" / "summing.json"))
 
 # CHARGE DECKS
 START_HZ = 1e3
@@ -263,8 +272,8 @@ def sampling_deck(design):
             if top in (first, second):
                 far = node(second if first == top else first)
                 plates[far] = plates.get(far, 0.0) + unit_f[width, length]
-        lines += ["", f"* CHARGE ON {top.upper()}", f"cparasitic_{half} {top} 0 {sizing.SUMMING_ALLOWANCE_F:g}"]
-        lines += plate_charge(f"plate_{half}", top, plates, sizing.SUMMING_ALLOWANCE_F)
+        lines += ["", f"* CHARGE ON {top.upper()}", f"cparasitic_{half} {top} 0 {summing_cp():g}"]
+        lines += plate_charge(f"plate_{half}", top, plates, summing_cp())
         lines += switch_charge(f"switch_{half}", f"vsense_{half}")
         outputs += [(f"plate_{half}", f"vin{half}"), (f"switch_{half}", f"vin{half}")]
     check, references = rc_network()
@@ -303,8 +312,8 @@ def test_trnoise_size_against_the_sampling_network(sampling, design):
     charges, seconds = sampling
     ca, cx = top_capacitors(design, "nom")
     low_ca, low_cx = top_capacitors(design, "low")
-    size = noise.input_coefficient(low_ca, low_cx, sizing.SUMMING_ALLOWANCE_F) * math.sqrt(TEMPERATURE_K)
-    kt_over_c = math.sqrt(budgets.BOLTZMANN * TEMPERATURE_K * (ca + cx + sizing.SUMMING_ALLOWANCE_F))
+    size = noise.input_coefficient(low_ca, low_cx, summing_cp()) * math.sqrt(TEMPERATURE_K)
+    kt_over_c = math.sqrt(budgets.BOLTZMANN * TEMPERATURE_K * (ca + cx + summing_cp()))
     for half in caps.HALVES:
         gain, charge = charges[f"plate_{half}"]
         simulated = charge / (ca + cx)
@@ -440,7 +449,7 @@ def pair_noise_by_hand(design):
     a noise bandwidth of beta gm/(4 C_L), so gm drops out.
     """
     ca, cx = top_capacitors(design, "nom")
-    beta = budgets.feedback_factor(ca, cx, sizing.SUMMING_ALLOWANCE_F)
+    beta = budgets.feedback_factor(ca, cx, summing_cp())
     budget = sizing.budget_figures(design)["load"]
     cmfb = budget["cmfb_pf"] / budget["ca_pf"] * ca
     load = budgets.hold_load(ca, cx, beta, budget["output_pf"] * 1e-12, cmfb, budget["parasitic_pf"] * 1e-12)

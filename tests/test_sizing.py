@@ -103,20 +103,35 @@ def test_driven_plates_at_the_top_code(design):
 
 def test_budget_figures_by_hand(design):
     figures = sizing.budget_figures(design)
+    cp = figures["summing"]["differential_ff"] * 1e-15
+    assert figures["summing"]["cp_ff"] == figures["summing"]["differential_ff"]
     unit = design.mim.corners["high"].capacitance(5, 5)
     ca, cx = 64.75 * unit, 21.375 * unit
-    beta = (ca - cx) / (ca + cx + sizing.SUMMING_ALLOWANCE_F)
+    beta = (ca - cx) / (ca + cx + cp)
     plate = figures["load"]["plate_ff"] * 1e-15
     load = 1e-12 + ca * (1 - beta) + cx * (1 + beta) + 4 * unit + 90 * plate + sizing.SWITCH_ALLOWANCE_F
     assert figures["load"]["total_pf"] == pytest.approx(load * 1e12, rel=1e-9)
     assert 5.0 < figures["load"]["total_pf"] < 5.8
     assert figures["load"]["plate_ff"] == pytest.approx((5.28 ** 2 * 12.37 + 4 * 5.28 * 40.99) / 1000, rel=0.05)
     low = design.mim.corners["low"].capacitance(5, 5)
-    beta_min = 43.375 * low / (86.125 * low + sizing.SUMMING_ALLOWANCE_F)
+    beta_min = 43.375 * low / (86.125 * low + cp)
     assert (figures["beta_corner"], figures["beta_code"]) == ("low", 171)
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(1024 / beta_min), rel=1e-9)
     assert figures["settling"]["gm_ms"] == pytest.approx(load / (beta * 0.7 * 59.5e-9 / math.log(1024)) * 1e3,
                                                          rel=1e-9)
+
+
+def test_beta_at_code_0_takes_every_plate_and_the_gate(design):
+    gate = 0.6e-12
+    without, with_gate = sizing.budget_figures(design), sizing.budget_figures(design, gate)
+    nominal = design.mim.corners["nom"].capacitance(5, 5)
+    cp = without["summing"]["differential_ff"] * 1e-15
+    # code 0 selects Ca0 alone, while Ca1, Ca2 and every bit load the node from vcm
+    assert without["beta_ends"]["nom"]["0"] == pytest.approx(64 * nominal / (86.125 * nominal + cp), rel=1e-9)
+    assert with_gate["beta_ends"]["nom"]["0"] == pytest.approx(64 * nominal / (86.125 * nominal + cp + gate),
+                                                                rel=1e-9)
+    assert with_gate["summing"]["cp_ff"] == pytest.approx((cp + gate) * 1e15, rel=1e-12)
+    assert with_gate["beta_min"] < without["beta_min"] and with_gate["dc_gain_db"] > without["dc_gain_db"]
 
 
 def rate_limit(design):

@@ -182,13 +182,17 @@ def add_generators(subparsers):
         parser.set_defaults(run=run)
 
 
+def budget_for(design):
+    """The budget as a function of the pair's gate capacitance, which ota.design supplies once it is sized."""
+    return lambda gate_f: sizing.budget_figures(design, gate_f)
+
+
 def ota_command(args):
     from . import lut, ota
 
     try:
         spec = specs.load(args.spec, {})
-        budget = sizing.budget_figures(sizing.design_for(spec))
-        figures, sized = ota.design(args.lut, budget)
+        figures, sized = ota.design(args.lut, budget_for(sizing.design_for(spec)))
     except sizing.SizingError as error:
         return fail(error, error.status)
     except (specs.SpecError, caps.KitError, piecewise.SearchError, lut.LutError, ota.OtaError) as error:
@@ -255,86 +259,27 @@ def switches_command(args):
     return 0
 
 
-STAGE_CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}   # the specification's corners in the OTA's names
-
-
-def stage_figures(ota_figures):
-    """vcmx and the phi2 common modes that the tool predicts at tt, ss and ff."""
-    from . import ota
-
-    vcmx = ota_figures["vcmx"]["chosen_v"]
-    rows = {}
-    for name, key in STAGE_CORNERS.items():
-        corner = ota_figures["corners"][key]
-        # The plates move from vcm to the output common mode in phi2, and the
-        # summing nodes follow them by the same step.
-        rows[name] = {"output_cm_v": corner["output_cm_v"],
-                      "summing_cm_v": vcmx + corner["output_cm_v"] - ota.VCM_V}
-    return {"vcmx_v": vcmx, "corners": rows}
-
-
-def stage_benches(design, plan, ota_figures):
-    """The codes, settle and noise decks of vga_fine."""
-    from . import codes, netlist, noise, settle
-
-    array, ports = design.array, netlist.fine_ports(design.array)
-    table = piecewise.rows(design.plan, design.split)
-    first, last = table[0], table[-1]
-    vcmx = ota_figures["vcmx"]["chosen_v"]
-
-    def gain(row):
-        cx, ca = float(row[4]), float(row[5])
-        return (ca + cx) / (ca - cx)
-
-    # Every plate on a summing node counts in the hold feedback factor,
-    # because the bits and Ca parts that a code leaves out sit on vcm. The
-    # pair's gate adds its whole capacitance at tt, and its gate-drain part
-    # moves charge as the drains follow the outputs.
-    nominal = design.mim.corners["nom"].capacitance(design.spec.unit_um, design.spec.unit_um)
-    pair = ota_figures["corners"]["tt"]["devices"]["inp"]
-    node = (float(sum(design.plan.weights().values()) + sum(design.split.parts().values())) * nominal
-            + pair["cgg"] + sizing.SUMMING_ALLOWANCE_F)
-
-    def feedback(row):
-        cx, ca = float(row[4]) * nominal, float(row[5]) * nominal
-        beta = budgets.feedback_factor(ca, cx, node - ca - cx)
-        return beta, pair["cgd"] / (ca - cx)
-
-    ideal = netlist.vga_fine(array, plan, design.spec.unit_um, cell=settle.REFERENCE_CELL,
-                             amplifier=settle.AMPLIFIER_CELL)
-    settle_rows = [(row[0], row[1], row[2], row[3], gain(row), *feedback(row)) for row in (first, last)]
-
-    # The unit at cap low gives the largest kT/C.
-    unit = design.mim.corners["low"].capacitance(design.spec.unit_um, design.spec.unit_um)
-    coefficient = noise.input_coefficient(float(last[5]) * unit, float(last[4]) * unit, sizing.SUMMING_ALLOWANCE_F)
-    return {
-        "codes": codes.deck([row[:4] for row in table], vcmx, ports),
-        "settle": settle.deck(settle_rows, vcmx, ports, ideal),
-        "noise": noise.deck(last[:4], vcmx, ports, coefficient, array.inner_nets()),
-    }
-
-
 def stage_command(args):
     import tempfile
 
-    from . import codes, lut, netlist, noise, ota, settle, switches
+    from . import codes, lut, netlist, noise, ota, settle, stage, summing, switches
 
     try:
         spec, design = design_for(args)
-        budget = sizing.budget_figures(design)
-        ota_figures, _ = ota.design(args.lut, budget)
+        ota_figures, _ = ota.design(args.lut, budget_for(design))
         with tempfile.TemporaryDirectory(prefix="clindb-stage-") as folder:
             reference = switches.characterise(folder, spec.kit_dir)
         plan = switches.switch_plan(design, reference)
         text = netlist.vga_fine(design.array, plan, spec.unit_um)
-        benches = stage_benches(design, plan, ota_figures)
+        wiring = stage.wiring(design, args.summing)
+        benches = stage.benches(design, plan, ota_figures, wiring)
     except sizing.SizingError as error:
         return fail(error, error.status)
     except (specs.SpecError, caps.KitError, CommandError, piecewise.SearchError, lut.LutError, ota.OtaError,
             switches.SwitchError, netlist.NetlistError, codes.CodesError, settle.SettleError,
-            noise.NoiseError) as error:
+            noise.NoiseError, summing.SummingError) as error:
         return fail(error, 2)
-    figures = stage_figures(ota_figures)
+    figures = stage.figures(ota_figures)
     outputs = [(args.out, text)] + [(args.benches / f"{name}.sp", deck) for name, deck in benches.items()]
     try:
         for path, content in outputs:
@@ -344,9 +289,36 @@ def stage_command(args):
         return fail(f"cannot write: {error}", 1)
     print(f"vga_fine: {len(netlist.stage_switches(design.array, plan))} switches, vcmx {figures['vcmx_v']:g} V, "
           f"written to {args.out} with the codes, settle and noise benches in {args.benches}")
+    print(f"summing nodes: {wiring.ground * 1e15:.1f} fF of wiring and {wiring.other_node * 1e15:.1f} fF to the "
+          f"other node ({wiring.source})")
     for name, row in figures["corners"].items():
         print(f"phi2 common mode at {name}: output {row['output_cm_v']:.3f} V, summing nodes "
               f"{row['summing_cm_v']:.3f} V")
+    return 0
+
+
+def summing_command(args):
+    from . import summing
+
+    sources = {}
+    try:
+        for cell in ("vga_caps", "vga_ota"):
+            path = args.extracted / f"{cell}.spice"
+            sources[cell] = path.read_text()
+    except OSError as error:
+        return fail(f"cannot read the extracted {cell}: {error.strerror}, so run "
+                    "signoff extract signoff/vga_fine.toml vga_caps vga_ota first", 2)
+    try:
+        nodes = summing.extracted(sources["vga_caps"], sources["vga_ota"])
+        path = summing.write_view(args.out, nodes, {cell: f"{cell}.spice" for cell in sources})
+    except summing.SummingError as error:
+        return fail(error, 2)
+    except OSError as error:
+        return fail(f"cannot write {args.out}: {error.strerror}", 1)
+    for node, row in nodes.items():
+        print(f"{node}: {row['ground_f'] * 1e15:.1f} fF of wiring and {row['other_node_f'] * 1e15:.1f} fF to the "
+              "other node, extracted")
+    print(f"wrote {path}")
     return 0
 
 
@@ -392,7 +364,16 @@ def add_ota(subparsers):
     parser.add_argument("--lut", type=Path, default=Path("build") / "lut", metavar="DIR")
     parser.add_argument("--out", type=Path, default=Path("build") / "netlist" / "vga_fine.spice", metavar="FILE")
     parser.add_argument("--benches", type=Path, default=Path("build") / "benches", metavar="DIR")
+    parser.add_argument("--summing", type=Path, metavar="FILE",
+                        help="view of the extracted summing nodes (clindb summing); without it, or where the file "
+                             "is missing, the sizing's model of the summing-node wiring is taken")
     parser.set_defaults(run=stage_command)
+    parser = subparsers.add_parser("summing", help="view of the summing-node wiring of the extracted vga_caps and "
+                                                   "vga_ota")
+    parser.add_argument("--extracted", type=Path, default=Path("build") / "extracted", metavar="DIR",
+                        help="folder of the netlists that signoff extract writes")
+    parser.add_argument("--out", type=Path, default=Path("build") / "netlist" / "summing.json", metavar="FILE")
+    parser.set_defaults(run=summing_command)
     parser = subparsers.add_parser("switches", help="complementary switches sized at their on-resistance peak")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
     parser.add_argument("--out", type=Path, default=Path("build") / "switches", metavar="DIR")

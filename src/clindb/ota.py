@@ -524,11 +524,10 @@ def device_table(sizing, log):
 
 FAULT_LENGTHS = dict(LENGTHS, cascode_n=0.5, cascode_p=0.5)
 # At ss the settle bench with the extracted array decayed with 8.7 ns where
-# the budget's load and beta give 5.0 ns for the 2.30 mS of a 400 uA tail,
-# because the budget leaves out the input capacitance of the pair and the
-# array's parasitics. Reaching the budget's own time constant therefore needs
-# 1.74 times its gm.
-GM_MARGIN = 1.7                    # input gm at the slow corners against the settling budget
+# the budget's load and beta, with the pair's gate and the summing-node
+# wiring, give 6.5 ns for the 2.30 mS of a 400 uA tail. Reaching the budget's
+# own time constant therefore needs 1.34 times its gm.
+GM_MARGIN = 1.35                   # input gm at the slow corners against the settling budget
 
 
 def point_figures(point):
@@ -544,7 +543,11 @@ def point_figures(point):
 
 
 def design(folder, budget=None):
-    """Sizing, vcmx, every corner and crossing, the output extremes and the faulted OTA, from the tables in folder."""
+    """Sizing, vcmx, every corner and crossing, the output extremes and the faulted OTA, from the tables in folder.
+
+    budget is the sizing's budget, or a function that gives it for the gate
+    capacitance of one input device at tt, which loads the summing node.
+    """
     tables = Tables(folder)
     nominal = size(tables, VCMX_NOMINAL)
     window = vcmx_window(tables, nominal)
@@ -570,6 +573,8 @@ def design(folder, budget=None):
         "saturation": (min(row["worst_margin_v"] for row in swing.values()), MARGIN_V,
                        min(row["worst_margin_v"] for row in swing.values()) >= MARGIN_V - 1e-3),
     }
+    if callable(budget):
+        budget = budget(corners["tt"]["devices"]["inp"]["cgg"])
     if budget is not None:
         needed = budget["settling"]["gm_ms"] * GM_MARGIN
         checks["gm_slow"] = (slow, needed, slow >= needed)
@@ -591,6 +596,8 @@ def design(folder, budget=None):
                   "worst_gain_db": fault_worst, "margin_db": GAIN_ROW_DB - fault_worst,
                   "caught": fault_worst < GAIN_ROW_DB},
         "budget_gm_ms": None if budget is None else budget["settling"]["gm_ms"],
+        "budget_beta_min": None if budget is None else budget["beta_min"],
+        "budget_gain_db": None if budget is None else budget["dc_gain_db"],
         "gm_slow_ms": slow,
         "checks": {name: {"value": value, "target": target, "passed": passed}
                    for name, (value, target, passed) in checks.items()},

@@ -252,6 +252,38 @@ def mismatch_section(figures):
     return lines
 
 
+def summing_lines(budget):
+    node = budget["summing"]
+    parts = node["array_ff"]
+    gate = ("The gate of the input device is not counted here, because the OTA is not sized yet, and clindb ota "
+            "adds it to the budget it checks." if node["gate_ff"] is None
+            else f"The gate of the input device adds {node['gate_ff']:.0f} fF.")
+    lines = [
+        "Cp of one summing node is taken from the drawn array, with the kit's Magic coefficients for met4, the "
+        f"OTA's input wiring and a route of {node['route_um']:g} um of shielded met4 to the OTA. The wiring to the "
+        "other summing node counts twice, because that node moves the other way.",
+        "",
+        "| part | fF |",
+        "|---|---|",
+    ]
+    lines += [f"| array, {name.replace('_', ' ')} | {value:.1f} |" for name, value in parts.items()]
+    lines += [
+        f"| OTA input wiring | {node['ota_input_ff']:.1f} |",
+        f"| route | {node['route_ff']:.1f} |",
+        f"| node to every other net | {node['ground_ff']:.1f} |",
+        f"| differential Cp without the gate | {node['differential_ff']:.1f} |",
+        "",
+        gate,
+        "",
+        "| MIM corner | beta at code 0 | beta at the last code |",
+        "|---|---|---|",
+    ]
+    for corner, ends in budget["beta_ends"].items():
+        first, last = ends.values()
+        lines.append(f"| {corner} | {first:.4f} | {last:.4f} |")
+    return lines
+
+
 def budget_section(figures):
     budget = figures["budgets"]
     load, settle = budget["load"], budget["settling"]
@@ -259,11 +291,14 @@ def budget_section(figures):
     return [
         "## OTA budgets",
         "",
-        f"The smallest feedback factor beta = (Ca - Cx)/(Ca + Cx + Cp) is {budget['beta_min']:.4f}, at code "
-        f"{budget['beta_code']} at the {budget['beta_corner']} MIM corner, with Cp = {load['summing_pf']:g} pF "
-        "for the summing-node wiring and the OTA input. A static error 1/(beta A) below 2^-10 needs a DC gain of "
+        f"The feedback factor in phi2 is beta = (Ca - Cx)/(Cplates + Cp), where every plate on the summing node "
+        "counts, selected or not. The smallest is "
+        f"{budget['beta_min']:.4f}, at code {budget['beta_code']} at the {budget['beta_corner']} MIM corner, with "
+        f"Cp = {load['summing_pf'] * 1e3:.0f} fF. A static error 1/(beta A) below 2^-10 needs a DC gain of "
         f"{budget['dc_gain_db']:.1f} dB, and {budget['dc_gain_with_margin_db']:.1f} dB with 6 dB more for the "
         f"dynamic error and the residual offset (\"{LETTER}\", section 3).",
+        "",
+        *summing_lines(budget),
         "",
         f"The phi2 load on one output is taken at code {load['code']} with the high MIM corner, "
         "C_L + Ca(1 - beta) + Cx(1 + beta) + Cc + Cs plus the bottom plates and switches on that output.",
@@ -405,6 +440,8 @@ def summary(figures, out):
         f"{worst['next_code']} at {worst['error_lsb']:.3f} LSB (3 sigma), margin {mismatch['margin']:.2f}x",
         f"chains: carry {low['code']} to {low['next_code']} moves by {low['parasitic_lsb']:+.3f} LSB at the low "
         f"corner against {chain['limit_lsb']} LSB",
+        f"beta: {' and '.join(f'{value:.3f} at code {code}' for code, value in budget['beta_ends']['nom'].items())} "
+        f"(nom, Cp {budget['summing']['cp_ff']:.0f} fF without the pair's gate)",
         f"OTA: {budget['dc_gain_db']:.1f} dB DC gain ({budget['dc_gain_with_margin_db']:.1f} dB with margin), "
         f"gm {settle['gm_ms']:.2f} mS, tail {settle['tail_ua']:.0f} uA, {settle['power_mw']:.2f} mW into "
         f"{budget['load']['total_pf']:.2f} pF",

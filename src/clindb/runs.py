@@ -74,40 +74,111 @@ def _blocks(text):
     return blocks
 
 
-def _same_cells(text, netlists, extracted):
-    """Whether every cell of the run is one of the netlists' cells, as written or as signoff extracted it.
+def _instances(cards):
+    """(depth, instance, cell) of every subcircuit instance outside a .control block, depth 0 at the top."""
+    depth, control = 0, False
+    for card in cards:
+        head = card.split()
+        keyword = head[0].lower()
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif control:
+            continue
+        elif keyword in (".subckt", ".ends"):
+            depth += 1 if keyword == ".subckt" else -1
+        elif keyword.startswith("x"):
+            yield depth, head[0], next(word for word in reversed(head) if "=" not in word)
 
-    signoff extracts the drawn cells in the same run and puts a drawn cell
-    that a bench names beside the schematic hierarchy, so a cell may come
-    twice.
+
+def _versions(paths):
+    versions = {}
+    for path in paths:
+        for name, cards in _blocks(path.read_text()):
+            versions.setdefault(name, set()).add(cards)
+    return versions
+
+
+def _renamed(cards, instances):
+    """The cards as signoff writes them where these instances are of a flat cell, xdut.x1.n as xdut.x1_n."""
+    if not instances:
+        return cards
+    pattern = re.compile(r"(?<![\w.])(" + "|".join(map(re.escape, sorted(instances))) + r")\.([\w.]+)")
+    return [pattern.sub(lambda match: match.group(1) + "." + match.group(2).replace(".", "_"), card)
+            for card in cards]
+
+
+def _cells_difference(text, deck_cards, netlists, extracted):
+    """Why the run's cells are not those of this deck, or None, and the names of the cells given flat.
+
+    A cell may come as our schematic or as signoff's extraction, and the
+    settle run holds vga_caps both ways. The run must hold exactly the cells
+    that the deck instantiates and, in turn, the cells it was given.
     """
-    allowed, needed = {}, set()
-    for path in map(Path, netlists):
-        versions = [path] + ([extracted / path.name] if (extracted / path.name).is_file() else [])
-        for version in versions:
-            for name, cards in _blocks(version.read_text()):
-                allowed.setdefault(name, set()).add(cards)
-                needed.add(name)
-    theirs = _blocks(text)
-    return bool(theirs) and {name for name, _ in theirs} == needed and all(
-        cards in allowed.get(name, ()) for name, cards in theirs)
+    schematic = _versions(map(Path, netlists))
+    drawn = _versions(path for path in (extracted / Path(netlist).name for netlist in netlists) if path.is_file())
+    supplied = _blocks(text)
+    if not supplied:
+        return "cells.spice holds no subcircuit", set()
+    for name, cards in supplied:
+        if cards not in schematic.get(name, set()) | drawn.get(name, set()):
+            return f"cells.spice holds a {name} that is neither our schematic nor signoff's extraction", set()
+
+    known = set(schematic) | set(drawn)
+    needed, waiting = set(), {cell for _, _, cell in _instances(deck_cards)} & known
+    while waiting:
+        name = waiting.pop()
+        needed.add(name)
+        for block, cards in supplied:
+            if block == name:
+                waiting |= ({cell for _, _, cell in _instances(cards)} & known) - needed
+    held = {name for name, _ in supplied}
+    if held != needed:
+        return f"cells.spice holds {sorted(held)} where the deck needs {sorted(needed)}", set()
+    return None, {name for name, cards in supplied if cards in drawn.get(name, set())}
 
 
-def _holds_deck(text, deck_text):
-    """Whether the run's deck holds every card of the bench after its title, in order and unbroken."""
-    ours = _words(spice.cards(deck_text.partition("\n")[2]))
-    ours = [card for card in ours if card.lower() != ".end"]
+def _deck_difference(text, deck_cards):
+    """Why the run's deck does not hold every card of ours, in order and unbroken, or None."""
     theirs = _words(spice.cards(text))
-    width = len(ours)
-    return any(theirs[start:start + width] == ours for start in range(len(theirs) - width + 1))
+    width = len(deck_cards)
+    starts = [start for start, card in enumerate(theirs) if card == deck_cards[0]]
+    if any(theirs[start:start + width] == deck_cards for start in starts):
+        return None
+    if not starts:
+        return f"run.sp has no card '{deck_cards[0][:80]}'"
+    window = theirs[starts[0]:starts[0] + width] + [""] * width
+    ours, written = next((ours, written) for ours, written in zip(deck_cards, window) if ours != written)
+    return f"the deck has '{ours[:80]}' where run.sp has '{written[:80]}'"
+
+
+def _difference(folder, corner_entry, deck_text, netlists, extracted):
+    """Why the run in folder is not signoff's run of this deck at this corner, or None."""
+    files = [folder / name for name in ("run.sp", "cells.spice", "run.log")]
+    missing = [path.name for path in files if not path.is_file()]
+    if missing:
+        return f"{folder} has no {' or '.join(missing)}"
+    text = files[0].read_text()
+    if text.partition("\n")[0].strip() != corner_entry.title():
+        return f"run.sp does not begin with '{corner_entry.title()}'"
+
+    ours = [card for card in _words(spice.cards(deck_text.partition("\n")[2])) if card.lower() != ".end"]
+    if not ours:
+        return "the deck holds no card"
+    reason, flat = _cells_difference(files[1].read_text(), ours, netlists, extracted)
+    if reason is not None:
+        return reason
+    top = {instance for depth, instance, cell in _instances(ours) if depth == 0 and cell in flat}
+    return _deck_difference(text, _renamed(ours, top))
 
 
 def signoff_folder(bench, corner_entry, deck_text, netlists, root=ROOT):
-    """The folder of signoff's run of this deck on these netlists at this corner, or None where it made none.
+    """The folder of signoff's run of this deck at this corner, or None where signoff ran no spec check.
 
     A run counts only where its deck, its cells and its corner are the ones
-    asked for, so a folder left from another tree is never read. A report
-    that is there but cannot be read is an error.
+    asked for, and a drawn cell only as signoff extracted it in its netlists
+    folder, so a folder left from another tree is never read. Where the
+    report holds the spec check, a missing or different run is an error and
+    is never replaced by a run of our own.
     """
     base = Path(root) / SIGNOFF
     report = base / "report.json"
@@ -115,22 +186,19 @@ def signoff_folder(bench, corner_entry, deck_text, netlists, root=ROOT):
         return None
     try:
         verdict = json.loads(report.read_text())
-        checks = verdict["checks"]
+        checks, name = verdict["checks"], verdict["name"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RunsError(f"{report} cannot be read: {error}") from None
-    if verdict.get("name") != DESIGN or "spec" not in checks:
+    if name != DESIGN or not isinstance(checks, dict):
+        raise RunsError(f"{report} cannot be read: it is not a report on {DESIGN}")
+    if "spec" not in checks:
         return None
 
     folder = base / "spec" / bench / corner_entry.name
-    deck, cells = folder / "run.sp", folder / "cells.spice"
-    if not (deck.is_file() and cells.is_file() and (folder / "run.log").is_file()):
-        return None
-    text = deck.read_text()
-    first = text.partition("\n")[0].strip()
-    if first != corner_entry.title():
-        return None
-    if not (_same_cells(cells.read_text(), netlists, base / "netlists") and _holds_deck(text, deck_text)):
-        return None
+    reason = _difference(folder, corner_entry, deck_text, netlists, base / "netlists")
+    if reason is not None:
+        raise RunsError(f"No run of signoff's matches the {bench} deck at {corner_entry.name}: {reason}. "
+                        "Run signoff again on this tree (make signoff).")
     return folder
 
 

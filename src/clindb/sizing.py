@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from . import budgets, caps, chains, equation, linearity, piecewise
+from . import budgets, caps, chains, equation, linearity, piecewise, summing
 from . import spec as specs
 
 RELEASE_SPEC = Path(__file__).resolve().parents[2] / specs.DEFAULT_SPEC
@@ -18,7 +18,6 @@ OUTPUT_LOAD_F = 1e-12              # C_L on each output
 CMFB_SENSE_CU = 2                  # Cc, units from each output to vcmfb
 CMFB_REFRESH_CU = 2                # Cs, units switched across Cc in phi2
 SWITCH_ALLOWANCE_F = 0.1e-12       # phase and selector switches on one output
-SUMMING_ALLOWANCE_F = 0.3e-12      # summing-node wiring and OTA input
 
 # REFERENCE CASES
 LETTER_SPAN_DB = 6.0
@@ -208,19 +207,51 @@ def mismatch_figures(design):
     }
 
 
-def budget_figures(design):
-    """DC gain at the smallest beta, and GBW, gm and slew into the phi2 load at the top code with cap high."""
+def summing_node(design):
+    """The sizing's model of the wiring on one summing node: the drawn array, the OTA's input and the route."""
+    coefficients = summing.read_coefficients(chains.tech_file(design.spec.kit_dir))
+    return summing.model(design.array, coefficients), coefficients
+
+
+def summing_figures(design, gate_f=None):
+    node, coefficients = summing_node(design)
+    parts = summing.array_wiring(design.array, coefficients)
+    return {
+        "array_ff": {name: value * 1e15 for name, value in parts.items()},
+        "ota_input_ff": summing.OTA_INPUT_WIRING_F * 1e15,
+        "route_ff": summing.route_wiring(coefficients) * 1e15, "route_um": summing.ROUTE_UM,
+        "ground_ff": node.ground * 1e15, "other_node_ff": node.other_node * 1e15,
+        "total_ff": node.total * 1e15, "differential_ff": node.differential * 1e15,
+        "gate_ff": None if gate_f is None else gate_f * 1e15,
+        "cp_ff": (node.differential + (gate_f or 0.0)) * 1e15,
+    }
+
+
+def budget_figures(design, gate_f=None):
+    """DC gain at the smallest beta, and GBW, gm and slew into the phi2 load at the top code with cap high.
+
+    Every plate on a summing node loads it, whether its code selects it or
+    not. Cp is the differential wiring of the node and, where the OTA is
+    sized, the gate of its input device.
+    """
     spec, plan, split, mim = design.spec, design.plan, design.split, design.mim
     width = spec.unit_um
     table = piecewise.rows(plan, split)
+    node = summing_figures(design, gate_f)
+    cp = node["cp_ff"] * 1e-15
+    plates_cu = float(sum(plan.weights().values()) + sum(split.parts().values()))
 
-    betas = {}
+    def beta_at(row, unit):
+        ca, cx = float(row[5]) * unit, float(row[4]) * unit
+        return budgets.feedback_factor(ca, cx, plates_cu * unit - ca - cx + cp)
+
+    betas, ends = {}, {}
     for name, corner in mim.corners.items():
         unit = corner.capacitance(width, width)
-        values = [budgets.feedback_factor(float(ca) * unit, float(cx) * unit, SUMMING_ALLOWANCE_F)
-                  for _, _, _, _, cx, ca in table]
+        values = [beta_at(row, unit) for row in table]
         code = linearity.least_index(values)
         betas[name] = {"code": code, "beta": values[code]}
+        ends[name] = {str(table[0][0]): values[0], str(table[-1][0]): values[-1]}
     corner = budgets.worst_corner({name: 1.0 / row["beta"] for name, row in betas.items()})
     beta_min = betas[corner]["beta"]
     gain = budgets.required_gain_db(beta_min)
@@ -228,7 +259,7 @@ def budget_figures(design):
     top = table[-1]
     unit = mim.corners["high"].capacitance(width, width)
     ca, cx = float(top[5]) * unit, float(top[4]) * unit
-    beta = budgets.feedback_factor(ca, cx, SUMMING_ALLOWANCE_F)
+    beta = beta_at(top, unit)
     plate = chains.node_capacitance(chains.read_coefficients(chains.tech_file(spec.kit_dir)),
                                     chains.plate_geometry(width))
     plates = _driven_plates(design, top)
@@ -238,12 +269,13 @@ def budget_figures(design):
     settling = budgets.settling_budget(spec.rate_hz, spec.swing_vpp_diff, load, beta, spec.supply_v)
     return {
         "beta": betas, "beta_min": beta_min, "beta_corner": corner, "beta_code": betas[corner]["code"],
+        "beta_ends": ends, "summing": node,
         "dc_gain_db": gain, "dc_gain_with_margin_db": gain + budgets.EXTRA_GAIN_DB,
         "load": {
             "code": top[0], "corner": "high", "beta": beta, "ca_pf": ca * 1e12, "cx_pf": cx * 1e12,
             "output_pf": OUTPUT_LOAD_F * 1e12, "cmfb_pf": cmfb * 1e12, "plates": plates,
             "plate_ff": plate * 1e15, "switch_pf": SWITCH_ALLOWANCE_F * 1e12,
-            "parasitic_pf": parasitic * 1e12, "summing_pf": SUMMING_ALLOWANCE_F * 1e12, "total_pf": load * 1e12,
+            "parasitic_pf": parasitic * 1e12, "summing_pf": cp * 1e12, "total_pf": load * 1e12,
         },
         "settling": {
             "hold_ns": settling.hold_s * 1e9, "step_v": settling.step_v, "error_mv": settling.error_v * 1e3,

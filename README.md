@@ -2,7 +2,7 @@
 
 clindb sizes, generates and verifies the linear-in-dB switched-capacitor VGA on SKY130. A binary-weighted Cx sits against a reference Ca, and the stage gain (Ca + Cx)/(Ca − Cx) approximates e^(2x) with x = Cx/Ca. From a gain span, a step in dB, a differential swing and a sample rate, the tool works out the Cx array with its series-connected fractional units, the piecewise split of Ca found by a search, the kT/C, matching and chain-parasitic bounds and the OTA's gain and settling budgets. It checks its gain equation against one ngspice run of every code, and writes the SPICE netlist and the GDS of the block.
 
-Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision has the sizing tool (doc/sizing.rst), builds the capacitor array `vga_caps` from its result (doc/vga_caps.rst), sizes the telescopic OTA `vga_ota` from gm/ID tables, holding its gain row on the schematic (doc/vga_ota.rst), and netlists the whole stage `vga_fine` with its switches, clock inverters and SC CMFB, holding the gain span, monotonic, DNL and INL rows on the schematic through the codes bench and the settling, noise and power rows through the settle and noise benches, each row on the 20 mismatch samples and its `_pvt` row at tt, ss and ff (doc/vga_fine.rst, doc/benches.rst). The layouts of the OTA and the stage are still open, and `signoff/pending` lists them.
+Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision has the sizing tool (doc/sizing.rst), builds the capacitor array `vga_caps` from its result (doc/vga_caps.rst), sizes the telescopic OTA `vga_ota` from gm/ID tables and draws it, holding its gain row on the extracted OTA (doc/vga_ota.rst), and netlists the whole stage `vga_fine` with its switches, clock inverters and SC CMFB, holding the gain span, monotonic, DNL and INL rows on the schematic through the codes bench and the settling, noise and power rows through the settle and noise benches, each row on the 20 mismatch samples and its `_pvt` row at tt, ss and ff (doc/vga_fine.rst, doc/benches.rst). The settle and noise decks take the summing-node capacitance of the extracted array and OTA. The stage's own switch cells and the stage layout are still open, and `signoff/pending` lists them.
 
 `clindb size` reads a TOML file (`--spec`, default `specs/vga_fine.toml`) or the flags `--span`, `--step`, `--swing` and `--rate`, with a 3.3 V supply unless `--supply` is given. It writes report.md, report.json and codes.csv to build/size, or ends with one line on stderr and writes nothing.
 
@@ -13,7 +13,7 @@ The span over the step rounds to N steps, and the weighted array realises N = 2 
 On a fresh machine with the tools below, run from the clone:
 
 ```
-make setup all      # venv, sizing report, lookup tables, netlists, OTA report, layout, ring check, switches
+make setup all      # venv, sizing report, lookup tables, netlists, OTA report, layouts, summing-node extraction, ring check, switches
 make setup test     # venv, lookup tables when missing, and the test suite
 ```
 
@@ -41,9 +41,10 @@ Every flow target sets up a missing `.venv` first, so `make layout` alone also w
 | `lut` | the gm/ID tables of the 5 V devices in build/lut (about a minute on 8 cores; `netlist` and `test` build them when missing) |
 | `netlist` | build/netlist/vga_caps.spice, vga_ota.spice and vga_fine.spice, the OTA report in build/ota, and build/benches/loop.sp, codes.sp, settle.sp and noise.sp (the committed copies in netlist/ and benches/ must equal them) |
 | `layout` | build/gds/vga_caps.gds and vga_ota.gds, with their sizes printed; the OTA is drawn from build/netlist/vga_ota.spice, and its transistors by Magic's device generators in build/gds/devices |
+| `extract` | `signoff extract` of the drawn vga_caps and vga_ota into build/extracted, the view of their summing-node wiring in build/netlist/summing.json (`clindb summing`, committed as netlist/summing.json), and the stage netlist and benches again, so that the settle and noise decks take the extracted summing-node capacitance; `netlist` alone takes the sizing's model of it |
 | `check` | the ring check on both built GDS files (the dummy ring of the array, the guard rings of both cells) |
 | `switches` | build/switches/report.md, every switch sized at its on-resistance peak |
-| `signoff` | netlist, layout and `signoff run signoff/vga_fine.toml` |
+| `signoff` | netlist, layout, extract and `signoff run signoff/vga_fine.toml` |
 | `test` | the test suite |
 | `bench` | `clindb size` end to end on one core, the layout generator, the OTA sizing from built tables, the full table sweep, and one run of the codes, settle and noise decks and of the longer decks they replaced, on the schematic at tt on one core |
 
@@ -53,7 +54,7 @@ CI runs `.ci/run`, which installs what it needs, builds everything from source, 
 
 | folder | contents |
 |---|---|
-| src/clindb | the package (spec, caps, piecewise, linearity, chains, budgets, equation, sizing, report, spice, lut, ota, switches, netlist, codes, settle, noise, layout, ringcheck, cli) |
+| src/clindb | the package (spec, caps, piecewise, linearity, chains, summing, budgets, equation, sizing, report, spice, lut, ota, switches, netlist, stage, codes, settle, noise, transfer, runs, layout, ringcheck, cli) |
 | benches | testbenches that `signoff` runs, generated with their cell where they carry its bias, and the post-processing of the codes, settle and noise benches (codes.py, settle.py and noise.py, run by the machine's python3 with NumPy) |
 | specs | input files of the sizing tool |
 | netlist | generated netlists, committed with their generator |
