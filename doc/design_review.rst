@@ -585,3 +585,95 @@ strips at code 171, and a stub that might cross the tab of the row below. The
 tab and stub positions keep the last two apart in x, and
 ``test_no_bottom_plate_wire_under_a_summing_node_without_met3`` would fail on
 such a crossing. The first three are not yet sized.
+
+Review of the stage assembly
+----------------------------
+
+These rows are the findings S1 to S4 of "Design review of the vga_fine plan",
+section Review of the stage assembly, whose reviewer read the plan's Stage
+assembly and Flow and CI sections with the landed views before the stage is
+drawn. Their ids are those of that review and are not the S rows of the table
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - S1
+     - With every MOSFET split into 15 um fingers a codes run took 4.4 to 4.7
+       times the schematic run, so the drawn stage would have run past 60
+       minutes on 2 cores, most of it in the two 4.5 Cu faults of 20 codes
+       runs in series.
+     - serious
+     - The OTA keeps one finger per netlist instance, and only the stage's
+       150 switch and inverter devices are split. The codes, settle and noise
+       decks were timed on the extracted array and OTA with the switches at
+       one finger per instance, 40 um and 20 um, and the switch cells take
+       fingers of at most 20 um (doc/vga_fine.rst, Finger rule of the drawn
+       switches). The two 4.5 Cu faults name ``gain_span_pvt`` and
+       ``dnl_pvt``, 3 codes runs each.
+     - ``bench/bench_fingers.py`` and its table in doc/ci_times.md (a codes
+       run at 1.09, 1.18 and 1.40 times the schematic, 19.6 to 20.8 minutes
+       projected on 2 cores at 20 um); the fault step of 164 s in a
+       ``signoff run`` on 2 cores; the CI times of this issue in
+       doc/ci_times.md. The drawn stage itself is not built yet.
+   * - S2
+     - signoff writes the drawn stage flat and renames inner nets, so the
+       tests that read signoff's runs would find none and fall back silently
+       to their own schematic runs.
+     - serious
+     - ``runs.signoff_folder`` applies signoff's rename as a two-level test
+       cell showed it (every level below a deck instance of a flat cell joined
+       by underscores, ``xdut.xq.x1.n`` as ``xdut.xq_x1_n``, in element cards,
+       expressions, ``.ic``, ``save``, ``let`` and ``meas``), takes the cells
+       from what the deck instantiates, and raises an error naming the bench,
+       the corner and the first card that differs when report.json holds the
+       spec check but no run matches.
+     - ``tests/test_runs.py`` with the cases in tests/cases/runs (a flat
+       cells.spice with renamed probes that must match, a changed deck and a
+       missing run folder that must fail, a garbled report, a flat cell that
+       is not signoff's extraction);
+       ``test_signoff_run_of_another_deck_or_corner_is_refused``.
+   * - S3
+     - The gain of the drawn units is 46 times too coarse a reference for the
+       settle figure on the extracted array, because the wiring alone moves
+       G(171) by 0.18 %.
+     - moderate
+     - ``clindb.transfer`` runs the extracted capacitor network with ideal
+       switches and an ideal amplifier at codes 0 and 171, and solves the
+       charge equation of the same network as a second method. On the
+       extracted vga_caps at nom both give G(171) = 1.983217 with the wiring
+       and 1.986820 without it, within 5e-9 of each other. They lie 1.0e-5
+       and 5.4e-6 above the review's figures, whose deck we do not have
+       (``clindb:case:transfer_against_review``).
+     - ``tests/test_transfer.py``. The settle figure against the output error
+       on the transfer reference of signoff's own settle runs at code 171 is
+       within 0.02 LSB at tt (-0.222 against -0.212 LSB) and misses at ss and
+       ff by 0.058 and 0.039 LSB (``clindb:case:settle_against_transfer``).
+   * - S4
+     - The sizing took 0.3 pF on each summing node, while the extracted array
+       alone puts 642 fF on ``xp`` and the OTA 37 fF more, so beta and the OTA
+       budgets were sized too optimistically.
+     - moderate
+     - The sizing takes the node's wiring from the drawn array with the
+       kit's Magic coefficients for met4, a 50 fF allowance for the OTA's
+       input wiring and a 300 um shielded route, counts the coupling to the
+       other node twice and the pair's gate on its own (doc/sizing.rst, OTA
+       budgets). The settle and noise decks take the extracted figure from
+       ``netlist/summing.json`` (``make extract``). beta at code 171 falls
+       from 0.420 to 0.382 in the settle deck, and the budget's smallest beta
+       with the gate is 0.353, which asks for 69.2 dB that the tables do not
+       predict at the worst output extreme (``clindb:review:budget_gain_swing``).
+       ``clindb:review:sampled_cp`` is closed, because the trnoise size now
+       takes the gate and the extracted wiring.
+     - ``test_extracted_nodes_stay_within_the_model`` (908 fF of model
+       against 678 fF extracted on each node, 1060 fF against 853 fF in the
+       differential half circuit); the model's coupling of the two nodes
+       alone is 13 % short (``clindb:review:summing_model_coupling``);
+       ``test_budget_figures_by_hand`` and
+       ``test_beta_at_code_0_takes_every_plate_and_the_gate``.

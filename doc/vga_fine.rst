@@ -91,6 +91,22 @@ inverter. A clock inverter is sized at a fanout of
 phi1, 18.5/55.5 um for phi1e and 24.5/73.5 um for phi2. The inverters of the
 bits and selects are 1/3 um.
 
+Finger rule of the drawn switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch and inverter cells will draw every transistor in fingers of at most
+20 um, each of equal width, so a device of width W becomes ceil(W/20 um)
+fingers (a 114 um PMOS of ca_in becomes 6 fingers of 19 um). The OTA keeps its
+one finger per netlist instance. With this rule the stage grows from 150 to
+217 switch and inverter devices, and a codes run on the extracted array and
+OTA took 1.40 times the schematic run in the middle of ten pairs on one core
+(doc/ci_times.md, Cost of a drawn finger count). The projected 2-core CI of
+the drawn stage is 19.6 to 20.8 minutes, within the 45 minutes asked for, with
+room for the switch wiring that no run has yet. One finger per instance would
+save about 2 minutes, but would leave single gates of 57 to 80 um on the clock
+edges and long thin cells. Magic extracts one device per finger, so the
+drawn stage is timed again at this count before its benches join CI.
+
 Common mode
 -----------
 
@@ -359,9 +375,13 @@ Faults
 
 Two ``[[fault]]`` entries apply tests/faults/b7_4p5cu.patch, which draws b7 as
 4.5 Cu in the array plan while the code table still counts 5.5 Cu, and rebuild
-the netlists and the layout. One must fail spec:gain_span and the other
-spec:dnl. Both are caught in the CI run of bffb2e3, where signoff reran each
-row on the 20 samples of the patched copy. Without the unit the gain from code
+the netlists and the layout. One must fail spec:gain_span_pvt and the other
+spec:dnl_pvt, the same figures at tt, ss and ff, so each reruns 3 codes runs
+and not the 20 samples one after another. Both were caught on the 20 samples
+in the CI run of bffb2e3, and on the three corners in a ``signoff run`` of the
+working tree after 77dbf0b on 2 cores (5.662 to 5.665 dB of span and 8.766 LSB
+of DNL), where the fault step took 164 s against 537 s for the same step with
+the 20-sample rows on 8 cores beside other jobs. Without the unit the gain from code
 128 up falls by about 8 steps, so the span is 5.662 to 5.664 dB against the
 5.9 dB limit, and the step from code 127 to 128 is -0.26 dB, a DNL of 8.74 to
 8.80 LSB against 1 LSB.

@@ -327,7 +327,13 @@ def test_trnoise_size_against_the_sampling_network(sampling, design):
         assert charges[f"switch_{half}"][1] / charge == pytest.approx(1, rel=1e-6)
 
         assert charge / kt_over_c == pytest.approx(1, rel=0.01)
-        check_size(size, simulated)
+
+        # The network runs at the nominal MIM corner, so it holds the size
+        # that the deck's formula gives there. The deck takes the unit at cap
+        # low, which gives the larger size.
+        nominal = noise.input_coefficient(ca, cx, summing_cp()) * math.sqrt(TEMPERATURE_K)
+        check_size(nominal, simulated)
+        assert size > nominal
 
 
 def test_size_check_limits():

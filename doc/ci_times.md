@@ -152,3 +152,50 @@ Both runs are `bash .ci/run` on a fresh clone with an empty HOME, CI=true and a 
 - Magic extracts 72 transistors and the MIM from the OTA, two more than the schematic (the dummies of the input pair), because each finger is drawn as one instance of the netlist, 69 to 99 um wide in the signal path. One loop run at tt on one core took 0.55 to 0.57 s on the extracted OTA against 0.48 to 0.50 s on the schematic (three runs each of signoff's deck of the 8-core run, alone on the machine).
 - The fault step still lasts about 20 codes runs one after another. The two OTA faults run beside the codes faults, and the step took 459 s on 8 cores against 457 s for 8f9568d.
 - Against 9ae489f the 2-core run took 136 s more: 54 s in the spec rows, 43 s in the faults and 37 s in the test suite, which has 78 more tests (the ring check of the OTA and the layout tests build the OTA several times). Both runs are well within the 60-minute budget.
+
+## Cost of a drawn finger count
+
+Magic extracts one device per drawn finger, so once `vga_fine` is drawn the finger rule of its switches and inverters sets the device count of every stage bench. The OTA is drawn at one finger per netlist instance (69 to 99 um) and stays as it is, so only the 150 MOSFETs of the stage itself (2270 um of width, the widest 79.5 um) are split here. A device of width W becomes ceil(W / max) instances of width W / n, each on its own line. We timed three rules: one finger per netlist instance, fingers of at most 40 um and fingers of at most 20 um.
+
+Every case except the schematic takes the extracted vga_caps and vga_ota of build/signoff/vga_fine/netlists, ahead of the stage netlist. With one finger per instance the stage netlist is the committed one, so that case is also the step from the schematic to the extracted cells, and the two split cases are held to its figures.
+
+The runs were made by `bench/bench_fingers.py` on the working tree after 82d35eb, invoked five times as `taskset -c 5,6 env PYTHONPATH=src .venv/bin/python -m bench.bench_fingers`. Each invocation runs benches/codes.sp, settle.sp and noise.sp at tt on one core twice for every case, and each run is started together with a run of the schematic cells on the other core, the two swapping cores for the second pair. That gives ten pairs for every case and deck. Other agents' ngspice and test jobs ran on the other cores during the invocations (load average about 2 to 7), so a single pair scatters by up to 20 %, as the schematic run beside the schematic run shows. The first invocation ran the settle and noise decks of 82d35eb, and the other four the decks that the tree held next, which 77dbf0b commits. These differ only in constants that the decks print (the feedback factor of each settle code and the size of the sampled noise), which move the settle figure and not the run time, so all five invocations are pooled. The codes deck, the netlists and the extracted cells were the same in all five.
+
+| case | MOSFETs | MIM units | other C | nodes | codes | settle | noise |
+|---|---|---|---|---|---|---|---|
+| schematic | 220 | 219 | 0 | 106 | 23.0 to 32.2 s, 0.97 to 1.17 | 5.2 to 7.6 s, 0.81 to 1.08 | 4.2 to 6.5 s, 0.88 to 1.20 |
+| extracted vga_caps and vga_ota, schematic switches (one finger per instance) | 222 | 298 | 524 | 106 | 24.7 to 32.6 s, 0.88 to 1.23 | 5.9 to 8.1 s, 0.97 to 1.33 | 5.2 to 6.9 s, 0.81 to 1.41 |
+| fingers of at most 40 um | 243 | 298 | 524 | 106 | 26.4 to 35.7 s, 1.00 to 1.31 | 6.2 to 7.9 s, 0.82 to 1.41 | 5.6 to 8.0 s, 1.05 to 1.46 |
+| fingers of at most 20 um | 289 | 298 | 524 | 106 | 32.4 to 40.7 s, 1.02 to 1.52 | 6.9 to 10.2 s, 0.93 to 1.59 | 6.5 to 10.0 s, 1.14 to 1.67 |
+
+Each deck column gives the range of the one-core time over the ten runs and then the range of its ratio to the schematic run started beside it. The schematic runs beside them took 21.6 to 35.1 s (codes), 5.2 to 9.3 s (settle) and 4.2 to 7.5 s (noise). Node counts are the unique nets of the flattened stage, and the MIM units include the 8 of the SC CMFB and the one on `vbcm`.
+
+- The split leaves the circuit as it was. Against one finger per instance, both split cases read the DNL within 0.0013 LSB, the INL within 0.0012 LSB, the span within 0.0002 dB, the settle error within 0.00003 LSB and the hold noise within 0.03 %, and every run passed the bench's limits. The 20 um rule puts fingers of 11.5 to 19.875 um into other width bins of the g5v0d10v5 models than the devices they replace (7 to 15 and 15 to 20 um against 20 um and wider), and the figures still agree. The bench fails when a split run is off by more than 0.01 LSB in DNL, INL or settle error, 0.002 dB in span or 1 % in hold noise.
+- The extracted cells themselves move the figures at tt: the INL from 1.5402 to 1.6187 LSB, the DNL from 0.73155 to 0.72659 LSB, the span from 5.9620 to 5.9465 dB, the hold noise from 0.10855 to 0.092076 mV rms and the settle error from 0.20392 to 0.21697 LSB (decks of 82d35eb).
+- In the middle of the ten pairs a codes run takes 1.09, 1.18 and 1.40 times the schematic run for the three rules. The 21 and 67 devices that the 40 and 20 um rules add then cost about 0.095 and 0.10 s of one core each, as in the earlier series (90 to 100 ms a device). The earlier projection split the OTA as well (351 and 516 devices at 40 and 20 um), which the drawn OTA does not need.
+- The settle deck holds its own ideal copy of the stage with the 150 schematic switches, which no rule splits, so a split adds a smaller share to its run than to a deck that holds the stage alone.
+
+### Projection for the drawn stage on 2 cores
+
+We start from the last 2-core CI (60a89ab under `taskset -c 0,1`): 60 s for the venv and the tables, 23 s for the build, 428 s for the spec rows, 499 s for the faults and 376 s for the test suite, 1386 s in all.
+
+- The spec rows hold 23 runs each of codes, settle and noise, which at the one-core times of 9ae489f (22.2, 5.8 and 4.6 s) take 375 s on 2 cores. We scale each deck by its ratio and keep the other 53 s, which hold the loop runs and what DRC, LVS and extraction add beside them.
+- The two 4.5 Cu faults will name the `gain_span_pvt` and `dnl_pvt` rows, so each reruns 3 codes runs (tt, ss and ff) one after another in place of 20. The fault step then lasts 3 codes runs at the ratio of the rule, and we keep the other 55 s of today's 499 s (20 x 22.2 s of one core).
+- The venv, the build and the test suite are kept as measured, because the tests read the committed schematic views.
+
+| stage | spec rows | faults | total on 2 cores |
+|---|---|---|---|
+| schematic, faults on the `_pvt` rows | 428 s | 122 s | 1009 s (16.8 min) |
+| one finger per instance | 465 to 530 s | 128 to 137 s | 1052 to 1126 s (17.5 to 18.8 min) |
+| fingers of at most 40 um | 490 to 559 s | 134 to 142 s | 1083 to 1160 s (18.0 to 19.3 min) |
+| fingers of at most 20 um | 567 to 635 s | 148 to 156 s | 1174 to 1251 s (19.6 to 20.8 min) |
+
+The lower figure of each range takes the middle ratio of the ten pairs of every deck and the upper one its largest ratio. Most of the drop from 23.1 minutes is the shorter fault step. With 20 codes runs in each 4.5 Cu fault, as today, the three rules would give 24.4 to 30.4 minutes. Every rule stays well under the 45-minute limit, even at its largest ratios, so the CI time alone does not choose the rule.
+
+The projection is arithmetic on measured rates: the one-core times of 9ae489f, the 2-core step times of 60a89ab and the ratios of the table above. The ss and ff codes runs of the faults are counted at the tt time. No drawn switch has been extracted yet, and no run here contains the following:
+
+- The wiring capacitance of the switch cells and of the routes from the switches to the array, the OTA and the clock inverters. The 524 wiring capacitors of the extracted array and OTA added no node and cost less than the spread of the pairs, but the stage's routes reach every switch.
+- The junction areas and perimeters that Magic writes for every finger. The split leaves them at zero, so the drain and source junctions add no capacitance here.
+- Any wiring resistance, which would add nodes. Each node adds an equation to the matrix, where a capacitor between existing nodes adds none.
+- Dummy fingers, or the even finger counts that shared diffusion may need, which would raise the device counts above ceil(W / max).
+- The layout, DRC, LVS, extraction and ring check of the stage itself, which will add to the spec rows as those of the array and the OTA do (27, 41 and 40 s on 2 cores for both).
