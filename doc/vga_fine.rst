@@ -251,8 +251,20 @@ ff             -0.107        -0.158        0.158         -0.196        2.71     
                -0.130        -0.197        0.221         -0.035        2.73        1.676
 =============  ============  ============  ============  ============  ==========  ==========
 
+The settle deck now takes beta from the summing-node wiring of the extracted
+array and OTA (doc/benches.rst), 0.563 at code 0 and 0.382 at code 171 in place
+of 0.620 and 0.420. In the CI run of 8cb0a5e on 8 cores the figure at code 171
+reads -0.222, -0.347 and -0.170 LSB at tt, ss and ff, and -0.240 to -0.204 LSB
+over the 20 samples, so the rows are still met with ss the worst at 0.347 LSB.
+At code 0 it reads -0.147, -0.206 and -0.114 LSB. Power and the output common
+mode did not move. The smaller beta raises the figure by about 8 %, and the
+output against the charge-transfer reference of the run's own network reads
+-0.212, -0.290 and -0.131 LSB at code 171 (design review S3), so the figure
+reads the larger error at every corner and misses the 0.02 LSB hold at ss and
+ff (``clindb:case:settle_against_transfer``).
+
 - The settling and ``settling_pvt`` rows are met on the schematic at every
-  corner and sample, with ss the worst at 0.322 LSB. The output always falls
+  corner and sample, with ss the worst at 0.322 LSB in the run of the table. The output always falls
   short of its final value, so the error is the OTA's.
 - Over the 20 samples the figure spans 0.024 LSB. The stage less its copy,
   which was the figure before this change, spans 0.29 LSB at code 171 in the
@@ -338,7 +350,14 @@ ff             0.089         0.083         0.121         1.966       0.55
                0.109         0.094         0.1442        1.968
 =============  ============  ============  ============  ==========  ==============
 
-- The noise rows are met with a margin of 3.5 at ss. Every output sat within
+The trnoise size now takes the pair's gate and the extracted summing-node
+wiring as Cp (design review S4), 13 % larger than with the 0.3 pF allowance.
+In the CI run of 8cb0a5e on 8 cores the sampled part reads 0.105, 0.114 and
+0.093 mV at tt, ss and ff, and the total 0.151, 0.170 and 0.129 mV, with
+0.1505 to 0.1522 mV over the 20 samples. The noise rows keep a margin of 3.3
+at ss.
+
+- The noise rows are met with a margin of 3.5 at ss in the run of the table. Every output sat within
   1.8 mV of ``vcm`` in the static phi2 state.
 - The sampled part is the gain of the outputs on the sampled inputs times the
   size. The spread of the 100 draws themselves was 0.082 to 0.110 mV.
@@ -368,7 +387,11 @@ simulations of their own, all at tt on the schematic.
   sqrt(kT (Ca + Cx + Cp)). Referred to the input through Ca + Cx that is
   31.08 uV, and ``test_trnoise_size_against_the_sampling_network`` holds the
   trnoise size of 33.75 uV within 10 % of it. The size is 8.6 % larger, nearly
-  all of it because the deck sizes at cap low (design review B4).
+  all of it because the deck sizes at cap low (design review B4). With the gate
+  and the extracted wiring in Cp the network gives 34.59 uV and the deck's size
+  is 38.10 uV, 10.2 % larger, so the test now holds the size that the same
+  formula gives at the nominal MIM corner, the corner of the network, within
+  10 %, and requires the deck's size at cap low to be the larger.
 
 Faults
 ------

@@ -199,3 +199,20 @@ The projection is arithmetic on measured rates: the one-core times of 9ae489f, t
 - Any wiring resistance, which would add nodes. Each node adds an equation to the matrix, where a capacitor between existing nodes adds none.
 - Dummy fingers, or the even finger counts that shared diffusion may need, which would raise the device counts above ceil(W / max).
 - The layout, DRC, LVS, extraction and ring check of the stage itself, which will add to the spec rows as those of the array and the OTA do (27, 41 and 40 s on 2 cores for both).
+
+## Summing-node extraction and the faults on the `_pvt` rows
+
+Commit 8cb0a5e adds `make extract`, which runs `signoff extract` on the drawn array and OTA and writes the stage netlist and benches once more with the extracted summing-node wiring, the tests of the summing-node model, the runs matching and the charge-transfer reference, and it points the two 4.5 Cu faults at the `gain_span_pvt` and `dnl_pvt` rows. Both runs are `bash .ci/run` on a fresh clone of 8cb0a5e with an empty HOME, CI=true and a copy of shared/ beside the clone, each alone on the 8-core machine after the other had ended. The 2-core run is the same command under `taskset -c 0,1`.
+
+| step | 8cb0a5e, 8 cores | 8cb0a5e, 2 cores |
+|---|---|---|
+| venv, pip installs and lookup tables | 33 s | 86 s |
+| sizing report, netlists, OTA report, stage, both layouts, summing-node extraction, ring checks and switches | 57 s | 58 s |
+| spec rows, with DRC, LVS and extraction of both cells beside them | 148 s | 498 s |
+| 8 faults | 104 s | 136 s |
+| test suite (1334 tests, 14 xfail) | 328 s | 464 s |
+| total | 672 s (11.2 min) | 1242 s (20.7 min) |
+
+- The fault step fell from 459 s (c15fc28, 8 cores) and 499 s (60a89ab, 2 cores) to 104 s and 136 s, because each 4.5 Cu fault now reruns 3 codes runs and not 20. A `signoff run` of the working tree at 82d35eb on 8 cores, beside other ngspice jobs, took 537 s for the same step with the 20-sample rows.
+- The build step grew by about 34 s, of which `signoff extract` takes 19 s on one core and the second `clindb stage` the rest.
+- The test suite grew by 66 tests, and by 108 s on 8 cores, mostly in the charge-transfer runs and the runs-matching cases.
