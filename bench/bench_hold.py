@@ -33,7 +33,7 @@ def deck_inputs():
     for name, module in MODULES.items():
         module.deck = lambda *arguments, name=name: captured.setdefault(name, arguments) and ""
     try:
-        stage.benches(design, switches.switch_plan(design, reference), figures,
+        stage.benches(design, switches.switch_plan(design, reference, gate_f=stage.pair_gate(figures)[0]), figures,
                       stage.wiring(design, ROOT / "netlist" / "summing.json"))
     finally:
         for name, module in MODULES.items():

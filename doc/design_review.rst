@@ -670,7 +670,10 @@ above.
        with the gate is 0.353, which asks for 69.2 dB that the tables do not
        predict at the worst output extreme (``clindb:review:budget_gain_swing``).
        ``clindb:review:sampled_cp`` is closed, because the trnoise size now
-       takes the gate and the extracted wiring.
+       takes the gate and the extracted wiring. The summing-node switch is
+       sized for every plate on its node, the modelled wiring and the gate
+       (6.95 pF at cap high against 5.58 pF with the allowance), which takes
+       it from 48.5/145.5 um to 60/180 um.
      - ``test_extracted_nodes_stay_within_the_model`` (908 fF of model
        against 678 fF extracted on each node, 1060 fF against 853 fF in the
        differential half circuit); the model's coupling of the two nodes

@@ -60,7 +60,11 @@ Wp = 3 Wn. ``clindb switches`` sizes each one at the on-resistance peak of a
 1036 ohm at 1.66 V at -40 C and 766 ohm at 1.74 V at 85 C, so that its R C stays
 within its share of tau/5 at both temperatures (design review R9). A phase
 switch and the selectors behind it split that share so that their gate width is
-least. Devices wider than 100 um are drawn as equal parallel instances.
+least. Devices wider than 100 um are drawn as equal parallel instances. The
+summing-node switch carries every plate on its node (86.125 units at cap high),
+the sizing's model of the node's wiring in the differential half circuit
+(1.06 pF) and the gate of one OTA input device (0.605 pF), in place of the
+0.3 pF allowance that gave it 48.5/145.5 um before (design review S4).
 
 =================  =======  =====  =======  =======  ===========================
 switch             phase    count  Wn (um)  Wp (um)  load
@@ -75,7 +79,7 @@ sel_b6             static   2      8.5      25.5     b6
 sel_b7             static   2      6        18       b7
 sel_ca1            static   2      1.5      4.5      Ca1
 sel_ca2            static   2      3        9        Ca2
-sum_cm             phi1e    2      48.5     145.5    summing node
+sum_cm             phi1e    2      60       180      summing node, 6.95 pF
 out_short          phi1     1      9        27       1 pF on one output
 park               static   20     as sel   as sel   the plate of its selector
 cs (four a half)   phi1/2   8      2        6        Cs, 2 units
@@ -88,7 +92,7 @@ capacitor, and with 1/3 um parks that tail was still 0.1 LSB over the last
 pairs, because they move two units. Each complement comes from an own
 inverter. A clock inverter is sized at a fanout of
 4 by gate width onto the PMOS gates of its phase, which gives 26.5/79.5 um for
-phi1, 18.5/55.5 um for phi1e and 24.5/73.5 um for phi2. The inverters of the
+phi1, 22.5/67.5 um for phi1e and 24.5/73.5 um for phi2. The inverters of the
 bits and selects are 1/3 um.
 
 Finger rule of the drawn switches

@@ -117,7 +117,8 @@ def switch_plan(design):
               for name, temperature in (("ron_85.txt", 85.0), ("ron_m40.txt", -40.0))]
     reference = switches.Reference(switches.REFERENCE_WN_UM, switches.REFERENCE_WN_UM * switches.PMOS_RATIO,
                                    tuple(curves))
-    return switches.switch_plan(design, reference)
+    figures, _ = ota.design(TABLES)
+    return switches.switch_plan(design, reference, gate_f=stage.pair_gate(figures)[0])
 
 
 def deck_inputs(design, ota_figures):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clindb import netlist, sizing, spice, switches
+from clindb import netlist, ota, sizing, spice, stage, switches
 from clindb import spec as specs
 from clindb.caps import HALVES
 from clindb.netlist import NetlistError
@@ -113,8 +113,15 @@ def recorded():
 
 
 @pytest.fixture(scope="module")
-def plan(design, recorded):
-    return switches.switch_plan(design, recorded)
+def gate():
+    """Gate capacitance of one OTA input device at tt, which loads the summing-node switch."""
+    figures, _ = ota.design(ROOT / "build" / "lut")
+    return stage.pair_gate(figures)[0]
+
+
+@pytest.fixture(scope="module")
+def plan(design, recorded, gate):
+    return switches.switch_plan(design, recorded, gate_f=gate)
 
 
 @pytest.fixture(scope="module")
@@ -149,8 +156,8 @@ def swept(tmp_path_factory):
 
 
 @pytest.mark.slow
-def test_committed_netlist_matches_a_live_sweep(design, array, swept):
-    assert COMMITTED.read_text() == netlist.vga_fine(array, switches.switch_plan(design, swept), 5.0)
+def test_committed_netlist_matches_a_live_sweep(design, array, swept, gate):
+    assert COMMITTED.read_text() == netlist.vga_fine(array, switches.switch_plan(design, swept, gate_f=gate), 5.0)
 
 
 # DEVICES

@@ -8,6 +8,7 @@ from clindb.switches import Curve, Reference, SwitchError
 
 CASES = Path(__file__).parent / "cases" / "switches"
 SPEC = Path(__file__).parents[1] / "specs" / "vga_fine.toml"
+GATE_F = 0.6e-12                   # gate of one OTA input device, about its tt figure
 
 # The quoted peaks are for a 10/0.5 NMOS with an equal PMOS. Our pair has a
 # PMOS three times as wide, so about twice the gate width and half the
@@ -134,7 +135,8 @@ def plan():
     design = sizing.design_for(spec.load(SPEC))
     tau = sizing.budget_figures(design)["settling"]["tau_ns"] * 1e-9
     unit = design.mim.corners["high"].capacitance(5.0, 5.0)
-    return tau, unit, {switch.name: switch for switch in switches.switch_plan(design, measured(), tau)}
+    table = {switch.name: switch for switch in switches.switch_plan(design, measured(), tau, gate_f=GATE_F)}
+    return tau, unit, table
 
 
 def test_plan_loads_by_hand(plan):
@@ -143,8 +145,11 @@ def test_plan_loads_by_hand(plan):
     assert table["ca_in"].capacitance_f == pytest.approx(64.75 * unit, rel=1e-12)
     assert table["cx_fb"].capacitance_f == pytest.approx(21.375 * unit, rel=1e-12)
     assert table["sel_b7"].capacitance_f == pytest.approx(5.5 * unit, rel=1e-12)
+    # every plate on the node, its modelled wiring and the gate
+    design = sizing.design_for(spec.load(SPEC))
+    wiring = sizing.summing_figures(design)["differential_ff"] * 1e-15
+    assert table["sum_cm"].capacitance_f == pytest.approx(86.125 * unit + wiring + GATE_F, rel=1e-12)
     assert table["sel_ca2"].capacitance_f == pytest.approx(0.5 * unit, rel=1e-12)
-    assert table["sum_cm"].capacitance_f == pytest.approx(86.125 * unit + 0.3e-12, rel=1e-12)
     assert table["out_short"].capacitance_f == 1e-12 and table["out_short"].count == 1
     assert table["cx_in"].budget_s == pytest.approx(tau / 10, rel=1e-12)
     assert [name for name in table if name.startswith("sel_")] == [

@@ -233,16 +233,18 @@ def ota_command(args):
 def switches_command(args):
     import tempfile
 
-    from . import switches
+    from . import lut, ota, stage, switches
 
     try:
         design = sizing.design_for(specs.load(args.spec, {}))
+        ota_figures, _ = ota.design(args.lut)
         with tempfile.TemporaryDirectory(prefix="clindb-switches-") as folder:
             reference = switches.characterise(folder, design.spec.kit_dir)
-        plan = switches.switch_plan(design, reference)
+        plan = switches.switch_plan(design, reference, gate_f=stage.pair_gate(ota_figures)[0])
     except sizing.SizingError as error:
         return fail(error, error.status)
-    except (specs.SpecError, caps.KitError, piecewise.SearchError, switches.SwitchError) as error:
+    except (specs.SpecError, caps.KitError, piecewise.SearchError, switches.SwitchError, lut.LutError,
+            ota.OtaError) as error:
         return fail(error, 2)
     text = "\n".join(["# Switches of vga_fine", "",
                        "Every switch is a complementary pair at L = 0.5 um, sized at the peak on-resistance of the "
@@ -269,7 +271,7 @@ def stage_command(args):
         ota_figures, _ = ota.design(args.lut, budget_for(design))
         with tempfile.TemporaryDirectory(prefix="clindb-stage-") as folder:
             reference = switches.characterise(folder, spec.kit_dir)
-        plan = switches.switch_plan(design, reference)
+        plan = switches.switch_plan(design, reference, gate_f=stage.pair_gate(ota_figures)[0])
         text = netlist.vga_fine(design.array, plan, spec.unit_um)
         wiring = stage.wiring(design, args.summing)
         benches = stage.benches(design, plan, ota_figures, wiring)
@@ -376,6 +378,7 @@ def add_ota(subparsers):
     parser.set_defaults(run=summing_command)
     parser = subparsers.add_parser("switches", help="complementary switches sized at their on-resistance peak")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
+    parser.add_argument("--lut", type=Path, default=Path("build") / "lut", metavar="DIR")
     parser.add_argument("--out", type=Path, default=Path("build") / "switches", metavar="DIR")
     parser.set_defaults(run=switches_command)
 

@@ -38,7 +38,6 @@ SETTLE_FRACTION = 0.2              # every R*C within tau/5
 WIDTH_STEP_UM = 0.5
 WN_MIN_UM = 1.0                    # the 1/W scaling from 10 um is not trusted below this
 WN_MAX_UM = 100.0                  # past this, junction capacitance and charge injection load the node
-SUMMING_PARASITIC_F = 0.3e-12
 OUTPUT_LOAD_F = 1e-12
 ROUNDING = 1e-9                    # relative, keeps an exact width from rounding up a step
 
@@ -315,7 +314,12 @@ def phase_share(driven, selected):
     return 1.0 / (1.0 + math.sqrt(selected / driven))
 
 
-def switch_plan(design, reference, tau_s=None):
+def switch_plan(design, reference, tau_s=None, *, gate_f):
+    """Every switch of the stage, sized at code 171 with the high MIM unit.
+
+    The summing-node switch carries every plate on its node, the sizing's
+    model of the node's wiring and gate_f, the gate of one OTA input device.
+    """
     if tau_s is None:
         tau_s = sizing.budget_figures(design)["settling"]["tau_ns"] * 1e-9
     budget = SETTLE_FRACTION * tau_s
@@ -338,7 +342,9 @@ def switch_plan(design, reference, tau_s=None):
                  for name, value in bits.items()]
     switches += [size(f"sel_{name}", "static", 2, value, (1.0 - ca_share) * budget, reference)
                  for name, value in parts.items()]
-    switches.append(size("sum_cm", "phi1e", 2, ca + cx + SUMMING_PARASITIC_F, budget, reference))
+    plates = float(sum(design.plan.weights().values()) + sum(design.split.parts().values())) * unit
+    summing = sizing.summing_figures(design, gate_f)["cp_ff"] * 1e-15
+    switches.append(size("sum_cm", "phi1e", 2, plates + summing, budget, reference))
 
     # One switch across both outputs. Its load is taken as the 1 pF on one
     # output alone, which overstates the differential time constant by two.
