@@ -265,7 +265,12 @@ mode did not move. The smaller beta raises the figure by about 8 %, and the
 output against the charge-transfer reference of the run's own network reads
 -0.212, -0.290 and -0.131 LSB at code 171 (design review S3), so the figure
 reads the larger error at every corner and misses the 0.02 LSB hold at ss and
-ff (``clindb:case:settle_against_transfer``).
+ff (``clindb:case:settle_against_transfer``). With the summing-node switch at
+60/180 um (CI run of 68eb4f0 on 8 cores) the figures move by at most 0.002 LSB
+(0.349 LSB at ss). On the schematic at ff the output against its drawn gain
+then misses by -0.202 LSB at code 0, more than the figure's 0.171 LSB at its
+worst code, so there the figure no longer bounds the output error within
+0.02 LSB (``clindb:case:settle_injection_ff``).
 
 - The settling and ``settling_pvt`` rows are met on the schematic at every
   corner and sample, with ss the worst at 0.322 LSB in the run of the table. The output always falls
