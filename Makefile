@@ -32,6 +32,13 @@ OTA_NETLIST = build/netlist/vga_ota.spice
 OTA_READY = $(if $(wildcard $(OTA_NETLIST)),,$(OTA_NETLIST))
 layout: | $(OTA_READY)
 
+# The switch and inverter cells are drawn from the netlists that the stage
+# build writes beside the netlist of vga_fine.
+STAGE_NETLIST = build/netlist/vga_fine.spice
+STAGE_READY = $(if $(wildcard $(STAGE_NETLIST)),,$(STAGE_NETLIST))
+layout: | $(STAGE_READY)
+CELLS = $(shell awk '$$1 ~ /^x/ && $$NF ~ /^vga_(sw|inv)_/ {print $$NF}' $(STAGE_NETLIST) 2>/dev/null | sort -u)
+
 $(VENV)/.ready: pyproject.toml Makefile
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
@@ -50,6 +57,9 @@ $(LUT): | $(READY)
 $(OTA_NETLIST): | $(READY) $(LUT_READY)
 	$(CLINDB) clindb ota --spec $(SPEC)
 
+$(STAGE_NETLIST): | $(READY) $(LUT_READY)
+	$(CLINDB) clindb stage --spec $(SPEC) --summing $(SUMMING)
+
 # The settle and noise decks take the summing-node wiring of the extracted
 # array and OTA once `extract` has written its view, and the sizing's model
 # before that.
@@ -66,15 +76,21 @@ switches:
 layout:
 	$(CLINDB) clindb layout --spec $(SPEC)
 	$(CLINDB) clindb ota-layout --netlist $(OTA_NETLIST)
+	$(CLINDB) clindb cell-layouts --netlist $(STAGE_NETLIST)
 
+# Every drawn cell is extracted, the switch cells for their own check in
+# `switches`.
 extract:
-	signoff extract signoff/vga_fine.toml vga_caps vga_ota
+	signoff extract signoff/vga_fine.toml
 	$(CLINDB) clindb summing --extracted build/extracted --out $(SUMMING)
 	$(CLINDB) clindb stage --spec $(SPEC) --summing $(SUMMING)
 
 check:
 	$(CLINDB) clindb.ringcheck build/gds/vga_caps.gds --cell vga_caps --array
 	$(CLINDB) clindb.ringcheck build/gds/vga_ota.gds --cell vga_ota
+	@test -n "$(CELLS)" || { echo "check: no switch or inverter cell in $(STAGE_NETLIST)"; exit 1; }
+	@for cell in $(CELLS); do $(CLINDB) clindb.ringcheck build/gds/$$cell.gds --cell $$cell || exit 1; done
+	$(CLINDB) clindb.ringcheck build/gds/vga_cmfb.gds --cell vga_cmfb --array
 
 signoff: netlist layout extract
 	signoff run signoff/vga_fine.toml

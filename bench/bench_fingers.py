@@ -12,7 +12,7 @@ from clindb import codes, linearity, noise, settle, spice
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
+SCHEMATIC = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine", "vga_cells")]
 EXTRACTED = ROOT / "build" / "signoff" / "vga_fine" / "netlists"
 RULES = {"one finger per instance": None, "fingers of at most 40 um": 40.0, "fingers of at most 20 um": 20.0}
 REFERENCE = "one finger per instance"
@@ -142,15 +142,15 @@ def main():
         scratch = Path(scratch)
 
         # CASES
-        stage = SCHEMATIC[2].read_text()
+        stage = SCHEMATIC[2:]
         cases = {"schematic": SCHEMATIC}
         try:
             for rule, widest in RULES.items():
-                path = SCHEMATIC[2]
+                paths = stage
                 if widest is not None:
-                    path = scratch / f"vga_fine_{widest:g}um.spice"
-                    path.write_text(split(stage, widest))
-                cases[rule] = [*extracted, path]
+                    paths = [scratch / f"vga_fine_{widest:g}um.spice"]
+                    paths[0].write_text(split("".join(path.read_text() for path in stage), widest))
+                cases[rule] = [*extracted, *paths]
             counted = {case: flat_counts(cells) for case, cells in cases.items()}
         except BenchError as error:
             print(f"bench fingers: {error}", file=sys.stderr)

@@ -10,7 +10,7 @@ from clindb import cli, codes, linearity, lut, ota, piecewise, runs, sizing, spi
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
+NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine", "vga_cells")]
 TABLES = ROOT / "build" / "lut"
 BENCH = ROOT / "benches" / "codes.sp"
 

@@ -16,7 +16,7 @@ from clindb import spec as specs
 ROOT = Path(__file__).resolve().parents[1]
 # The committed views, which the rebuilt check holds equal to the ones just
 # built, so the suite also runs on a clone that has not been built.
-NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
+NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine", "vga_cells")]
 BENCHES = ROOT / "benches"
 SUMMING = ROOT / "netlist" / "summing.json"
 TABLES = ROOT / "build" / "lut"
@@ -422,20 +422,28 @@ def test_slow_ideal_copy_is_refused(all_runs, planted):
 
 # POWER
 
-def complement_gate_width(text):
+def complement_gate_width(text, cells):
     """PMOS gate width on the complements of the three phases, which the own inverters drive from vdd."""
     complements = {netlist.complement(phase) for phase in netlist.PHASES}
+    widths = {}
+    for card in spice.cards(cells):
+        words = card.split()
+        if words[0] == ".subckt":
+            name = words[1]
+        elif len(words) == 8 and words[5] == netlist.PFET:
+            widths[name] = widths.get(name, 0.0) + float(words[6].removeprefix("w="))
     total = 0.0
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 8 and words[5] == netlist.PFET and words[2] in complements:
-            total += float(words[6].removeprefix("w="))
+        if words and words[-1].startswith("vga_sw_") and words[4] in complements:
+            total += widths[words[-1]]
     return total
 
 
 def power_by_hand(design, tt):
     """Static power of the OTA's tail and bias network, and the complements switched at 8 MS/s."""
-    gates = complement_gate_width((ROOT / "netlist" / "vga_fine.spice").read_text())
+    gates = complement_gate_width((ROOT / "netlist" / "vga_fine.spice").read_text(),
+                                  (ROOT / "netlist" / "vga_cells.spice").read_text())
     supply = design.spec.supply_v
     return tt["power_mw"] * 1e-3 + gates * GATE_F_PER_UM * supply ** 2 * design.spec.rate_hz
 

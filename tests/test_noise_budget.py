@@ -10,7 +10,7 @@ from clindb import budgets, caps, codes, netlist, noise, ota, piecewise, sizing,
 from clindb import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
+NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine", "vga_cells")]
 CURVE = ROOT / "tests" / "cases" / "switches" / "ron_85.txt"
 CODE = 171
 TEMPERATURE_C = 27.0

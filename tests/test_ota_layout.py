@@ -10,6 +10,7 @@ import pytest
 from clindb import ringcheck
 from clindb.layout import mosfets
 from clindb.layout import ota as ota_layout
+from clindb.layout import rows
 from clindb.layout.layers import DRAWN, PIN
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -194,19 +195,19 @@ def test_every_transistor_is_drawn(built):
 
 
 def test_every_pmos_diffusion_is_near_an_ntap(built):
-    assert far_pdiff(built[1], ota_layout.TAP_REACH).is_empty()
+    assert far_pdiff(built[1], rows.TAP_REACH).is_empty()
     assert far_pdiff(built[1], LU3_UM).is_empty()
 
 
 def test_tap_test_sees_a_row_without_tap_columns(tmp_path, monkeypatch):
-    monkeypatch.setattr(ota_layout, "TAP_REACH", 1000.0)
+    monkeypatch.setattr(rows, "TAP_REACH", 1000.0)
     layout = ota_layout.OtaLayout(NETLIST.read_text(), tmp_path / "devices").build()
     path = layout.write(tmp_path / "vga_ota.gds")
     assert not far_pdiff(path, LU3_UM).is_empty()
 
 
 def test_tap_test_measures_the_reach(built):
-    assert ota_layout.TAP_REACH < LU3_UM
+    assert rows.TAP_REACH < LU3_UM
     assert not far_pdiff(built[1], 3.0).is_empty()
 
 

@@ -6,7 +6,7 @@ import pytest
 from clindb import runs
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
+NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine", "vga_cells")]
 CASES = ROOT / "tests" / "cases" / "runs"
 DECK = (CASES / "settle_flat.sp").read_text()
 TT = runs.corner("tt")

@@ -71,6 +71,27 @@ def transistors(body):
     return found
 
 
+def flatten(body, cells):
+    """The stage's cards with every switch, inverter and CMFB cell opened, each device named as before the cells.
+
+    A device xn or xp_1 of the cell instance xca_in_p becomes xca_in_p_n or
+    xca_in_p_p_1, and a capacitor of the CMFB cell keeps its own name.
+    """
+    found = []
+    for line in body:
+        words = line.split()
+        if words[-1] not in cells:
+            found.append(line)
+            continue
+        ports, inner = subckt(cells[words[-1]], words[-1])
+        nets = dict(zip(ports, words[1:-1]))
+        for card in inner:
+            parts = card.split()
+            name = parts[0] if words[-1] == netlist.CMFB_CELL else words[0] + "_" + parts[0][1:]
+            found.append(" ".join([name, *(nets.get(word, word) for word in parts[1:])]))
+    return found
+
+
 def instances(body):
     """Every instance as (name, nets, cell), with the parameters dropped."""
     found = []
@@ -130,8 +151,13 @@ def text(array, plan):
 
 
 @pytest.fixture(scope="module")
-def body(text):
-    return subckt(text)[1]
+def cells(array, plan):
+    return netlist.stage_cells(array, plan, 5.0)
+
+
+@pytest.fixture(scope="module")
+def body(text, cells):
+    return flatten(subckt(text)[1], cells)
 
 
 # PORTS AND COMMITTED NETLIST
@@ -201,7 +227,7 @@ def test_wide_devices_split_into_equal_parts(array):
     sizes["ca_fb"] = Size("ca_fb", 100.5, 301.5)
     sizes["cx_in"] = Size("cx_in", 150.0, 450.0)
     _, body = subckt(netlist.vga_fine(array, list(sizes.values()), 5.0))
-    found = pairs(transistors(body))
+    found = pairs(transistors(flatten(body, netlist.stage_cells(array, list(sizes.values()), 5.0))))
     expected = {"ca_in_p": ([100.0], [100.0] * 3), "ca_fb_p": ([50.25] * 2, [75.375] * 4),
                 "cx_in_p": ([75.0] * 2, [90.0] * 5)}
     for name, (nmos, pmos) in expected.items():
@@ -362,7 +388,7 @@ def test_switch_nets_exist(text, array, plan):
     ports, body = subckt(text)
     listed = instances(body)
     for switch in netlist.stage_switches(array, plan):
-        own = re.compile(rf"x{switch.name}_[np](_\d+)?")
+        own = re.compile(rf"x{switch.name}")
         others = {net for name, nets, _ in listed if not own.fullmatch(name) for net in nets}
         for net in (switch.a, switch.b):
             assert net in ports or net in others, (switch.name, net)

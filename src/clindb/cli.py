@@ -13,6 +13,7 @@ DEFAULT_OUT = Path("build") / "size"
 DEFAULT_SUPPLY_V = 3.3
 DEFAULT_KIT = "sky130A"
 NGSPICE = "ngspice"
+CELLS_BUNDLE = "vga_cells.spice"            # every cell netlist of vga_fine in one file, committed
 INPUT_FLAGS = ("span_db", "step_db", "swing_vpp_diff", "rate_hz")
 REALISABLE = (
     f"The span over the step rounds to N steps, and the weighted array realises N = {caps.MIN_CODES} to "
@@ -273,6 +274,7 @@ def stage_command(args):
             reference = switches.characterise(folder, spec.kit_dir)
         plan = switches.switch_plan(design, reference, gate_f=stage.pair_gate(ota_figures)[0])
         text = netlist.vga_fine(design.array, plan, spec.unit_um)
+        cells = netlist.stage_cells(design.array, plan, spec.unit_um)
         wiring = stage.wiring(design, args.summing)
         benches = stage.benches(design, plan, ota_figures, wiring)
     except sizing.SizingError as error:
@@ -282,7 +284,9 @@ def stage_command(args):
             noise.NoiseError, summing.SummingError) as error:
         return fail(error, 2)
     figures = stage.figures(ota_figures)
-    outputs = [(args.out, text)] + [(args.benches / f"{name}.sp", deck) for name, deck in benches.items()]
+    outputs = [(args.out, text)] + [(args.out.parent / f"{name}.spice", cell) for name, cell in cells.items()]
+    outputs.append((args.out.parent / CELLS_BUNDLE, "".join(cells.values())))
+    outputs += [(args.benches / f"{name}.sp", deck) for name, deck in benches.items()]
     try:
         for path, content in outputs:
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -291,6 +295,7 @@ def stage_command(args):
         return fail(f"cannot write: {error}", 1)
     print(f"vga_fine: {len(netlist.stage_switches(design.array, plan))} switches, vcmx {figures['vcmx_v']:g} V, "
           f"written to {args.out} with the codes, settle and noise benches in {args.benches}")
+    print(f"cells: {', '.join(cells)}, each in its own netlist beside vga_fine and together in {CELLS_BUNDLE}")
     print(f"summing nodes: {wiring.ground * 1e15:.1f} fF of wiring and {wiring.other_node * 1e15:.1f} fF to the "
           f"other node ({wiring.source})")
     for name, row in figures["corners"].items():
@@ -345,6 +350,53 @@ def ota_layout_command(args):
     return 0
 
 
+def cell_layouts_command(args):
+    from . import cmfb
+    from .layout import cmfb as cmfb_layout
+    from .layout import mosfets, rows
+    from .layout import switches as cell_layout
+
+    try:
+        names = cell_layout.stage_cells(args.netlist.read_text())
+    except OSError as error:
+        return fail(f"cannot read {args.netlist}: {error.strerror}", 2)
+    except rows.LayoutError as error:
+        return fail(error, 2)
+    folder = args.netlist.parent
+    try:
+        drawn = cell_layout.draw([folder / f"{name}.spice" for name in names], args.devices, args.out)
+    except (rows.LayoutError, mosfets.MosfetError, ValueError) as error:
+        return fail(error, 2)
+    except OSError as error:
+        return fail(f"cannot read or write a cell: {error}", 1)
+    for name, path, cell in drawn:
+        width, height = cell.size()
+        print(f"{name}: {cell.device_count()} fingers, {width:.1f} um x {height:.1f} um, written to {path}")
+
+    try:
+        capacitors = cmfb_layout.CmfbLayout().build()
+        path = capacitors.write(args.out / f"{cmfb_layout.CELL}.gds")
+    except (cmfb.CmfbError, RuntimeError) as error:
+        return fail(error, 2)
+    except OSError as error:
+        return fail(f"cannot write the CMFB capacitors: {error}", 1)
+    width, height = capacitors.bbox()
+    print(f"{cmfb_layout.CELL}: {len(cmfb.sites())} units and {cmfb.DUMMIES} dummies, {width:.1f} um x "
+          f"{height:.1f} um, written to {path}")
+    return 0
+
+
+def picture_command(args):
+    from .layout import picture
+
+    try:
+        path, (width, height) = picture.render(args.gds, args.cell, args.out)
+    except (picture.PictureError, OSError, RuntimeError) as error:
+        return fail(error, 2)
+    print(f"{args.cell}: {width} x {height} pixels, written to {path}")
+    return 0
+
+
 def add_ota(subparsers):
     parser = subparsers.add_parser("ota", help="gm/ID sizing of vga_ota from the lookup tables")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
@@ -361,6 +413,19 @@ def add_ota(subparsers):
                         help="folder for the transistors that Magic draws")
     parser.add_argument("--out", type=Path, default=Path("build") / "gds" / "vga_ota.gds", metavar="FILE")
     parser.set_defaults(run=ota_layout_command)
+    parser = subparsers.add_parser("cell-layouts", help="GDS of the switch, inverter and CMFB capacitor cells of "
+                                                        "vga_fine")
+    parser.add_argument("--netlist", type=Path, default=Path("build") / "netlist" / "vga_fine.spice", metavar="FILE",
+                        help="netlist of vga_fine, with each cell's netlist beside it")
+    parser.add_argument("--devices", type=Path, default=Path("build") / "gds" / "cell_devices", metavar="DIR",
+                        help="folder for the transistors that Magic draws")
+    parser.add_argument("--out", type=Path, default=Path("build") / "gds", metavar="DIR")
+    parser.set_defaults(run=cell_layouts_command)
+    parser = subparsers.add_parser("picture", help="PNG of a drawn cell for the documents")
+    parser.add_argument("gds", type=Path, metavar="GDS")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--out", type=Path, required=True, metavar="PNG")
+    parser.set_defaults(run=picture_command)
     parser = subparsers.add_parser("stage", help="netlist of vga_fine and its codes, settle and noise benches")
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
     parser.add_argument("--lut", type=Path, default=Path("build") / "lut", metavar="DIR")

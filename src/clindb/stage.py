@@ -66,7 +66,7 @@ def benches(design, plan, ota_figures, node_wiring):
         return beta, gate_drain / (ca - cx)
 
     ideal = netlist.vga_fine(array, plan, design.spec.unit_um, cell=settle.REFERENCE_CELL,
-                             amplifier=settle.AMPLIFIER_CELL)
+                             amplifier=settle.AMPLIFIER_CELL, flat=True)
     settle_rows = [(row[0], row[1], row[2], row[3], gain(row), *feedback(row)) for row in (first, last)]
 
     # The unit at cap low gives the largest kT/C.

@@ -41,11 +41,19 @@ class ArrayLayout:
         self.array = array
         self.placement = Placement(array, size)
         self.size = size
+        self.start_cell(cell, size, size)
+
+    def start_cell(self, cell, columns, rows):
+        self.columns = columns
+        self.rows = rows
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(cell)
         self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.slots = {}
+
+    def bottom_nets(self):
+        return self.array.bottom_nets()
 
     # DRAWING PRIMITIVES
     def rect(self, layer, x0, y0, x1, y1):
@@ -137,12 +145,11 @@ class ArrayLayout:
 
     # DUMMY RING
     def ring_sites(self):
-        last = self.size
         sites = []
-        for column in range(-1, last + 1):
-            sites += [(column, -1), (column, last)]
-        for row in range(0, last):
-            sites += [(-1, row), (last, row)]
+        for column in range(-1, self.columns + 1):
+            sites += [(column, -1), (column, self.rows)]
+        for row in range(0, self.rows):
+            sites += [(-1, row), (self.columns, row)]
         return sites
 
     def draw_dummy_ring(self):
@@ -165,23 +172,23 @@ class ArrayLayout:
 
     def plane_box(self):
         x_low, y_low = self.origin(-1, -1)
-        x_high, y_high = self.origin(self.size, self.size)
+        x_high, y_high = self.origin(self.columns, self.rows)
         return (x_low - PLATE - BAND, y_low - PLATE - BAND,
                 x_high + UNIT + PLATE + BAND, y_high + UNIT + PLATE + BAND)
 
     def draw_vss_plane(self):
         x_low, y_low, x_high, y_high = self.plane_box()
         _, y_bottom = self.origin(0, -1)
-        _, y_top = self.origin(0, self.size)
+        _, y_top = self.origin(0, self.rows)
         x_left, _ = self.origin(-1, 0)
-        x_right, _ = self.origin(self.size, 0)
+        x_right, _ = self.origin(self.columns, 0)
         self.rect("met3", x_low, y_low, x_high, y_bottom + UNIT + PLATE)
         self.rect("met3", x_low, y_top - PLATE, x_high, y_high)
         self.rect("met3", x_low, y_low, x_left + UNIT + PLATE, y_high)
         self.rect("met3", x_right - PLATE, y_low, x_high, y_high)
 
         # channel shields
-        for column in range(-1, self.size):
+        for column in range(-1, self.columns):
             x0, _ = self.origin(column, 0)
             self.rect("met3", x0 + SHIELD[0], y_bottom, x0 + SHIELD[1], y_top + UNIT)
 
@@ -274,7 +281,7 @@ class ArrayLayout:
             self.sides.setdefault(net, set()).add(side)
 
     def side_nets(self, side):
-        return [n for n in self.array.bottom_nets() if side in self.sides.get(n, ())]
+        return [n for n in self.bottom_nets() if side in self.sides.get(n, ())]
 
     def bus_x(self, net, side):
         outer = self.ring_box()
@@ -305,12 +312,12 @@ class ArrayLayout:
 
     def connector_y(self, net):
         _, y_low, _, _ = self.ring_box()
-        both = [n for n in self.array.bottom_nets() if len(self.sides.get(n, ())) == 2]
+        both = [n for n in self.bottom_nets() if len(self.sides.get(n, ())) == 2]
         return y_low - CONNECTOR_GAP - both.index(net) * BUS_PITCH
 
     def draw_buses(self):
         _, y_bottom, _, _ = self.ring_box()
-        for net in self.array.bottom_nets():
+        for net in self.bottom_nets():
             sides = self.sides.get(net, set())
             if not sides:
                 raise RuntimeError(f"{net} has no unit")
@@ -368,12 +375,15 @@ class ArrayLayout:
         self.draw_summing()
         self.draw_vss_pin()
         for name in self.layers:
-            region = db.Region(self.top.shapes(self.layers[name]))
-            if name.endswith("_pin") or name.startswith("via") or name in ("licon", "mcon", "capm"):
-                continue
-            self.top.shapes(self.layers[name]).clear()
-            self.top.shapes(self.layers[name]).insert(region.merged())
+            self.merge(name)
         return self
+
+    def merge(self, name):
+        if name.endswith("_pin") or name.startswith("via") or name in ("licon", "mcon", "capm"):
+            return
+        region = db.Region(self.top.shapes(self.layers[name]))
+        self.top.shapes(self.layers[name]).clear()
+        self.top.shapes(self.layers[name]).insert(region.merged())
 
     def bbox(self):
         box = self.top.dbbox()
