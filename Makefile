@@ -70,8 +70,9 @@ netlist:
 	$(CLINDB) clindb ota --spec $(SPEC)
 	$(CLINDB) clindb stage --spec $(SPEC) --summing $(SUMMING)
 
+# The drawn switch cells are held to their budgets once `extract` has run.
 switches:
-	$(CLINDB) clindb switches --spec $(SPEC)
+	$(CLINDB) clindb switches --spec $(SPEC) --extracted build/extracted
 
 layout:
 	$(CLINDB) clindb layout --spec $(SPEC)

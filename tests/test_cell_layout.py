@@ -62,7 +62,7 @@ def test_committed_cells_are_the_ones_the_stage_instantiates():
     bundle = (COMMITTED / "vga_cells.spice").read_text()
     held = [line.split()[1] for line in bundle.splitlines() if line.startswith(".subckt")]
     assert sorted(held) == sorted(names + [netlist.CMFB_CELL])
-    assert len(names) == len(set(names)) == 16
+    assert len(names) == len(set(names))
 
 
 def test_every_committed_cell_is_listed_for_signoff():

@@ -350,21 +350,25 @@ def test_selector_widths_scale_with_weight(body, design, plan, recorded):
     widths = {name: total_width(found[f"sel_{name}p"][0]) for name in weights}
     assert widths == {name: total_width(found[f"sel_{name}n"][0]) for name in weights}
 
-    # Ca parts are checked apart from the bits because their budget differs
+    # The Ca parts have their own budget, in which the two drawn switches on
+    # each small plate outweigh the plate, so only the bits scale with weight.
     bits = [name for name in weights if name.startswith("b")]
-    for group in (bits, ["ca1", "ca2"]):
-        low, high = feasible_scale({name: widths[name] for name in group}, weights, switches.WN_MIN_UM)
-        assert low < high, group
+    low, high = feasible_scale({name: widths[name] for name in bits}, weights, switches.WN_MIN_UM)
+    assert low < high
 
     # Wn times the R budget is the reference width times its peak resistance
+    # as drawn, with the plate and the two drawn switches on it as the load
     sized = {switch.name: switch for switch in plan}
     unit = design.mim.corners["high"].capacitance(5.0, 5.0)
-    product = recorded.wn_um * recorded.peaks[recorded.worst].ohms
+    product = recorded.wn_um * recorded.peaks[recorded.worst].ohms * switches.DRAWN_RESISTANCE
     for name, weight in weights.items():
-        r_max = sized[f"sel_{name}"].budget_s / (weight * unit)
+        selector = sized[f"sel_{name}"]
+        assert selector.junction_f == pytest.approx(2 * switches.terminal_capacitance(widths[name]), rel=1e-12)
+        r_max = selector.budget_s / (weight * unit + selector.junction_f)
         assert widths[name] * r_max >= product * (1 - 1e-9), name
         if widths[name] > switches.WN_MIN_UM:
-            assert (widths[name] - 0.5) * r_max < product, name
+            shrunk = selector.budget_s / (weight * unit + 2 * switches.terminal_capacitance(widths[name] - 0.5))
+            assert (widths[name] - 0.5) * shrunk < product, name
 
     by_weight = sorted(bits, key=weights.get)
     assert [widths[name] for name in by_weight] == sorted(widths[name] for name in bits)

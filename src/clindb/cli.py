@@ -236,29 +236,52 @@ def switches_command(args):
 
     from . import lut, ota, stage, switches
 
+    drawn = None
     try:
         design = sizing.design_for(specs.load(args.spec, {}))
         ota_figures, _ = ota.design(args.lut)
         with tempfile.TemporaryDirectory(prefix="clindb-switches-") as folder:
             reference = switches.characterise(folder, design.spec.kit_dir)
         plan = switches.switch_plan(design, reference, gate_f=stage.pair_gate(ota_figures)[0])
+        if args.extracted is not None:
+            drawn = switches.check_drawn(args.extracted, design.array, plan, args.out / "extracted",
+                                         design.spec.kit_dir)
     except sizing.SizingError as error:
         return fail(error, error.status)
     except (specs.SpecError, caps.KitError, piecewise.SearchError, switches.SwitchError, lut.LutError,
             ota.OtaError) as error:
         return fail(error, 2)
+    except OSError as error:
+        return fail(f"cannot write the switch runs in {args.out}: {error.strerror}", 1)
     text = "\n".join(["# Switches of vga_fine", "",
                        "Every switch is a complementary pair at L = 0.5 um, sized at the peak on-resistance of the "
                        "reference pair over the signal swing at ss and 2.97 V, so that R C stays within its share "
                        "of tau/5.", "",
-                       switches.peak_table(reference).rstrip("\n"), "", switches.plan_table(plan).rstrip("\n")]) + "\n"
+                       switches.peak_table(reference).rstrip("\n"), "",
+                       "C is the load of the node without the switches. Junction is what the open drawn switches "
+                       f"of the stage add to the node, {switches.DRAWN_TERMINAL_F * 1e15:.1f} fF and "
+                       f"{switches.DRAWN_F_PER_UM * 1e15:.2f} fF per um of Wn for each terminal, and every drawn "
+                       f"resistance is taken as {switches.DRAWN_RESISTANCE:g} times the reference's.", "",
+                       switches.plan_table(plan).rstrip("\n")]) + "\n"
+    outputs = [("report.md", text),
+               ("report.json", json.dumps(switches.plan_rows(plan), indent=2, default=plain) + "\n")]
+    if drawn is not None:
+        outputs += [("extracted.md", switches.drawn_markdown(drawn)),
+                    ("extracted.json", json.dumps(drawn, indent=2, default=plain) + "\n")]
     try:
         args.out.mkdir(parents=True, exist_ok=True)
-        (args.out / "report.md").write_text(text)
-        (args.out / "report.json").write_text(json.dumps(switches.plan_rows(plan), indent=2, default=plain) + "\n")
+        for name, content in outputs:
+            (args.out / name).write_text(content)
     except OSError as error:
         return fail(f"cannot write {args.out}: {error.strerror}", 1)
-    print(f"switches: {len(plan)} sized at their peak on-resistance, wrote {args.out / 'report.md'}")
+    print(f"switches: {len(plan)} sized at their peak on-resistance with the drawn cells' loading, wrote "
+          f"{args.out / 'report.md'}")
+    if drawn is not None:
+        misses = switches.drawn_misses(drawn)
+        if misses:
+            return fail(f"drawn cells: {'; '.join(misses)}, see {args.out / 'extracted.md'}", 1)
+        print(f"drawn cells: {len(drawn['settling'])} phase switches within their budgets, wrote "
+              f"{args.out / 'extracted.md'}")
     return 0
 
 
@@ -445,6 +468,9 @@ def add_ota(subparsers):
     parser.add_argument("--spec", type=Path, default=specs.DEFAULT_SPEC, metavar="FILE")
     parser.add_argument("--lut", type=Path, default=Path("build") / "lut", metavar="DIR")
     parser.add_argument("--out", type=Path, default=Path("build") / "switches", metavar="DIR")
+    parser.add_argument("--extracted", type=Path, metavar="DIR",
+                        help="folder of the extracted switch cells (vga_sw_*.spice), whose phase switches are then "
+                             "held to their budgets")
     parser.set_defaults(run=switches_command)
 
 
