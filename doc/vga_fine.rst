@@ -60,56 +60,229 @@ Wp = 3 Wn. ``clindb switches`` sizes each one at the on-resistance peak of a
 1036 ohm at 1.66 V at -40 C and 766 ohm at 1.74 V at 85 C, so that its R C stays
 within its share of tau/5 at both temperatures (design review R9). A phase
 switch and the selectors behind it split that share so that their gate width is
-least. Devices wider than 100 um are drawn as equal parallel instances. The
+least. Devices wider than 100 um are netlisted as equal parallel instances. The
 summing-node switch carries every plate on its node (86.125 units at cap high),
 the sizing's model of the node's wiring in the differential half circuit
-(1.06 pF) and the gate of one OTA input device (0.605 pF), in place of the
-0.3 pF allowance that gave it 48.5/145.5 um before (design review S4).
+(1.06 pF) and the gate of one OTA input device (0.605 pF) (design review S4).
 
-=================  =======  =====  =======  =======  ===========================
-switch             phase    count  Wn (um)  Wp (um)  load
-=================  =======  =====  =======  =======  ===========================
-ca_in, ca_fb       phi1/2   4      38       114      Ca at code 171, 3.97 pF
-cx_in, cx_fb       phi1/2   4      23       69       Cx at code 171, 1.31 pF
-sel_b0 to sel_b2   static   6      1        3        b0 to b2
-sel_b3             static   2      1.5      4.5      b3
-sel_b4             static   2      2.5      7.5      b4
-sel_b5             static   2      4.5      13.5     b5
-sel_b6             static   2      8.5      25.5     b6
-sel_b7             static   2      6        18       b7
-sel_ca1            static   2      1.5      4.5      Ca1
-sel_ca2            static   2      3        9        Ca2
-sum_cm             phi1e    2      60       180      summing node, 6.95 pF
-out_short          phi1     1      9        27       1 pF on one output
+Every switch is also sized for the drawn switches on the node it charges. An
+open drawn switch adds 6.8 fF + 3.43 fF per um of Wn to each of its terminal
+nodes (junctions, gate overlap and the cell's wiring, with the other terminal
+at AC ground), and its on-resistance is taken as 1.02 times the reference
+scaled by 1/Wn. Both figures come from the drawn cells below. The widths are
+solved again until they stay put, which takes a few passes. The drawn loading
+moved every phase switch up (ca_in from 38 to 42.5 um, cx_in from 23 to 30 um,
+sum_cm from 60 to 63.5 um, out_short from 9 to 12 um). The Ca selectors grew
+most (sel_ca1 from 1.5 to 7 um, sel_ca2 from 3 to 11 um), because their
+plates are 2 and 4 units and their share of tau/5 is the small one, so the
+two drawn switches on each plate outweigh the plate.
+
+=================  =======  =====  =======  =======  ==================================
+switch             phase    count  Wn (um)  Wp (um)  load, of which drawn switches
+=================  =======  =====  =======  =======  ==================================
+ca_in, ca_fb       phi1/2   4      42.5     127.5    Ca at code 171, 4.35 pF (381 fF)
+cx_in, cx_fb       phi1/2   4      30       90       Cx at code 171, 1.69 pF (380 fF)
+sel_b0 to sel_b2   static   6      1        3        b0 to b2 (21 fF)
+sel_b3             static   2      1.5      4.5      b3 (24 fF)
+sel_b4             static   2      3        9        b4 (34 fF)
+sel_b5             static   2      5.5      16.5     b5 (51 fF)
+sel_b6             static   2      10.5     31.5     b6 (86 fF)
+sel_b7             static   2      7.5      22.5     b7 (65 fF)
+sel_ca1            static   2      7        21       Ca1 (62 fF)
+sel_ca2            static   2      11       33       Ca2 (89 fF)
+sum_cm             phi1e    2      63.5     190.5    summing node, 7.17 pF (225 fF)
+out_short          phi1     1      12       36       1 pF on one output (324 fF)
 park               static   20     as sel   as sel   the plate of its selector
 cs (four a half)   phi1/2   8      2        6        Cs, 2 units
-=================  =======  =====  =======  =======  ===========================
+=================  =======  =====  =======  =======  ==================================
 
 Each park switch has the size of its selector. An unselected plate moves no
 charge, but the summing-node step at the start of phi2 kicks it through its
 capacitor, and with 1/3 um parks that tail was still 0.1 LSB over the last
 20 ns of the hold at ss (design review B8). The Cs switches are fixed small
 pairs, because they move two units. Each complement comes from an own
-inverter. A clock inverter is sized at a fanout of
-4 by gate width onto the PMOS gates of its phase, which gives 26.5/79.5 um for
-phi1, 22.5/67.5 um for phi1e and 24.5/73.5 um for phi2. The inverters of the
-bits and selects are 1/3 um.
+inverter. A clock inverter is sized at a fanout of 4 by gate width onto the
+PMOS gates of its phase, which gives 31/93 um for phi1, 24/72 um for phi1e and
+29/87 um for phi2. The inverters of the bits and selects are 1/3 um.
 
 Finger rule of the drawn switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The switch and inverter cells will draw every transistor in fingers of at most
-20 um, each of equal width, so a device of width W becomes ceil(W/20 um)
-fingers (a 114 um PMOS of ca_in becomes 6 fingers of 19 um). The OTA keeps its
-one finger per netlist instance. With this rule the stage grows from 150 to
-217 switch and inverter devices, and a codes run on the extracted array and
-OTA took 1.40 times the schematic run in the middle of ten pairs on one core
-(doc/ci_times.md, Cost of a drawn finger count). The projected 2-core CI of
-the drawn stage is 19.6 to 20.8 minutes, within the 45 minutes asked for, with
-room for the switch wiring that no run has yet. One finger per instance would
-save about 2 minutes, but would leave single gates of 57 to 80 um on the clock
-edges and long thin cells. Magic extracts one device per finger, so the
-drawn stage is timed again at this count before its benches join CI.
+The switch and inverter cells draw every netlist device in fingers of at most
+20 um, each of equal width and on the 5 nm grid, so a device of width W
+becomes ceil(W/20 um) fingers, or one more where that width is off the grid
+(a 63.75 um PMOS instance of ca_in becomes 5 fingers of 12.75 um). The OTA
+keeps its one finger per netlist instance. When this rule was chosen, a codes
+run on the extracted array and OTA with 217 switch and inverter devices took
+1.40 times the schematic run in the middle of ten pairs on one core
+(doc/ci_times.md, Cost of a drawn finger count), and the projected 2-core CI of
+the drawn stage was 19.6 to 20.8 minutes. The resized stage draws 267 switch
+and inverter fingers (``bench/bench_cells.py`` counts them per cell), so the
+stage is timed again at this count before its benches join CI.
+
+Drawn cells
+-----------
+
+Each switch size and each inverter size of the stage is its own cell, and the
+eight CMFB units are one more. ``clindb stage`` writes the netlist of every cell
+beside the netlist of ``vga_fine`` (and all of them together in
+netlist/vga_cells.spice), and ``clindb cell-layouts`` draws them from those
+netlists, so a patch of the sizing reaches the layout. ``signoff run`` holds
+every cell to the kit's full DRC decks, to LVS with every port and device size,
+and extracts it with R and C. ``make check`` runs the ring check on every cell.
+
+A switch or inverter cell is two rows. The NMOS fingers sit in a row inside a
+p-tap ring, and the PMOS fingers in a row inside an n-tap ring in an n-well,
+with n-tap columns wherever a p-diffusion would end more than 14 um from a
+tap. Drain and source leave each finger downwards to met2 tracks under its
+row, and the gate leaves upwards to a track above. Every net has a met3 trunk
+at the left of the cell, labelled at its upper end, and an outer p-tap ring
+tied to ``vss`` holds the whole. The rows, rings and trunks are drawn by the
+same generator as the OTA (src/clindb/layout/rows.py).
+
+==========  ============================  ==================
+port        switch cell                   inverter cell
+==========  ============================  ==================
+a, b        the two switched nodes        --
+on          NMOS gate, closed when high   --
+off         PMOS gate, its complement     --
+in, out     --                            input and output
+vdd, vss    supply and ground             supply and ground
+==========  ============================  ==================
+
+``vga_cmfb`` holds Cc (two units from ``vcmfb`` to each output) and Cs (two
+units from ``csfbp`` to ``csoutp`` and from ``csfbn`` to ``csoutn``) in two
+rows of four, each element in common centroid, with a ring of 16 dummy units
+on ``vss`` and a p-tap guard ring. It reuses the unit, the dummy ring and the
+routing of ``vga_caps``. Its ports are ``vcmfb csfbp csfbn outp outn csoutp
+csoutn vss``, and the ring check holds its dummy and guard rings as it does the
+array's.
+
+The table gives every cell of the stage as drawn at this revision, from the CI
+run of this revision (sizes from ``clindb cell-layouts``, areas and wiring
+capacitance from ``signoff run``, counts from ``bench/bench_cells.py`` on
+``make extract``). The wiring figure is signoff's total of the extracted
+capacitors, so it includes the couplings between the cell's own ports. The
+extracted cells also hold 24 to 292 resistors each, which the stage's own
+extraction will carry into every bench run.
+
+===================  ================  =======  ============  =====  ======  ===========  ===========
+cell                 used by           fingers  size (um)     area   wiring  devices      nodes
+                                       n + p                  (um2)  (fF)    schematic,   schematic,
+                                                                             extracted    extracted
+===================  ================  =======  ============  =====  ======  ===========  ===========
+vga_sw_42p5_127p5    ca_in, ca_fb      4 + 10   44.8 x 53.8   2410   146     3, 14        6, 87
+vga_sw_30_90         cx_in, cx_fb      2 + 5    35.2 x 63.4   2233   107     2, 7         6, 57
+vga_sw_63p5_190p5    sum_cm            4 + 10   44.8 x 65.4   2928   190     3, 14        6, 94
+vga_sw_12_36         out_short         1 + 2    30.2 x 60.4   1822   64      2, 3         6, 27
+vga_sw_1_3           b0 to b2          1 + 1    28.5 x 34.4   980    27      2, 2         6, 20
+vga_sw_1p5_4p5       b3                1 + 1    28.5 x 36.4   1037   30      2, 2         6, 22
+vga_sw_3_9           b4                1 + 1    28.5 x 42.4   1208   36      2, 2         6, 24
+vga_sw_5p5_16p5      b5                1 + 1    28.5 x 52.4   1493   47      2, 2         6, 24
+vga_sw_10p5_31p5     b6                1 + 2    30.2 x 56.7   1709   60      2, 3         6, 29
+vga_sw_7p5_22p5      b7                1 + 2    30.2 x 49.2   1483   50      2, 3         6, 27
+vga_sw_7_21          Ca1               1 + 2    30.2 x 47.9   1445   49      2, 3         6, 27
+vga_sw_11_33         Ca2               1 + 2    30.2 x 57.9   1747   61      2, 3         6, 33
+vga_sw_2_6           Cs                1 + 1    28.5 x 38.4   1094   32      2, 2         6, 22
+vga_inv_31_93        phi1              2 + 5    30.8 x 64.5   1987   97      2, 7         4, 51
+vga_inv_24_72        phi1e             2 + 4    29.1 x 60.4   1760   82      2, 6         4, 43
+vga_inv_29_87        phi2              2 + 5    30.8 x 62.3   1920   93      2, 7         4, 50
+vga_inv_1_3          bits, selects     1 + 1    24.1 x 34.4   829    23      2, 2         4, 18
+vga_cmfb             Cc and Cs         8 MIM    63.5 x 37.1   2355   105     8, 24        8, 71
+===================  ================  =======  ============  =====  ======  ===========  ===========
+
+The pictures in doc/cells are rendered from the GDS of each cell by ``clindb
+picture`` (KLayout in batch), for example doc/cells/vga_sw_42p5_127p5.png and
+doc/cells/vga_cmfb.png.
+
+On-resistance and loading after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``clindb switches --extracted build/extracted`` (run by ``make switches``)
+characterises the phase-switch cells as signoff extracted them, with the sweep
+of the reference pair (ss, 2.97 V, 85 C and -40 C, the switch closed, 1.15 to
+2.15 V), and their schematic cells beside. It measures what every open cell
+of the stage adds to each terminal by an .ac run at 1 MHz, with the terminal at
+1.15, 1.65 and 2.15 V and the other terminal at 1.65 V, and keeps the largest.
+Each phase switch must then have its drawn R times its load, plates and every
+drawn switch on its node, within its share of tau/5, and every drawn peak must
+lie within 5 % of its schematic cell's. The command exits non-zero on any miss.
+A transient charge run agrees with the .ac figure within 0.01 % at two points
+(``test_charge_agrees_with_the_ac_figure``).
+
+On signoff's R C extraction, Magic puts a resistor between every finger and its
+wiring that holds about one square of HV diffusion (100 to 110 ohm on an nfet,
+205 to 215 ohm on a pfet), or in some cells 24 to 67 ohm, and it does not
+follow the finger's width. A 1 um nfet finger gets 100.6 ohm and a 15 um one
+106.9 ohm (``bench/bench_cells.py``, port a to each terminal), where the
+contact column and the diffusion to the channel come to an ohm or two, and
+the kit's models already hold the source and drain resistance. The check
+therefore takes every gating figure with those resistors shorted and the
+wiring beyond them kept, and it runs the cells as extracted beside. The
+difference stays listed in signoff/pending (``clindb:switches:extracted_ron``).
+
+Before the resize, ca_in's cell (38/114 um) peaked at 273.5 ohm at 1.66 V
+at -40 C on its schematic (1036 ohm x 10/38 = 272.6 ohm scaled from the
+reference pair), 273.6 ohm on signoff's C extraction, 275.0 ohm on the R C
+extraction with the terminal resistors shorted, and 335.0 ohm on the R C
+extraction as it is (ngspice runs of the sweep deck on signoff's extraction of
+c076bd6). Each of its terminals carried 137 fF with the switch open, against
+49 fF on the schematic cell, whose devices carry no diffusion. ca_in then
+missed its 1.085 ns share (1.43 ns with the R C extraction as it is, and about
+1.18 ns with the drawn loading alone), so the sizing now counts the drawn cells.
+
+The resized phase switches on the CI run of this revision:
+
+==================  =========  ===========  =========  ==========  =========  ==========  ==========
+switch (cell)       R drawn    R schematic  R as       node load   R C        share       met
+                    (ohm)      (ohm)        extracted  (fF)        (ns)       (ns)
+                                            (ohm)
+==================  =========  ===========  =========  ==========  =========  ==========  ==========
+ca_in, ca_fb        241.1      244.5        257.9      4356        1.050      1.085       yes
+cx_in, cx_fb        349.6      346.4        370.1      1691        0.591      0.601       yes
+sum_cm              164.8      163.6        207.9      7172        1.182      1.202       yes
+out_short           875.3      868.1        890.8      1326        1.160      1.202       yes
+==================  =========  ===========  =========  ==========  =========  ==========  ==========
+
+Every peak is at -40 C, at 1.65 or 1.66 V. An open sum_cm cell adds 224 fF to
+its summing node, which the sizing's summing-node figure, and so beta and the
+settle and noise decks, does not count yet (``clindb:review:summing_switch_loading``).
+
+Figures of the stage from its cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Netlisting the stage from its cells, with every device size kept (c076bd6),
+left the codes and settle figures bit for bit as they were at ada227a at every
+corner and sample, in one ``signoff run`` of each commit. The noise figures
+moved by up to 0.5 %, within the noise bench's run-to-run spread, because
+trnoise does not repeat (two runs of ada227a and 68eb4f0, whose decks are the
+same, differ by up to 0.6 %). The resize for the drawn cells (c823c55) then
+moved the rows as below, one ``signoff run`` of each commit.
+
+=================  ==============  ==============  ==============  =====================
+row                tt              ss              ff              20 samples
+                   c076bd6 to      c076bd6 to      c076bd6 to      c076bd6 to
+                   c823c55         c823c55         c823c55         c823c55
+=================  ==============  ==============  ==============  =====================
+gain_span (dB)     5.9621, 5.9620  5.9613, 5.9614  5.9631, 5.9633  5.9609 to 5.9633,
+                                                                   5.9608 to 5.9634
+monotonic (dB)     0.0094, 0.0097  0.0094, 0.0095  0.0096, 0.0095  0.0082 to 0.0098,
+                                                                   0.0084 to 0.0099
+dnl (LSB)          0.732, 0.721    0.731, 0.728    0.725, 0.729    0.720 to 0.766,
+                                                                   0.715 to 0.759
+inl (LSB)          1.542, 1.539    1.523, 1.524    1.532, 1.546    1.527 to 1.571,
+                                                                   1.512 to 1.568
+settling (LSB)     0.223, 0.224    0.349, 0.351    0.170, 0.171    0.205 to 0.241,
+                                                                   0.206 to 0.242
+noise (mV)         0.151, 0.149    0.170, 0.166    0.129, 0.127    0.150 to 0.152,
+                                                                   0.148 to 0.149
+power (mW)         2.526, 2.540    2.308, 2.319    2.718, 2.738    --
+=================  ==============  ==============  ==============  =====================
+
+The linearity rows moved by at most 0.014 LSB (INL at ff), the settling rows
+by at most 0.002 LSB and the power by under 1 %, with the larger clock
+inverters. The noise fell by 1.4 to 2.9 %, more than its run-to-run spread.
+That drop was not traced to its cause.
 
 Common mode
 -----------

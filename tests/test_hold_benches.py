@@ -376,7 +376,7 @@ def test_output_error_of_a_hand_case(tmp_path):
 # the drawn units, and the output less that gain times the input is the whole
 # error at the end of the hold, charge injection at the phase edges included.
 INJECTION_FF = pytest.mark.xfail(strict=True, reason="clindb:case:settle_injection_ff: at ff on the schematic the "
-                                                      "output against its drawn gain misses by -0.202 LSB at code 0, "
+                                                      "output against its drawn gain misses by -0.206 LSB at code 0, "
                                                       "past the figure's 0.171 LSB at code 171 and 0.02 LSB")
 
 

@@ -190,15 +190,27 @@ def array_units(text):
     return ports, units
 
 
-def closed_switches(text, array_nets, high):
+def nmos_widths(cells_text):
+    """Total NMOS width of every switch cell."""
+    widths, name = {}, None
+    for words in (card.split() for card in spice.cards(cells_text)):
+        if words[0].lower() == ".subckt":
+            name = words[1]
+        elif len(words) == 8 and words[5] == netlist.NFET:
+            widths[name] = widths.get(name, 0.0) + float(words[6].split("=")[1])
+    return widths
+
+
+def closed_switches(text, cells_text, array_nets, high):
     """(name, a, b, Wn) of every switch whose NMOS gate is high and that reaches the array through others.
 
     The search stops at the ports of the stage, which the deck drives.
     """
     cards = [card.split() for card in spice.cards(text)]
     ports = set(next(words for words in cards if words[0].lower() == ".subckt")[2:])
-    candidates = [(words[0][1:].removesuffix("_n"), words[1], words[3], float(words[6].split("=")[1]))
-                  for words in cards if len(words) == 8 and words[5] == netlist.NFET and words[2] in high]
+    widths = nmos_widths(cells_text)
+    candidates = [(words[0][1:], words[1], words[2], widths[words[-1]])
+                  for words in cards if len(words) == 8 and words[-1].startswith("vga_sw_") and words[3] in high]
     reached, closed = set(array_nets), []
     while True:
         found = [switch for switch in candidates if switch not in closed and {switch[1], switch[2]} & reached]
@@ -227,7 +239,7 @@ def sampling_deck(design):
     instance = next(card.split() for card in spice.cards(stage) if card.split()[0] == "xcaps")
     nets = dict(zip(ports, instance[1:-1]))
     peak = switches.read_curve(CURVE.read_text(), 85.0).peak.ohms
-    closed = closed_switches(stage, set(nets.values()) - {"vss"}, phi1_gates(design))
+    closed = closed_switches(stage, NETLISTS[3].read_text(), set(nets.values()) - {"vss"}, phi1_gates(design))
     unit_f = {(width, length): design.mim.corners["nom"].capacitance(width, length) for _, _, width, length in units}
 
     def node(net):

@@ -10,7 +10,7 @@ from clindb import spec as specs
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "transfer"
 EXTRACTED = ROOT / runs.SIGNOFF / "netlists" / "vga_caps.spice"
-NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine")]
+NETLISTS = [ROOT / "netlist" / f"{cell}.spice" for cell in ("vga_caps", "vga_ota", "vga_fine", "vga_cells")]
 SETTLE_BENCH = ROOT / "benches" / "settle.sp"
 HELD = ("tt", "ss", "ff")
 METHODS_AGREE = 1e-5
@@ -253,8 +253,8 @@ def test_settle_hold_either_side_of_its_window():
 
 MISSED = pytest.mark.xfail(strict=True, raises=AssertionError,
                            reason="clindb:case:settle_against_transfer: at code 171 the settle figure reads "
-                                  "-0.347 LSB at ss and -0.170 LSB at ff, and the output against the transfer "
-                                  "reference -0.290 and -0.131 LSB, 0.058 and 0.039 LSB apart")
+                                  "-0.351 LSB at ss and -0.171 LSB at ff, and the output against the transfer "
+                                  "reference -0.285 and -0.107 LSB, 0.066 and 0.064 LSB apart")
 
 
 @pytest.mark.slow
