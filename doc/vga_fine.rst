@@ -244,7 +244,9 @@ sum_cm              164.8      163.6        207.9      7172        1.182      1.
 out_short           875.3      868.1        890.8      1326        1.160      1.202       yes
 ==================  =========  ===========  =========  ==========  =========  ==========  ==========
 
-Every peak is at -40 C, at 1.65 or 1.66 V. An open sum_cm cell adds 224 fF to
+Every worst peak is at -40 C, at 1.65 or 1.66 V. At 85 C ca_in's drawn cell
+peaks at 181.8 ohm at 1.74 V against 180.4 ohm on its schematic (in
+build/switches/extracted.json). An open sum_cm cell adds 224 fF to
 its summing node, which the sizing's summing-node figure, and so beta and the
 settle and noise decks, does not count yet (``clindb:review:summing_switch_loading``).
 

@@ -105,9 +105,6 @@ class CellLayout(RowCell):
         self.devices = devices
         super().__init__(name, ports, plan_rows(devices), device_folder)
 
-    def device_count(self):
-        return sum(len(row.devices) for row in self.rows)
-
 
 def draw(netlists, device_folder, gds_folder):
     """GDS of every cell, its Magic devices drawn in one batch; returns (name, path, layout) of each."""

@@ -216,3 +216,20 @@ Commit 8cb0a5e adds `make extract`, which runs `signoff extract` on the drawn ar
 - The fault step fell from 459 s (c15fc28, 8 cores) and 499 s (60a89ab, 2 cores) to 104 s and 136 s, because each 4.5 Cu fault now reruns 3 codes runs and not 20. A `signoff run` of the working tree at 82d35eb on 8 cores, beside other ngspice jobs, took 537 s for the same step with the 20-sample rows.
 - The build step grew by about 34 s, of which `signoff extract` takes 19 s on one core and the second `clindb stage` the rest.
 - The test suite grew by 66 tests, and by 108 s on 8 cores, mostly in the charge-transfer runs and the runs-matching cases.
+
+## Switch, inverter and CMFB capacitor cells
+
+Commit 48fc7cf draws 17 switch and inverter cells and the CMFB capacitor cell, lists each one in `signoff/vga_fine.toml` with R and C extraction, extracts every drawn cell in `make extract`, and adds the check of the drawn switch cells to `make switches`. The stage is still simulated on its schematic, so the benches themselves cost what they did. Both runs are `bash .ci/run` on a fresh clone of 48fc7cf with an empty HOME, CI=true and a copy of shared/ beside the clone, each alone on the 8-core machine after the other had ended. The 2-core run is the same command under `taskset -c 0,1`.
+
+| step | 48fc7cf, 8 cores | 48fc7cf, 2 cores |
+|---|---|---|
+| venv, pip installs and lookup tables | 37 s | 77 s |
+| sizing report, netlists, OTA report, stage and cell netlists, all layouts, extraction of every cell, ring checks and the drawn switches | 91 s | 83 s |
+| spec rows, DRC, LVS and extraction of 20 cells, 8 faults | 268 s | 610 s |
+| test suite (1437 tests, 15 xfail) | 320 s | 405 s |
+| total | 716 s (11.9 min) | 1175 s (19.6 min) |
+
+- The build step grew by about 34 s on 8 cores against 8cb0a5e. Most of it is `clindb switches --extracted`, which runs its on-resistance and capacitance decks on one core (43 s in a run of its own). Drawing the 17 transistor cells takes under 2 s.
+- In signoff's report the DRC, LVS and extraction of all 20 cells took 69, 34 and 52 s on 8 cores and 76, 141 and 145 s on 2 cores, beside the spec rows.
+- The 2-core total is below that of 8cb0a5e (1242 s) because its test suite ran 59 s shorter. The two runs were on different days, so the difference is not a saving of this change.
+- No run here holds the drawn stage. Its 267 switch and inverter fingers (against 217 when the finger rule was timed) and the 24 to 292 resistors of each extracted cell are not in any bench yet.
