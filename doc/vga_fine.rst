@@ -228,8 +228,9 @@ extraction with the terminal resistors shorted, and 335.0 ohm on the R C
 extraction as it is (ngspice runs of the sweep deck on signoff's extraction of
 c076bd6). Each of its terminals carried 137 fF with the switch open, against
 49 fF on the schematic cell, whose devices carry no diffusion. ca_in then
-missed its 1.085 ns share (1.43 ns with the R C extraction as it is, and about
-1.18 ns with the drawn loading alone), so the sizing now counts the drawn cells.
+missed its 1.085 ns share (1.43 ns with the R C extraction as it is, and
+1.18 ns with the drawn loading alone, worked by hand from 275.0 ohm and the
+measured loading of ca0p), so the sizing now counts the drawn cells.
 
 The resized phase switches on the CI run of this revision:
 

@@ -561,6 +561,8 @@ def test_terminals_shorted_in_a_small_cell():
 
 @pytest.mark.parametrize("text, message", [
     (f"X0 a on b vss {switches.NFET} w=1 l=0.5\n", "no .subckt line"),
+    (f".subckt s a b on off vdd vss\nX0 a__t0 on b vss {switches.NFET} w=1 l=0.5\nR0 a a__t0 100\n"
+     "R1 a__t0 b 100\n.ends s\n", "joins the ports a and b"),
     (f".subckt s a b on off vdd vss\nX0 a on b vss {switches.NFET} w=1 l=0.5\nC0 a b 1e-15\n.ends s\n",
      "not an R C extraction"),
 ])

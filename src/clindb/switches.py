@@ -730,6 +730,8 @@ def terminals_shorted(text):
     for index, words in enumerate(heads):
         if words[0][0] in "rR" and (words[1] in terminals or words[2] in terminals):
             first, second = root(words[1]), root(words[2])
+            if first in ports and second in ports and first != second:
+                raise SwitchError(f"{words[0]} joins the ports {first} and {second} through a transistor terminal")
             if first != second:
                 keep, drop = (second, first) if first not in ports and (second in ports or first in terminals) \
                     else (first, second)
