@@ -680,3 +680,10 @@ above.
        alone is 13 % short (``clindb:review:summing_model_coupling``);
        ``test_budget_figures_by_hand`` and
        ``test_beta_at_code_0_takes_every_plate_and_the_gate``.
+   * - D1
+     - Report on daf944f: the documents read the settling rows as met, while
+       the settle bench with the drawn OTA and switch cells fails
+       ``settling_pvt`` at ss.
+     - moderate
+     - The documents name the miss.
+     - None yet.

@@ -254,8 +254,9 @@ settle and noise decks, does not count yet (``clindb:review:summing_switch_loadi
 Figures of the stage from its cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Netlisting the stage from its cells, with every device size kept (c076bd6),
-left the codes and settle figures bit for bit as they were at ada227a at every
+These runs carry the OTA and the switch, inverter and CMFB cells as
+netlisted, not as drawn. Netlisting the stage from its cells, with every
+device size kept (c076bd6), left the codes and settle figures bit for bit as they were at ada227a at every
 corner and sample, in one ``signoff run`` of each commit. The noise figures
 moved by up to 0.5 %, within the noise bench's run-to-run spread, because
 trnoise does not repeat (two runs of ada227a and 68eb4f0, whose decks are the
@@ -448,9 +449,12 @@ then misses by -0.202 LSB at code 0, more than the figure's 0.171 LSB at its
 worst code, so there the figure no longer bounds the output error within
 0.02 LSB (``clindb:case:settle_injection_ff``).
 
-- The settling and ``settling_pvt`` rows are met on the schematic at every
-  corner and sample, with ss the worst at 0.322 LSB in the run of the table. The output always falls
-  short of its final value, so the error is the OTA's.
+- With only ``vga_caps`` extracted, and the OTA and the switch, inverter and
+  CMFB cells as netlisted, the settling and ``settling_pvt`` rows are met at
+  every corner and sample, with ss the worst at 0.322 LSB in the run of the
+  table. The output always falls short of its final value, so the error is the
+  OTA's. With the drawn OTA and switch cells in the stage, the stage fails
+  ``settling_pvt`` at ss.
 - Over the 20 samples the figure spans 0.024 LSB. The stage less its copy,
   which was the figure before this change, spans 0.29 LSB at code 171 in the
   same run, because the copy's array has its own mismatch draw (design review

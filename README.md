@@ -2,7 +2,7 @@
 
 clindb sizes, generates and verifies the linear-in-dB switched-capacitor VGA on SKY130. A binary-weighted Cx sits against a reference Ca, and the stage gain (Ca + Cx)/(Ca − Cx) approximates e^(2x) with x = Cx/Ca. From a gain span, a step in dB, a differential swing and a sample rate, the tool works out the Cx array with its series-connected fractional units, the piecewise split of Ca found by a search, the kT/C, matching and chain-parasitic bounds and the OTA's gain and settling budgets. It checks its gain equation against one ngspice run of every code, and writes the SPICE netlist and the GDS of the block.
 
-Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision has the sizing tool (doc/sizing.rst), builds the capacitor array `vga_caps` from its result (doc/vga_caps.rst), sizes the telescopic OTA `vga_ota` from gm/ID tables and draws it, holding its gain row on the extracted OTA (doc/vga_ota.rst), and netlists the whole stage `vga_fine` with its switches, clock inverters and SC CMFB, holding the gain span, monotonic, DNL and INL rows on the schematic through the codes bench and the settling, noise and power rows through the settle and noise benches, each row on the 20 mismatch samples and its `_pvt` row at tt, ss and ff (doc/vga_fine.rst, doc/benches.rst). The settle and noise decks take the summing-node capacitance of the extracted array and OTA. The stage's switch, inverter and CMFB capacitor cells are drawn, each clean in DRC and LVS and extracted with R and C, and the phase switches are held to their settling budgets on the extracted cells (doc/vga_fine.rst, Drawn cells). The stage layout is still open, and `signoff/pending` lists it.
+Release 1 is `vga_fine` (0 to 6 dB in 0.035 dB steps, 8 MS/s, 3.3 V). This revision has the sizing tool (doc/sizing.rst), builds the capacitor array `vga_caps` from its result (doc/vga_caps.rst), sizes the telescopic OTA `vga_ota` from gm/ID tables and draws it, holding its gain row on the extracted OTA (doc/vga_ota.rst), and netlists the whole stage `vga_fine` with its switches, clock inverters and SC CMFB, holding the gain span, monotonic, DNL and INL rows on the schematic through the codes bench and the settling, noise and power rows through the settle and noise benches, each row on the 20 mismatch samples and its `_pvt` row at tt, ss and ff (doc/vga_fine.rst, doc/benches.rst). The settling rows hold with the array extracted and the OTA and cells as netlisted. The settle and noise decks take the summing-node capacitance of the extracted array and OTA. The stage's switch, inverter and CMFB capacitor cells are drawn, each clean in DRC and LVS and extracted with R and C, and the phase switches are held to their settling budgets on the extracted cells (doc/vga_fine.rst, Drawn cells). The stage layout is still open, and `signoff/pending` lists it.
 
 `clindb size` reads a TOML file (`--spec`, default `specs/vga_fine.toml`) or the flags `--span`, `--step`, `--swing` and `--rate`, with a 3.3 V supply unless `--supply` is given. It writes report.md, report.json and codes.csv to build/size, or ends with one line on stderr and writes nothing.
 
