@@ -256,8 +256,9 @@ Figures of the stage from its cells
 
 These runs carry the OTA and the switch, inverter and CMFB cells as
 netlisted, not as drawn. Netlisting the stage from its cells, with every
-device size kept (c076bd6), left the codes and settle figures bit for bit as they were at ada227a at every
-corner and sample, in one ``signoff run`` of each commit. The noise figures
+device size kept (c076bd6), left the codes and settle figures bit for bit as
+they were at ada227a at every corner and sample, in one ``signoff run`` of
+each commit. The noise figures
 moved by up to 0.5 %, within the noise bench's run-to-run spread, because
 trnoise does not repeat (two runs of ada227a and 68eb4f0, whose decks are the
 same, differ by up to 0.6 %). The resize for the drawn cells (c823c55) then
